@@ -1,0 +1,214 @@
+Design review
+=============
+
+The plan was reviewed before design work in three rounds. The first round
+gave findings R1 to R12, which were folded into the architecture before any
+circuit was drawn. A second reading of the plan and the specification gave
+cases P1 to P4. The changes that followed from P1 to P4, and the three-clock
+column timing, were then reviewed against the specification and the locked
+limits alone, which gave findings C1 to C7. Each entry names the test or run
+that covers it, or says that it is pending. Figures name their run.
+
+Severity is one of: blocks a binding row, data loss at a legal input,
+degrades margin, minor.
+
+Findings on the original plan
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - R1
+     - Write 1 through one regular-threshold NMOS stalls Q at VDD minus its
+       threshold and takes hundreds of ns at ss_cold and fs_cold.
+     - blocks a binding row
+     - M7, M4 and M2 are nfet_01v8_lvt, QB and VQB junctions are small, the
+       other cell devices are long.
+     - write bench at ss_cold and ff_hot (locked row) and fs_cold (project
+       row write_fs_cold), 40 samples.
+   * - R2
+     - The kit's sf corner is fast NMOS and slow PMOS, the reverse of the
+       plan's first assumption, so write 1 was sized at the easy skew.
+     - degrades margin
+     - Corners are tt, ss_cold, ff_hot, fs_cold and sf_cold as locked.
+     - The locked corners. The crossings outside CI are not run yet and are
+       listed in signoff/pending.
+   * - R3
+     - Input latches reopen while column lines are still driven, so the next
+       word's data reaches a row whose wordline is still falling.
+     - blocks a binding row
+     - Input latches open only when clk_early and clk_late are both low, and
+       their enable lags the column window by two more stages.
+     - pattern bench at every corner and march at tt, inputs changed at the
+       falling edge.
+   * - R4
+     - An edge that samples SLEEP = 1 with a write raises WWL before the
+       clamps engage.
+     - data loss at a legal input
+     - The control block latches SLEEP beside EN and starts no access in
+       that cycle.
+     - powerdown bench: sleep is entered on a write of changed data to
+       word 3, which must read back unchanged.
+   * - R5
+     - Write 0 flips back when FCS2 reconnects an empty VQB to QB after the
+       wordline has fallen.
+     - blocks a binding row
+     - FCS2 of a write-0 column is restored at the clock fall, half of d
+       before the wordline falls (third clock edge).
+     - write bench, state judged 20 ns after the column lines are restored.
+   * - R6
+     - A half-select figure sampled only during the pulse passes a cell that
+       flips after it.
+     - degrades margin
+     - The figure spans the write and 20 ns after the restore. The trip
+       margin is printed beside it.
+     - halfselect bench at ss_cold and ff_hot, 40 samples. The run with a
+       lengthened pulse is not done yet.
+   * - R7
+     - Wake is never tested from a discharged rail, and an early SLEEP release
+       is unguarded.
+     - degrades margin
+     - Rail-good gates the access enable, and now also the sequencer's exit
+       from isolation (P1).
+     - The variant from VDDP at 0 V with an early edge is pending.
+   * - R8
+     - ISOLATE always moves to OFF, so a withdrawn sleep request drops two
+       accesses.
+     - minor
+     - ISOLATE returns to ACTIVE on an edge that samples SLEEP = 0.
+     - The sequencer's self-checking bench is pending.
+   * - R9
+     - CI run time and memory were underestimated about fivefold.
+     - blocks the CI aim
+     - The long march runs at tt only, the macro decks start from a stored
+       pattern without an operating point, save only what they measure, and
+       sign-off runs with -j 6.
+     - The run-time table of the README, from the CI run.
+   * - R10
+     - The checkerboard leaves address aliasing, masked writes and the
+       keeper's worst case untested.
+     - degrades margin
+     - A bench with address-in-data, a masked write and a lone 0 under 15
+       ones.
+     - Pending.
+   * - R11
+     - d was specified at the slow corner, where it is longest.
+     - minor
+     - d is set by long-channel inverters against the ff_hot line delays.
+     - pattern bench at ff_hot. The far-end FCS2 and RWL timing is not yet
+       printed.
+   * - R12
+     - DOUT dips toward 0 at the start of every read.
+     - minor
+     - access_ns is taken to the last crossing to the correct value.
+     - pattern access_ns at every corner.
+
+Cases from the second reading
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - P1
+     - An idle edge soon after SLEEP falls releases the clamps while VDDP is
+       still rising, so unpowered wordline inputs raise many wordlines.
+     - data loss at a legal input
+     - The sequencer leaves OFF or ISOLATE only on an edge that samples
+       SLEEP = 0 and rail-good = 1.
+     - The early-edge variant of the powerdown bench is pending.
+   * - P2
+     - DOUT decays and floats in power-down although the pin table says that
+       it is held.
+     - data loss at a legal input
+     - The output latch and driver run from VDD, with the latch enable formed
+       on VDD and forced closed by iso. DOUT holds the last word read.
+     - powerdown bench: DOUT must hold 0x0000 through power-down, counted in
+       errors.
+   * - P3
+     - The power-down rows pass when the array has lost data.
+     - data loss at a legal input
+     - Project row powerdown_errors, maximum 0 at every corner, counts wrong
+       bits over all 16 words after wake.
+     - powerdown bench at every corner.
+   * - P4
+     - A clock stopped after READY falls leaves the header on for the whole
+       sleep.
+     - degrades margin
+     - ISOLATE moves to OFF on the falling edge of the cycle whose rising edge
+       sampled SLEEP = 1.
+     - powerdown bench: the clock stops after that one cycle.
+
+Findings on the changed plan
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - C1
+     - The window table qualified the cuts by "access", so a write would also
+       cut FCS2 in every column and a read could cut FCS1.
+     - blocks a binding row
+     - The read cut is qualified by EN and not WE, the write cuts by EN, WE
+       and the byte enable. BE and DIN are ignored in reads.
+     - march and pattern benches.
+   * - C2
+     - A falling-edge move to OFF that samples the SLEEP pin violates its
+       setup, and one that uses a flag cleared by reset never powers down
+       after a power-on into sleep.
+     - degrades margin
+     - A sleep flag is registered at every rising edge from the SLEEP pin,
+       and the falling edge moves ISOLATE to OFF only when it is set.
+     - powerdown bench. The sequencer's own bench is pending.
+   * - C3
+     - A header gate or sequencer fed from the VDDP latch of SLEEP would
+       oscillate as the rail decays.
+     - blocks a binding row
+     - The sequencer and the header gate take the SLEEP and CLK pins
+       directly, on VDD. The VDDP latch only idles the access.
+     - powerdown bench, idd_ua at ff_hot.
+   * - C4
+     - Minimum-length pfet_01v8 leaks about 8 nA/um at ff_hot, so an
+       always-on output path of that device takes most of the power-down
+       margin.
+     - degrades margin
+     - Every PMOS on VDD outside the cell is pfet_01v8_hvt. The powerdown
+       bench reads 0x0000 last before sleep, the leakage-worst DOUT state.
+     - powerdown bench, idd_ua at ff_hot.
+   * - C5
+     - If rail-good is not yet high at the first edge after t_WS, that edge is
+       idle and the first correct read comes 148 ns after the wake request.
+     - blocks a binding row
+     - The header is sized so that rail-good rises well inside t_WS at
+       sf_cold.
+     - powerdown bench, wake_ns at every corner. The run from VDDP at 0 V is
+       pending.
+   * - C6
+     - No transistor bench ran the one-edge entry or checked that DOUT holds.
+     - minor
+     - The powerdown bench starts in ACTIVE, reads 0x0000, enters sleep in
+       one cycle and checks DOUT during power-down.
+     - powerdown bench.
+   * - C7
+     - A clock stopped high after the sleep edge keeps the header on.
+     - minor
+     - The datasheet states that the clock completes the sleep cycle and
+       stops low.
+     - The datasheet is pending.

@@ -1,0 +1,151 @@
+#!/usr/bin/env python3
+"""Hoiram macro read-back
+
+Checks the DOUT waveforms of a macro bench against its read schedule, and
+prints errors, access_ns and, where the schedule asks, power_uw, idd_ua and
+wake_ns. Usage: macro_measure.py SCHEDULE.json [WAVEFORMS] (default
+$SIGNOFF_DIR/macro.txt); the supply is $SIGNOFF_VDD.
+"""
+
+import json
+import os
+import sys
+
+import numpy as np
+
+BITS = 16
+SAMPLE_BEFORE = 1e-9  # DOUT is judged this long before the next edge
+INTEGRATE = getattr(np, "trapezoid", None) or np.trapz
+
+
+class MeasureError(Exception):
+    pass
+
+
+def load(path):
+    """wrdata output with one time column and a header of vector names."""
+    try:
+        with open(path) as handle:
+            names = handle.readline().split()
+            rows = np.loadtxt(handle, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"can't read {path}: {error}") from None
+    if not names or names[0] != "time" or rows.shape[0] < 2 or rows.shape[1] != len(names):
+        raise MeasureError(f"{path} is not a wrdata table with a header (set wr_singlescale, wr_vecnames)")
+    table = {name.lower(): rows[:, k] for k, name in enumerate(names)}
+    if np.any(np.diff(table["time"]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return table
+
+
+def trace(table, name):
+    if name not in table:
+        raise MeasureError(f"the waveforms have no {name}")
+    return table[name]
+
+
+def level_at(time, volts, when):
+    if not time[0] <= when <= time[-1]:
+        raise MeasureError(f"{when * 1e9:.3f} ns lies outside the run")
+    return float(np.interp(when, time, volts))
+
+
+def crossings(time, volts, level, start, stop, edge=None):
+    """Times in [start, stop] where volts crosses level; edge 'rise' or 'fall' keeps one direction."""
+    above = volts > level
+    turns = np.nonzero(above[1:] != above[:-1])[0]
+    found = []
+    for k in turns:
+        rising = bool(above[k + 1])
+        if edge == "rise" and not rising or edge == "fall" and rising:
+            continue
+        when = time[k] + (level - volts[k]) * (time[k + 1] - time[k]) / (volts[k + 1] - volts[k])
+        if start <= when <= stop:
+            found.append(when)
+    return found
+
+
+def clock_edge(table, nominal, vdd):
+    """The rising crossing of CLK at VDD/2 nearest its nominal time."""
+    found = crossings(table["time"], trace(table, "v(clk)"), vdd / 2, nominal - 2e-9, nominal + 2e-9, "rise")
+    if not found:
+        raise MeasureError(f"no rising clock edge near {nominal * 1e9:.3f} ns")
+    return min(found, key=lambda when: abs(when - nominal))
+
+
+def check_read(table, read, vdd):
+    """(wrong bits, access time) of one read. Access is to each bit's last crossing toward its final value."""
+    time = table["time"]
+    edge = clock_edge(table, read["edge"], vdd)
+    sample = read["until"] - SAMPLE_BEFORE
+    wrong, access = 0, 0.0
+    for bit in range(BITS):
+        volts = trace(table, f"v(dout{bit})")
+        want = read["word"] >> bit & 1
+        if (level_at(time, volts, sample) > vdd / 2) != bool(want):
+            wrong += 1
+            continue
+        last = crossings(time, volts, vdd / 2, edge, sample)
+        if last:
+            access = max(access, last[-1] - edge)
+    return wrong, access
+
+
+def average(table, name, start, stop):
+    time, values = table["time"], trace(table, name)
+    if not time[0] <= start < stop <= time[-1] * (1 + 1e-9):
+        raise MeasureError(f"the window {start * 1e9:.1f} to {stop * 1e9:.1f} ns lies outside the run")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(points, time, values)
+    return float(INTEGRATE(samples, points) / (stop - start))
+
+
+def check_held(table, held, vdd):
+    """Wrong bits of a word that DOUT must hold at one time."""
+    levels = [level_at(table["time"], trace(table, f"v(dout{bit})"), held["time"]) > vdd / 2 for bit in range(BITS)]
+    return sum(level != bool(held["word"] >> bit & 1) for bit, level in enumerate(levels))
+
+
+def measure(schedule, table, vdd):
+    figures, results = {}, [check_read(table, read, vdd) for read in schedule["reads"]]
+    held = [check_held(table, one, vdd) for one in schedule.get("held", [])]
+    if not results and not held:
+        raise MeasureError("the schedule has no reads")
+    figures["errors"] = sum(wrong for wrong, _ in results) + sum(held)
+    if results:
+        figures["access_ns"] = max(access for _, access in results) * 1e9
+    if "power" in schedule:
+        figures["power_uw"] = -vdd * average(table, "i(vvdd)", *schedule["power"]) * 1e6
+    if "sleep_current" in schedule:
+        figures["idd_ua"] = -average(table, "i(vvdd)", *schedule["sleep_current"]) * 1e6
+    if "wake" in schedule:
+        falls = crossings(table["time"], trace(table, "v(sleep)"), vdd / 2, schedule["wake"] - 2e-9, schedule["wake"] + 2e-9, "fall")
+        if not falls:
+            raise MeasureError("no falling SLEEP edge at the wake request")
+        done = [clock_edge(table, read["edge"], vdd) + access for read, (wrong, access) in zip(schedule["reads"], results) if not wrong]
+        figures["wake_ns"] = (done[0] - falls[0]) * 1e9 if done else 1e6
+    return figures
+
+
+def main(argv):
+    if len(argv) not in (2, 3):
+        raise MeasureError("usage: macro_measure.py SCHEDULE.json [WAVEFORMS]")
+    try:
+        with open(argv[1]) as handle:
+            schedule = json.load(handle)
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (OSError, ValueError, KeyError) as error:
+        raise MeasureError(f"can't read the schedule or SIGNOFF_VDD: {error}") from None
+    waveforms = argv[2] if len(argv) == 3 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "macro.txt")
+    print(f"reading {waveforms} against {argv[1]}", file=sys.stderr)
+    for name, value in measure(schedule, load(waveforms), vdd).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except MeasureError as error:
+        print(f"macro_measure: error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,170 @@
+"""Macro read-back measurement"""
+
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import macro_measure  # noqa: E402
+
+VDD = 1.2
+CASES = Path(__file__).parent / "cases"
+SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "macro_measure.py"
+
+
+def ramp(time, start, stop, high_at_start, high_at_end, edge=0.2e-9):
+    """A level that moves from one rail to the other over edge, starting at start."""
+    begin, end = (VDD if high_at_start else 0.0), (VDD if high_at_end else 0.0)
+    return np.interp(time, [start, start + edge], [begin, end]) if start < stop else np.full_like(time, begin)
+
+
+def table(doutputs, clock_edges, current=-10e-6, sleep_fall=None):
+    time = np.linspace(0, 400e-9, 40001)
+    clock = np.zeros_like(time)
+    for edge in clock_edges:
+        clock = np.maximum(clock, np.interp(time, [edge - 0.1e-9, edge + 0.1e-9, edge + 50e-9, edge + 50.2e-9], [0, VDD, VDD, 0], left=0, right=0))
+    data = {"time": time, "v(clk)": clock, "i(vvdd)": np.full_like(time, current)}
+    data["v(sleep)"] = np.where(time < sleep_fall, VDD, 0.0) if sleep_fall else np.zeros_like(time)
+    for bit in range(16):
+        data[f"v(dout{bit})"] = doutputs(bit, time)
+    return data
+
+
+def write_table(path, data):
+    names = list(data)
+    rows = np.column_stack([data[name] for name in names])
+    np.savetxt(path, rows, header=" ".join(names), comments="")
+
+
+def test_access_is_the_last_crossing_to_the_right_value():
+    print("known access: bit 3 settles 6 ns after the edge, the others 2 ns")
+
+    def dout(bit, time):
+        return ramp(time, 100e-9 + (6e-9 if bit == 3 else 2e-9), 1, False, True)
+
+    schedule = {"reads": [{"edge": 100e-9, "until": 200e-9, "word": 0xFFFF}]}
+    figures = macro_measure.measure(schedule, table(dout, [100e-9]), VDD)
+    assert figures["errors"] == 0
+    assert figures["access_ns"] == pytest.approx(6.1, abs=0.05)
+
+
+def test_a_dip_before_the_final_value_counts():
+    print("a 1 that dips to 0 and comes back at 9 ns is valid at 9 ns, not at 0")
+
+    def dout(bit, time):
+        dip = ramp(time, 101e-9, 1, True, False)
+        back = ramp(time, 109e-9, 1, False, True)
+        return np.where(time < 105e-9, dip, back)
+
+    schedule = {"reads": [{"edge": 100e-9, "until": 200e-9, "word": 0xFFFF}]}
+    figures = macro_measure.measure(schedule, table(dout, [100e-9]), VDD)
+    assert figures["access_ns"] == pytest.approx(9.1, abs=0.05)
+
+
+def test_worst_read_is_taken_in_either_order():
+    for slow_first in (True, False):
+        print(f"two reads, the slow one {'first' if slow_first else 'second'}")
+        delays = (8e-9, 3e-9) if slow_first else (3e-9, 8e-9)
+
+        def dout(bit, time, delays=delays):
+            first = ramp(time, 100e-9 + delays[0], 1, False, True)
+            second = ramp(time, 300e-9 + delays[1], 1, True, False)
+            return np.where(time < 250e-9, first, second)
+
+        schedule = {"reads": [{"edge": 100e-9, "until": 200e-9, "word": 0xFFFF},
+                              {"edge": 300e-9, "until": 399e-9, "word": 0x0000}]}
+        figures = macro_measure.measure(schedule, table(dout, [100e-9, 300e-9]), VDD)
+        assert figures["access_ns"] == pytest.approx(8.1, abs=0.05)
+
+
+def test_wrong_bits_are_counted():
+    print("bits 0 and 9 stay low in a read of 0xFFFF")
+
+    def dout(bit, time):
+        return ramp(time, 102e-9, 1, False, bit not in (0, 9))
+
+    schedule = {"reads": [{"edge": 100e-9, "until": 200e-9, "word": 0xFFFF}]}
+    assert macro_measure.measure(schedule, table(dout, [100e-9]), VDD)["errors"] == 2
+
+
+def test_edge_reference_is_the_rising_clock():
+    print("a clock that only falls near the read edge is refused")
+
+    def dout(bit, time):
+        return ramp(time, 102e-9, 1, False, True)
+
+    schedule = {"reads": [{"edge": 150e-9, "until": 200e-9, "word": 0xFFFF}]}
+    with pytest.raises(macro_measure.MeasureError):
+        macro_measure.measure(schedule, table(dout, [100e-9]), VDD)
+
+
+def test_power_current_and_wake():
+    print("10 uA from 1.2 V is 12 uW; wake is sleep fall to the first good read")
+
+    def dout(bit, time):
+        return ramp(time, 104e-9, 1, False, True)
+
+    schedule = {"reads": [{"edge": 100e-9, "until": 200e-9, "word": 0xFFFF}], "power": [0, 400e-9],
+                "sleep_current": [10e-9, 50e-9], "wake": 60e-9}
+    figures = macro_measure.measure(schedule, table(dout, [100e-9], sleep_fall=60e-9), VDD)
+    assert figures["power_uw"] == pytest.approx(12.0, rel=0.01)
+    assert figures["idd_ua"] == pytest.approx(10.0, rel=0.01)
+    assert figures["wake_ns"] == pytest.approx(44.1, abs=0.1)
+
+
+def test_failed_read_gives_a_failing_wake():
+    def dout(bit, time):
+        return np.zeros_like(time)
+
+    schedule = {"reads": [{"edge": 100e-9, "until": 200e-9, "word": 0xFFFF}], "wake": 60e-9}
+    figures = macro_measure.measure(schedule, table(dout, [100e-9], sleep_fall=60e-9), VDD)
+    assert figures["errors"] == 16 and figures["wake_ns"] > 100
+
+
+def test_held_word_is_checked():
+    print("DOUT must hold 0x00FF through power-down")
+
+    def dout(bit, time):
+        return np.full_like(time, VDD if bit < 8 else 0.0)
+
+    held = {"reads": [], "held": [{"time": 300e-9, "word": 0x00FF}]}
+    assert macro_measure.measure(held, table(dout, []), VDD)["errors"] == 0
+    held["held"][0]["word"] = 0x0F0F
+    assert macro_measure.measure(held, table(dout, []), VDD)["errors"] == 8
+
+
+def test_script_reads_files_and_fails_on_bad_input(tmp_path):
+    print("the script on a written table, then on a missing and a garbled one")
+
+    def dout(bit, time):
+        return ramp(time, 105e-9, 1, False, True)
+
+    waves = tmp_path / "macro.txt"
+    write_table(waves, table(dout, [100e-9]))
+    schedule = CASES / "macro_one_read.json"
+    env = {"SIGNOFF_VDD": str(VDD), "PATH": "/usr/bin:/bin"}
+    done = subprocess.run([sys.executable, SCRIPT, schedule, waves], capture_output=True, text=True, env=env)
+    assert done.returncode == 0, done.stderr
+    assert "errors = 0" in done.stdout and "access_ns = 5.1" in done.stdout
+
+    missing = subprocess.run([sys.executable, SCRIPT, schedule, tmp_path / "none.txt"], capture_output=True, text=True, env=env)
+    assert missing.returncode != 0
+
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("time v(clk)\n0 0.1\n1e-9 abc\n")
+    broken = subprocess.run([sys.executable, SCRIPT, schedule, garbled], capture_output=True, text=True, env=env)
+    assert broken.returncode != 0
+
+    cut = tmp_path / "cut.txt"
+    data = table(dout, [100e-9])
+    data.pop("v(dout7)")
+    write_table(cut, data)
+    short = subprocess.run([sys.executable, SCRIPT, schedule, cut], capture_output=True, text=True, env=env)
+    assert short.returncode != 0 and "dout7" in short.stderr
+
+    novdd = subprocess.run([sys.executable, SCRIPT, schedule, waves], capture_output=True, text=True, env={"PATH": "/usr/bin:/bin"})
+    assert novdd.returncode != 0
