@@ -17,7 +17,7 @@ netlists:
 sequencer: build/sequencer/hoiram_sequencer.spice
 
 build/sequencer/hoiram_sequencer.spice: rtl/hoiram_sequencer.sv scripts/synth_sequencer.tcl scripts/sequencer_spice.py
-	SEQUENCER_BUILD_COMMAND
+	$(PYTHON) scripts/sequencer_spice.py
 
 march: all
 	$(SIGNOFF) sim $(CONFIG) march --corner tt

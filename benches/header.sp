@@ -12,7 +12,7 @@ vrst rst_src 0 pwl(0 0 20n 0 20.2n {vdd})
 rrst rst_src rst_n 1k
 vsleep sleep_src 0 pwl(0 0 150n 0 150.2n {vdd} 1000n {vdd} 1000.2n 0 1153n 0 1153.2n {vdd} 1253n {vdd} 1253.2n 0)
 rsleep sleep_src sleep 1k
-vopen open_src 0 pwl(0 0 120n 0 120.2n {vdd} 140n {vdd} 140.2n 0 1110n 0 1110.2n {vdd} 1130n {vdd} 1130.2n 0)
+vopen open_src 0 pwl(0 0 120n 0 120.2n {vdd} 140n {vdd} 140.2n 0 1120n 0 1120.2n {vdd} 1140n {vdd} 1140.2n 0)
 ropen open_src open_req 1k
 
 * sequencer and header block
@@ -63,9 +63,9 @@ cout_open_b out_open_b 0 5f
 .meas tran early_ready find v(ready) at=1040n
 .meas tran early_hdr find v(hdr_off) at=1040n
 .meas tran early_good find v(rail_good) at=1040n
-.meas tran wake_iso find v(iso) at=1140n
-.meas tran wake_ready find v(ready) at=1140n
-.meas tran wake_dq find v(dq_open) at=1120n
+.meas tran wake_iso find v(iso) at=1145n
+.meas tran wake_ready find v(ready) at=1145n
+.meas tran wake_dq find v(dq_open) at=1130n
 .meas tran pulse_iso find v(iso) at=1240n
 .meas tran pulse_ready find v(ready) at=1240n
 .meas tran again_good find v(rail_good) at=1302n
@@ -91,8 +91,10 @@ cout_open_b out_open_b 0 5f
 * wake from VDDP at 0 V
 .meas tran vddp_start find v(vddp) at=999n
 .meas tran vddp_start_mv param='vddp_start*1e3'
-.meas tran settle_ns trig v(sleep) val='vdd/2' fall=1 targ v(vddp) val='0.99*vdd' rise=1 td=1000n
-.meas tran rail_good_ns trig v(sleep) val='vdd/2' fall=1 targ v(rail_good) val='vdd/2' rise=1 td=1000n
+.meas tran settle_time trig v(sleep) val='vdd/2' fall=1 targ v(vddp) val='0.99*vdd' rise=1 td=1000n
+.meas tran settle_ns param='settle_time*1e9'
+.meas tran rail_good_time trig v(sleep) val='vdd/2' fall=1 targ v(rail_good) val='vdd/2' rise=1 td=1000n
+.meas tran rail_good_ns param='rail_good_time*1e9'
 .meas tran inrush_peak max i(vvdd) from=1000n to=1040n
 .meas tran inrush_peak_neg min i(vvdd) from=1000n to=1040n
 .meas tran inrush_ma param='-inrush_peak_neg*1e3'
@@ -104,14 +106,18 @@ cout_open_b out_open_b 0 5f
 .meas tran glitch_mv param='(vdd-pulse_min)*1e3'
 
 * clamp order and edges
-.meas tran delay_ns trig v(iso) val='vdd/2' rise=1 td=190n targ v(xhdr.iso_delayed) val='vdd/2' rise=1 td=190n
-.meas tran row_lead_ns trig v(iso_row) val='vdd/2' rise=1 td=190n targ v(run_col) val='vdd/2' fall=1 td=190n
-.meas tran row_lag_ns trig v(run_col) val='vdd/2' rise=1 td=1090n targ v(iso_row) val='vdd/2' fall=1 td=1090n
+.meas tran delay_time trig v(iso) val='vdd/2' rise=1 td=190n targ v(xhdr.iso_delayed) val='vdd/2' rise=1 td=190n
+.meas tran delay_ns param='delay_time*1e9'
+.meas tran row_lead_time trig v(iso_row) val='vdd/2' rise=1 td=190n targ v(run_col) val='vdd/2' fall=1 td=190n
+.meas tran row_lead_ns param='row_lead_time*1e9'
+.meas tran row_lag_time trig v(run_col) val='vdd/2' rise=1 td=1090n targ v(iso_row) val='vdd/2' fall=1 td=1090n
+.meas tran row_lag_ns param='row_lag_time*1e9'
 .meas tran row_rise trig v(iso_row) val='0.1*vdd' rise=1 td=190n targ v(iso_row) val='0.9*vdd' rise=1 td=190n
 .meas tran row_fall trig v(iso_row) val='0.9*vdd' fall=1 td=1090n targ v(iso_row) val='0.1*vdd' fall=1 td=1090n
 .meas tran col_fall trig v(run_col) val='0.9*vdd' fall=1 td=190n targ v(run_col) val='0.1*vdd' fall=1 td=190n
 .meas tran col_rise trig v(run_col) val='0.1*vdd' rise=1 td=1090n targ v(run_col) val='0.9*vdd' rise=1 td=1090n
 .meas tran edge_ns param='max(max(row_rise,row_fall),max(col_fall,col_rise))*1e9'
-.meas tran dq_ns trig v(out_open_b) val='vdd/2' fall=1 td=1100n targ v(dq_open) val='vdd/2' rise=1 td=1100n
+.meas tran dq_time trig v(out_open_b) val='vdd/2' fall=1 td=1115n targ v(dq_open) val='vdd/2' rise=1 td=1115n
+.meas tran dq_ns param='dq_time*1e9'
 
 .end

@@ -7,6 +7,7 @@ Run from the project root: python3 scripts/benches.py
 """
 
 import json
+import sys
 from pathlib import Path
 
 PERIOD = 100e-9
@@ -70,8 +71,8 @@ def initial_array(words):
     return lines
 
 
-def deck(title, stimulus, stop, stored, step="1n"):
-    saved = " ".join(["v(clk)", "v(sleep)", *[f"v(dout{k})" for k in range(BITS)], "i(vvdd)"])
+def deck(title, stimulus, stop, stored, step="1n", extra=()):
+    saved = " ".join(["v(clk)", "v(sleep)", *[f"v(dout{k})" for k in range(BITS)], "i(vvdd)", *extra])
     lines = [title, "", ".include ../cells/hoiram.spice", "", "* supply", "Vvdd vdd 0 {vdd}", "",
              "* macro", f"Xdut {' '.join(PINS)} hoiram", "", "* inputs through 1 kOhm with 200 ps edges"]
     lines += stimulus.sources()
@@ -97,8 +98,8 @@ def program(accesses, first=FIRST_EDGE):
     return stimulus, edges, reads
 
 
-def write(address, data):
-    return {"en": 1, "we": 1, "a": address, "din": data}
+def write(address, data, bytes_=3):
+    return {"en": 1, "we": 1, "a": address, "din": data, "be": bytes_}
 
 
 def read(address, expect):
@@ -158,15 +159,60 @@ def powerdown():
     stop = edges[-1] + PERIOD
     schedule = {"reads": reads, "held": [{"time": asleep + 1e-6, "word": 0}, {"time": wake - 10e-9, "word": 0}],
                 "sleep_current": [wake - 2e-6, wake], "wake": wake}
-    return deck("Hoiram power-down and wake", stimulus, stop, CHECKERBOARD, step="2n"), schedule
+    return deck("Hoiram power-down and wake", stimulus, stop, CHECKERBOARD, step="2n", extra=["v(xdut.vddp)"]), schedule
+
+
+def powerdown_early():
+    """10 us asleep with the clock running, SLEEP released 10 ns before an idle edge, then a write and every word read."""
+    stored = list(CHECKERBOARD)
+    stimulus = Stimulus({pin: 0 for pin in DRIVEN} | {"be0": 1, "be1": 1})
+    stimulus.set(30e-9, rst_n=1)
+    asleep = int(DOWN / PERIOD)
+    edges = [FIRST_EDGE + PERIOD * n for n in range(asleep + 2 + 1 + WORDS)]
+    stimulus.clock(edges)
+    stimulus.cycle(edges[1] - PERIOD + HIGH, {"sleep": 1})
+    idle = asleep + 1
+    stimulus.set(edges[idle] - 10e-9, sleep=0)
+    stimulus.cycle(edges[idle + 1] - PERIOD + HIGH, write(3, stored[3] ^ 0xFFFF))
+    stored[3] ^= 0xFFFF
+    reads = []
+    for n in range(WORDS):
+        edge = edges[idle + 2 + n]
+        stimulus.cycle(edge - PERIOD + HIGH, read(n, stored[n]))
+        reads.append({"edge": edge, "until": edge + PERIOD, "word": stored[n]})
+    stop = edges[-1] + PERIOD
+    title = "Hoiram early wake edge after power-down"
+    return deck(title, stimulus, stop, CHECKERBOARD, step="2n", extra=["v(xdut.vddp)"]), {"reads": reads}
+
+
+def coverage():
+    """A lone 0 under 15 ones, address in data and its inverse, then a masked write."""
+    contents = [0xFFFF] * WORDS
+    contents[6] = 0x0000
+    stored = list(contents)
+    accesses = [read(6, 0x0000), read(7, 0xFFFF)]
+    in_data = [word * 0x1111 for word in range(WORDS)]
+    for pattern in (in_data, [data ^ 0xFFFF for data in in_data]):
+        for word in range(WORDS):
+            accesses.append(write(word, pattern[word]))
+            before = (word - 1) % WORDS
+            accesses.append(read(before, contents[before]))
+            contents[word] = pattern[word]
+    accesses.append(read(WORDS - 1, contents[WORDS - 1]))
+    accesses.append(write(5, 0x0000, bytes_=1))
+    contents[5] &= 0xFF00
+    accesses.append(read(5, contents[5]))
+    stimulus, edges, reads = program(accesses)
+    stop = edges[-1] + PERIOD
+    return deck("Hoiram address, mask and keeper coverage at 10 MHz", stimulus, stop, stored), {"reads": reads}
 
 
 def main():
-    folder = Path("benches")
-    for name, (text, schedule) in (("march", march()), ("pattern", pattern()), ("powerdown", powerdown())):
+    folder = Path(sys.argv[1] if len(sys.argv) > 1 else "benches")
+    for name, (text, schedule) in (("march", march()), ("pattern", pattern()), ("powerdown", powerdown()), ("coverage", coverage()), ("powerdown_early", powerdown_early())):
         (folder / f"{name}.sp").write_text(text)
         (folder / f"{name}.json").write_text(json.dumps(schedule, indent=1) + "\n")
-        print(f"wrote benches/{name}.sp and benches/{name}.json, {len(schedule['reads'])} reads")
+        print(f"wrote {folder / name}.sp and {folder / name}.json, {len(schedule['reads'])} reads")
 
 
 if __name__ == "__main__":

@@ -10,8 +10,9 @@ from pathlib import Path
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
-# Always-on PMOS leak about 8 nA/um at ff_hot with minimum L; hvt cuts that to pA
 PFET_HVT = "sky130_fd_pr__pfet_01v8_hvt"
+# Always-on PMOS: L = 0.15 um leaks about 2.4 nA/um at ff_hot, 0.18 um about 0.37 nA/um
+ALWAYS_ON_L = 0.18
 ROWS = 16
 COLUMNS = 16
 
@@ -31,14 +32,16 @@ class Block:
 
     def fet(self, kind, drain, gate, source, w, l=0.15, note=""):
         self.count += 1
-        model, body = {"n": (NFET, "vss"), "p": (PFET, "vdd"), "ph": (PFET_HVT, "vdd")}[kind]
+        model, body = {"n": (NFET, "vss"), "p": (PFET, "vdd"), "pa": (PFET, "vdd"), "ph": (PFET_HVT, "vdd")}[kind]
+        if kind == "pa":
+            l = max(l, ALWAYS_ON_L)
         area, perimeter = w * DIFFUSION, 2 * (w + DIFFUSION)
         line = (f"XM{self.count} {drain} {gate} {source} {body} {model} w={w:g} l={l:g} "
                 f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}")
         self.lines.append(line + (f" $ {note}" if note else ""))
 
     def pmos(self, supply):
-        return "ph" if supply == "vdd" else "p"
+        return "pa" if supply == "vdd" else "p"
 
     def inv(self, a, y, wn=0.42, wp=0.84, l=0.15, supply=None):
         supply = supply or self.supply
@@ -73,7 +76,7 @@ class Block:
         self.fet(self.pmos(supply), d, open_b, m, w)
         self.inv(m, qb, wn=w, wp=2 * w, supply=supply)
         # weak feedback so the input gate overrides it while open
-        self.fet(self.pmos(supply), f"{q}_f", qb, supply, 0.42, 0.5)
+        self.fet(self.pmos(supply), f"{q}_f", qb, supply, 0.42, 0.5 if supply != "vdd" else ALWAYS_ON_L)
         self.fet("n", f"{q}_f", qb, "vss", 0.42, 0.5)
         self.fet("n", f"{q}_f", open_b, m, 0.42)
         self.fet(self.pmos(supply), f"{q}_f", open_, m, 0.42)
@@ -103,18 +106,18 @@ def column():
 
     block.comment("FCS1 clamp stage on VDD")
     # run_col at the foot of the stack, so a floating periphery input draws nothing in power-down
-    block.fet("ph", "fcs1", "run_col", "vdd", 1.0)
-    block.fet("ph", "fcs1", "wr_en", "vdd", 1.0)
-    block.fet("ph", "fcs1", "d", "vdd", 1.0)
+    block.fet("p", "fcs1", "run_col", "vdd", 1.0)
+    block.fet("p", "fcs1", "wr_en", "vdd", 1.0)
+    block.fet("p", "fcs1", "d", "vdd", 1.0)
     block.fet("n", "fcs1", "d", "fcs1_n0", 2.0, note="16 M6 gates of 1 um by 0.5 um")
     block.fet("n", "fcs1_n0", "wr_en", "fcs1_n1", 2.0)
     block.fet("n", "fcs1_n1", "run_col", "vss", 2.0)
 
     block.comment("FCS2 clamp stage on VDD, cut on reads and on writes of 0")
-    block.fet("ph", "fcs2", "run_col", "vdd", 1.0)
-    block.fet("ph", "fcs2_p0", "rd_cut", "vdd", 2.0)
-    block.fet("ph", "fcs2", "wr0", "fcs2_p0", 2.0)
-    block.fet("ph", "fcs2", "db", "fcs2_p0", 2.0)
+    block.fet("p", "fcs2", "run_col", "vdd", 1.0)
+    block.fet("p", "fcs2_p0", "rd_cut", "vdd", 2.0)
+    block.fet("p", "fcs2", "wr0", "fcs2_p0", 2.0)
+    block.fet("p", "fcs2", "db", "fcs2_p0", 2.0)
     block.fet("n", "fcs2", "rd_cut", "fcs2_n0", 1.0)
     block.fet("n", "fcs2", "wr0", "fcs2_n1", 1.0)
     block.fet("n", "fcs2_n1", "db", "fcs2_n0", 1.0)
@@ -127,12 +130,12 @@ def column():
 
     block.comment("skewed sense inverter")
     # Strong PMOS, long NMOS: trips well above VDD/2, so a small RBL drop reads
-    block.fet("p", "sense", "rbl", "vddp", 1.68)
+    block.fet("p", "sense", "rbl", "vddp", 3.0)
     block.fet("n", "sense", "rbl", "vss", 0.42, 0.5)
 
     block.comment("output latch and driver on VDD")
     block.latch("sense", "dlat", "dlat_b", "dq_open", "dq_open_b", supply="vdd", w=0.84)
-    block.inv("dlat_b", "dout", wn=1.0, wp=2.0, supply="vdd")
+    block.inv("dlat_b", "dout", wn=1.5, wp=4.0, supply="vdd")
 
     block.comment("column wire loads, 16 cells of about 2.5 um")
     for net in ("wbl", "rbl", "fcs1", "fcs2"):
@@ -165,10 +168,11 @@ def rowdec():
         block.comment(f"row {k}")
         block.nand([low, high, "wwl_en"], f"wwl{k}_b", wn=1.26, wp=0.84)
         block.nand([low, high, "rwl_en"], f"rwl{k}_b", wn=1.26, wp=0.84)
-        # Last stages on VDD: iso_row at the top of the PMOS stack and as a second pull-down
+        # Last stages on VDD: iso_row at the top of the PMOS stack and as a second pull-down.
+        # The hvt top device alone sets the stack's leakage in power-down.
         for line in ("wwl", "rwl"):
-            block.fet("ph", f"{line}{k}_p", "iso_row", "vdd", 4.0)
-            block.fet("ph", f"{line}{k}", f"{line}{k}_b", f"{line}{k}_p", 4.0)
+            block.fet("ph", f"{line}{k}_p", "iso_row", "vdd", 6.0)
+            block.fet("p", f"{line}{k}", f"{line}{k}_b", f"{line}{k}_p", 4.0)
             block.fet("n", f"{line}{k}", f"{line}{k}_b", "vss", 0.84)
             block.fet("n", f"{line}{k}", "iso_row", "vss", 0.84)
     return block
@@ -182,11 +186,11 @@ def control():
     block.inv("clk", "clk_b", wn=0.84, wp=1.68)
     block.inv("clk_b", "clk_early", wn=1.68, wp=3.36)
 
-    # Inverters of L = 0.3 um set d: about 1.2 ns at ff_hot against the FCS2 and RWL line delays
+    # Inverters of L = 0.3 um set d against the FCS2 and RWL line delays at ff_hot
     block.comment("delay to clk_mid and clk_late")
     previous = "clk_early"
-    for half, (name, start) in enumerate((("clk_mid", 1), ("clk_late", 5))):
-        for k in range(start, start + 4):
+    for half, (name, start) in enumerate((("clk_mid", 1), ("clk_late", 3))):
+        for k in range(start, start + 2):
             block.inv(previous, f"delay{k}", wn=0.42, wp=0.84, l=0.3)
             previous = f"delay{k}"
         block.inv(previous, f"{name}_b", wn=0.84, wp=1.68)
@@ -226,13 +230,13 @@ def control():
     block.nand(["read", "col_win"], "rd_cut_b")
     block.inv("rd_cut_b", "rd_cut", wn=1.68, wp=3.36)
     # Wordline window: clk_late and clk_mid high
-    block.nand(["read", "clk_mid", "clk_late"], "rwl_en_b", wn=1.26)
-    block.inv("rwl_en_b", "rwl_en", wn=1.68, wp=3.36)
+    block.nand(["read", "clk_mid", "clk_late"], "rwl_en_b", wn=2.5, wp=1.68)
+    block.inv("rwl_en_b", "rwl_en", wn=3.36, wp=6.72)
     block.nand(["read", "clk_early"], "out_open_b", wn=1.68, wp=1.68)
 
     block.comment("write controls")
-    block.nand(["write", "clk_mid", "clk_late"], "wwl_en_b", wn=1.26)
-    block.inv("wwl_en_b", "wwl_en", wn=1.68, wp=3.36)
+    block.nand(["write", "clk_mid", "clk_late"], "wwl_en_b", wn=2.5, wp=1.68)
+    block.inv("wwl_en_b", "wwl_en", wn=3.36, wp=6.72)
     for byte in (0, 1):
         block.nand([f"write{byte}", "col_win"], f"wr_en{byte}_b")
         block.inv(f"wr_en{byte}_b", f"wr_en{byte}", wn=1.68, wp=3.36)
