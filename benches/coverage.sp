@@ -350,7 +350,7 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata macro.txt v(clk) v(sleep) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) i(vvdd)
-rusage totaltime space
+rusage all
 .endc
 
 .end

@@ -161,6 +161,7 @@ foreach row 2 4 6 8 10 12 14 m0
 end
 let trip_margin_mv = margin * 1000
 print trip_margin_mv
+rusage all
 .endc
 
 .end

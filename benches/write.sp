@@ -104,6 +104,7 @@ if write0_ns gt write1_ns
   let time_ns = write0_ns
 end
 print write1_ns write0_ns time_ns
+rusage all
 .endc
 
 .end

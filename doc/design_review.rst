@@ -101,8 +101,10 @@ Findings on the original plan
      - d was specified at the slow corner, where it is longest.
      - minor
      - d is set by long-channel inverters against the ff_hot line delays.
-     - pattern bench at ff_hot. The far-end FCS2 and RWL timing is not yet
-       printed.
+     - pattern bench at ff_hot. A probe of the first write and read at
+       ff_hot, with the lines lumped, gave FCS2 low 0.56 ns before RWL rose,
+       FCS1 low 0.49 ns before WWL rose, and the write-0 FCS2 restored
+       0.61 ns before WWL fell. No bench prints these margins yet.
    * - R12
      - DOUT dips toward 0 at the start of every read.
      - minor

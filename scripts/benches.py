@@ -80,7 +80,7 @@ def deck(title, stimulus, stop, stored, step="1n", extra=()):
     lines += ["", "* stored pattern"] + initial_array(stored)
     # Start from the stored pattern without an operating point: with 512 held nodes it took minutes and never closed
     lines += ["", ".option klu", f".save {saved}", f".tran {step} {stop * 1e9:.6g}n uic", "", ".control", "set wr_singlescale",
-              "set wr_vecnames", "run", f"wrdata macro.txt {saved}", "rusage totaltime space", ".endc", "", ".end", ""]
+              "set wr_vecnames", "run", f"wrdata macro.txt {saved}", "rusage all", ".endc", "", ".end", ""]
     return "\n".join(lines)
 
 

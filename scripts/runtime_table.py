@@ -1,0 +1,65 @@
+#!/usr/bin/env python3
+"""Bench run-time table
+
+Reads ngspice's own usage lines (rusage all) from every run log of
+a sign-off folder and prints a Markdown table of CPU time and peak size for
+each bench. Usage: runtime_table.py [FOLDER] (default build/signoff/hoiram).
+"""
+
+import re
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+TIME = re.compile(r"^Total analysis time \(seconds\) = *([0-9.eE+-]+)", re.M)
+SIZE = re.compile(r"^Maximum ngspice program size = *([0-9.eE+-]+) MB", re.M)
+
+
+class TableError(Exception):
+    pass
+
+
+def usage(text):
+    """(CPU seconds, peak MB) of one ngspice log."""
+    times, sizes = TIME.findall(text), SIZE.findall(text)
+    if len(times) != 1 or len(sizes) != 1:
+        raise TableError("the log has no single rusage report")
+    return float(times[0]), float(sizes[0])
+
+
+def collect(folder):
+    """{bench: [(point, seconds, megabytes)]} for every run log under folder/spec."""
+    found = defaultdict(list)
+    logs = sorted(Path(folder, "spec").glob("*/*/run.log"))
+    if not logs:
+        raise TableError(f"no run logs under {folder}/spec")
+    for log in logs:
+        try:
+            seconds, megabytes = usage(log.read_text(errors="replace"))
+        except TableError:
+            continue
+        found[log.parent.parent.name].append((log.parent.name, seconds, megabytes))
+    if not found:
+        raise TableError(f"no run log under {folder}/spec has an rusage report")
+    return found
+
+
+def table(found):
+    lines = ["| Bench | Runs | CPU time a run, s (largest) | CPU time, all runs, s | Peak size, MB |", "|---|---|---|---|---|"]
+    for bench, runs in sorted(found.items()):
+        seconds = [run[1] for run in runs]
+        lines.append(f"| {bench} | {len(runs)} | {max(seconds):.0f} | {sum(seconds):.0f} | {max(run[2] for run in runs):.0f} |")
+    return "\n".join(lines)
+
+
+def main(argv):
+    folder = argv[1] if len(argv) > 1 else "build/signoff/hoiram"
+    print(table(collect(folder)))
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except TableError as error:
+        print(f"runtime_table: error: {error}", file=sys.stderr)
+        sys.exit(1)

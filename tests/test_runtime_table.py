@@ -1,0 +1,50 @@
+"""Bench run-time table"""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import runtime_table  # noqa: E402
+
+LOG = """No. of Data Rows : 7656
+Total analysis time (seconds) = {seconds}
+Total DRAM available = 24101.316 MB.
+Maximum ngspice program size = {size} MB.
+Current ngspice program size =   10.855 MB.
+"""
+
+
+def write_log(folder, bench, point, seconds, size):
+    path = folder / "spec" / bench / point / "run.log"
+    path.parent.mkdir(parents=True)
+    path.write_text(LOG.format(seconds=seconds, size=size))
+
+
+def test_usage_reads_both_figures():
+    print("one log with 754.3 s and 2421.2 MB")
+    assert runtime_table.usage(LOG.format(seconds=754.3, size=2421.2)) == (754.3, 2421.2)
+
+
+def test_largest_and_total_in_either_order(tmp_path):
+    for order in ((100.0, 400.0), (400.0, 100.0)):
+        print(f"two runs of {order[0]} s and {order[1]} s")
+        folder = tmp_path / f"{order[0]:g}"
+        write_log(folder, "pattern", "tt", order[0], 2000.0)
+        write_log(folder, "pattern", "ss_cold", order[1], 2600.0)
+        text = runtime_table.table(runtime_table.collect(folder))
+        assert "| pattern | 2 | 400 | 500 | 2600 |" in text
+
+
+def test_missing_or_garbled_logs_fail(tmp_path):
+    print("an empty folder, then a log with no usage report")
+    with pytest.raises(runtime_table.TableError):
+        runtime_table.collect(tmp_path)
+    path = tmp_path / "spec" / "march" / "tt" / "run.log"
+    path.parent.mkdir(parents=True)
+    path.write_text("Total analysis time (seconds) = abc\n")
+    with pytest.raises(runtime_table.TableError):
+        runtime_table.collect(tmp_path)
+    with pytest.raises(runtime_table.TableError):
+        runtime_table.usage(LOG.format(seconds=1, size=2) * 2)
