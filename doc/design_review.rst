@@ -5,9 +5,12 @@ The plan was reviewed before design work in three rounds. The first round
 gave findings R1 to R12, which were folded into the architecture before any
 circuit was drawn. A second reading of the plan and the specification gave
 cases P1 to P4. The changes that followed from P1 to P4, and the three-clock
-column timing, were then reviewed against the specification and the locked
-limits alone, which gave findings C1 to C7. Each entry names the test or run
-that covers it, or says that it is pending. Figures name their run.
+column timing, were then reviewed against the specification, the locked limits
+and the changed plan alone, which gave findings C1 to C7. That review ran while
+the first cut of the sequencer and header block was being drawn, not before
+it, and its findings were checked against that cut afterwards. Each entry names
+the test or run that covers it, or says that it is pending. Figures name their
+run.
 
 Severity is one of: blocks a binding row, data loss at a legal input,
 degrades margin, minor.

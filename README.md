@@ -32,6 +32,26 @@ data on the always-on supply, and DOUT holds the last word read.
 
 RESULTS_TABLE
 
+## Bitcell
+
+The cell follows the reference cell's device names (Single-Ended Dynamic
+Feedback Control 8T, Section II, Fig. 1). Write 1 sets most of its sizes,
+because M7 raises Q only to VDD minus its threshold and M4 must then discharge
+QB through M2 against M1.
+
+| Device | Role | W/L (um) | Model |
+|---|---|---|---|
+| M1 | QB pull-up | 0.42/0.5 | pfet_01v8 |
+| M2 | QB feedback cut (FCS2) | 1.0/0.15 | nfet_01v8_lvt |
+| M4 | QB pull-down, read stack | 2.0/0.5 | nfet_01v8_lvt |
+| M8 | Q pull-up | 0.42/0.5 | pfet_01v8 |
+| M6 | Q feedback cut (FCS1) | 2.0/0.5 | nfet_01v8 |
+| M5 | Q pull-down | 1.0/0.15 | nfet_01v8 |
+| M7 | write pass device | 1.2/0.5 | nfet_01v8_lvt |
+| M3 | read port | 0.84/0.15 | nfet_01v8 |
+
+The sizing attempts and their runs are in `doc/notes/write_sizing.rst`.
+
 ## Running it
 
 You need ngspice 45, Yosys (with read_slang), Python 3 with NumPy and pytest,
