@@ -68,7 +68,7 @@ class Block:
         for a in inputs:
             self.fet("n", y, a, "vss", wn)
 
-    def latch(self, d, q, qb, open_, open_b, supply=None, w=0.42):
+    def latch(self, d, q, qb, open_, open_b, supply=None, w=0.42, use_q=True):
         """Transmission-gate latch, transparent while open_ is 1."""
         supply = supply or self.supply
         m = f"{q}_m"
@@ -80,7 +80,8 @@ class Block:
         self.fet("n", f"{q}_f", qb, "vss", 0.42, 0.5)
         self.fet("n", f"{q}_f", open_b, m, 0.42)
         self.fet(self.pmos(supply), f"{q}_f", open_, m, 0.42)
-        self.inv(qb, q, supply=supply)
+        if use_q:
+            self.inv(qb, q, supply=supply)
 
     def cap(self, node, farad, note="wire"):
         self.lines.append(f"C{node} {node} vss {farad} $ {note}")
@@ -109,7 +110,7 @@ def column():
     block.fet("p", "fcs1", "run_col", "vdd", 1.0)
     block.fet("p", "fcs1", "wr_en", "vdd", 1.0)
     block.fet("p", "fcs1", "d", "vdd", 1.0)
-    block.fet("n", "fcs1", "d", "fcs1_n0", 2.0, note="16 M6 gates of 1 um by 0.5 um")
+    block.fet("n", "fcs1", "d", "fcs1_n0", 2.0, note="16 M6 gates of 2 um by 0.5 um")
     block.fet("n", "fcs1_n0", "wr_en", "fcs1_n1", 2.0)
     block.fet("n", "fcs1_n1", "run_col", "vss", 2.0)
 
@@ -134,7 +135,7 @@ def column():
     block.fet("n", "sense", "rbl", "vss", 0.42, 0.5)
 
     block.comment("output latch and driver on VDD")
-    block.latch("sense", "dlat", "dlat_b", "dq_open", "dq_open_b", supply="vdd", w=0.84)
+    block.latch("sense", "dlat", "dlat_b", "dq_open", "dq_open_b", supply="vdd", w=0.84, use_q=False)
     block.inv("dlat_b", "dout", wn=1.5, wp=4.0, supply="vdd")
 
     block.comment("column wire loads, 16 cells of about 2.5 um")
@@ -213,7 +214,7 @@ def control():
 
     block.comment("input latches")
     for pin in ("en", "we", "be0", "be1", "sleep", "rail_good"):
-        block.latch(pin, f"{pin}_l", f"{pin}_lb", "lat_open", "lat_open_b")
+        block.latch(pin, f"{pin}_l", f"{pin}_lb", "lat_open", "lat_open_b", use_q=pin != "sleep")
 
     block.comment("access: enabled, no sleep request, rail good")
     block.nand(["en_l", "sleep_lb", "rail_good_l"], "acc_b")
