@@ -31,8 +31,9 @@ Findings on the original plan
      - Write 1 through one regular-threshold NMOS stalls Q at VDD minus its
        threshold and takes hundreds of ns at ss_cold and fs_cold.
      - blocks a binding row
-     - M7, M4 and M2 are nfet_01v8_lvt, QB and VQB junctions are small, the
-       other cell devices are long.
+     - M7, M4 and M2 are nfet_01v8_lvt, QB and VQB junctions are small, and
+       M1, M4, M6, M7 and M8 are 0.5 um long. M5 and M3 stay short, for the
+       load on QB and for read current.
      - write bench at ss_cold and ff_hot (locked row) and fs_cold (project
        row write_fs_cold), 40 samples.
    * - R2
