@@ -30,7 +30,37 @@ data on the always-on supply, and DOUT holds the last word read.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the clean-clone run of `.ci/run` at commit 696d6d0 on 2026-12-25 (SIGNOFF OPEN, 2,617 s wall on 8 cores). Every block is simulated from its
+SPICE netlist, with estimated wire loads. No block is drawn yet, so no figure
+comes from an extracted layout. The worst value over the corners is shown.
+
+| Row | Limit | Result | Worst corner | Status |
+|---|---|---|---|---|
+| Checkerboard march, errors (function_tt) | 0 | 0 | tt | met |
+| Pattern, errors, every corner (function) | 0 | 0 | all five | met |
+| Read access, 1.08 V, slow, 0 C | 20 ns (stretch 12 ns) | 12.6 ns | ss_cold | met on the schematic, stretch missed |
+| Write 1 and 0, 40 samples (write) | 40 ns | 13.2 ns at ss_cold, 0.51 ns at ff_hot | ss_cold | met |
+| Write 1 and 0 at fs_cold, 40 samples (project row) | 40 ns | 17.4 ns | fs_cold | met |
+| Half-select, unselected rows, 40 samples | 0 mV | 1022 mV | ss_cold | met |
+| Half-select, masked columns, 40 samples | 0 mV | 882 mV | ss_cold | met |
+| Hold SNM, mean minus 3 sigma, 1.08 V, 0 and 70 C | 200 mV (stretch 250 mV) | 255.8 mV | sf_cold, 0 C | met, stretch met |
+| Wake after 10 us power-down | 100 ns | 55.6 ns | ss_cold | met |
+| Power-down current | 3 uA | 0.033 uA | ff_hot | met |
+| Active power, alternating reads and writes at 10 MHz | 30 uW | 27.0 uW | tt | met |
+| Power-down errors, array and held DOUT (project row) | 0 | 0 | all five | met |
+| Early idle edge after power-down, errors (project row) | 0 | 0 | ff_hot, sf_cold | met |
+| Address in data, masked write, lone 0 (project row) | 0 | 0 | tt, ff_hot | met |
+| Header and sequencer states (project row) | 0 | 0 | all five | met |
+| Rail-good after SLEEP falls, from VDDP at 0 V (project row) | 30 ns | 17.3 ns | ss_cold | met |
+| Model against transistors, read access | 15 % | not built | | pending |
+| Sequencer bench, reset test, setup, hold, routing | | not built | | pending |
+
+Read access at the other corners, from the same run's pattern bench, lies
+below the ss_cold figure. Every row that is not met or not built is listed in
+`signoff/pending`, which CI prints.
+
+The write row at ss_cold and ff_hot is met with the bitcell sizes below: the
+slowest of 40 samples wrote in 13.2 ns at ss_cold and in 0.51 ns at ff_hot.
 
 ## Bitcell
 
@@ -73,7 +103,21 @@ the macro decks (`scripts/benches.py`) again. Both outputs are committed.
 
 ## Run time
 
-RUNTIME_TABLE
+CPU time and peak size as ngspice reports them (`rusage all` in each deck),
+from the clean-clone run of `.ci/run` at commit 696d6d0 on 2026-12-25 (SIGNOFF OPEN, 2,617 s wall on 8 cores), tabulated by `python3 scripts/runtime_table.py`. The snm bench
+prints no usage report (its 400 DC runs take about 1 s each), so it is not in
+the table. The whole CI run took 2,617 s wall.
+
+| Bench | Runs | CPU time a run, s (largest) | CPU time, all runs, s | Peak size, MB |
+|---|---|---|---|---|
+| coverage | 2 | 960 | 1888 | 2437 |
+| halfselect | 80 | 30 | 1803 | 130 |
+| header | 5 | 123 | 537 | 148 |
+| march | 1 | 977 | 977 | 2437 |
+| pattern | 5 | 324 | 1521 | 2433 |
+| powerdown | 5 | 690 | 3255 | 2436 |
+| powerdown_early | 2 | 1024 | 1765 | 2437 |
+| write | 120 | 14 | 868 | 109 |
 
 ## Documents
 
