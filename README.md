@@ -55,8 +55,10 @@ comes from an extracted layout. The worst value over the corners is shown.
 | Model against transistors, read access | 15 % | not built | | pending |
 | Sequencer bench, reset test, setup, hold, routing | | not built | | pending |
 
-Read access at the other corners, from the same run's pattern bench, lies
-below the ss_cold figure. Every row that is not met or not built is listed in
+The pattern bench of the same run gives these read access times at the other
+corners: 4.0 ns at tt, 2.1 ns at ff_hot, 7.0 ns at fs_cold and 14.1 ns at
+sf_cold. So sf_cold, with its slow PMOS, is slower than the ss_cold corner of
+the locked row. The first read after wake takes up to 15.7 ns (ss_cold). Every row that is not met or not built is listed in
 `signoff/pending`, which CI prints.
 
 The write row at ss_cold and ff_hot is met with the bitcell sizes below: the
