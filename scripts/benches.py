@@ -106,16 +106,25 @@ def read(address, expect):
     return {"en": 1, "we": 0, "a": address, "expect": expect}
 
 
-def march():
-    """Checkerboard, then its inverse, each word written and the previous one read."""
-    accesses, contents = [], list(INVERSE)
-    for pattern in (CHECKERBOARD, INVERSE):
+def write_each_read_previous(patterns, contents):
+    """Accesses that write every word of each pattern in turn, each followed by a read of the word before.
+
+    contents holds what the array stores and is brought up to date.
+    """
+    accesses = []
+    for pattern in patterns:
         for word in range(WORDS):
             accesses.append(write(word, pattern[word]))
             before = (word - 1) % WORDS
             accesses.append(read(before, contents[before]))
             contents[word] = pattern[word]
     accesses.append(read(WORDS - 1, contents[WORDS - 1]))
+    return accesses
+
+
+def march():
+    """Checkerboard, then its inverse, each word written and the previous one read."""
+    accesses = write_each_read_previous((CHECKERBOARD, INVERSE), list(INVERSE))
     stimulus, edges, reads = program(accesses)
     stop = edges[-1] + PERIOD
     schedule = {"reads": reads, "power": [edges[1], edges[-1] + PERIOD]}
@@ -192,13 +201,7 @@ def coverage():
     stored = list(contents)
     accesses = [read(6, 0x0000), read(7, 0xFFFF)]
     in_data = [word * 0x1111 for word in range(WORDS)]
-    for pattern in (in_data, [data ^ 0xFFFF for data in in_data]):
-        for word in range(WORDS):
-            accesses.append(write(word, pattern[word]))
-            before = (word - 1) % WORDS
-            accesses.append(read(before, contents[before]))
-            contents[word] = pattern[word]
-    accesses.append(read(WORDS - 1, contents[WORDS - 1]))
+    accesses += write_each_read_previous((in_data, [data ^ 0xFFFF for data in in_data]), contents)
     accesses.append(write(5, 0x0000, bytes_=1))
     contents[5] &= 0xFF00
     accesses.append(read(5, contents[5]))
