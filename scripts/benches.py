@@ -84,10 +84,25 @@ def deck(title, stimulus, stop, stored, step="1n", extra=()):
     return "\n".join(lines)
 
 
-def program(accesses, first=FIRST_EDGE):
-    """Stimulus and read schedule for one access a cycle, the first edge idle."""
+def reset_stimulus():
+    """Every input low but the byte enables, the sequencer held in reset for 30 ns."""
     stimulus = Stimulus({pin: 0 for pin in DRIVEN} | {"be0": 1, "be1": 1})
     stimulus.set(30e-9, rst_n=1)
+    return stimulus
+
+
+def read_every_word(stimulus, edges, stored, first_inputs):
+    """Reads of words 0 to 15 on the given edges; the first read's inputs change at first_inputs."""
+    reads = []
+    for n, edge in enumerate(edges):
+        stimulus.cycle(edge - PERIOD + HIGH if n else first_inputs, read(n, stored[n]))
+        reads.append({"edge": edge, "until": edge + PERIOD, "word": stored[n]})
+    return reads
+
+
+def program(accesses, first=FIRST_EDGE):
+    """Stimulus and read schedule for one access a cycle, the first edge idle."""
+    stimulus = reset_stimulus()
     edges = [first + PERIOD * n for n in range(len(accesses) + 1)]
     stimulus.clock(edges)
     reads = []
@@ -150,8 +165,7 @@ def pattern():
 def powerdown():
     """Read 0x0000, sleep on a write of changed data, 10 us off with the clock stopped, wake, read every word."""
     stored = list(CHECKERBOARD)
-    stimulus = Stimulus({pin: 0 for pin in DRIVEN} | {"be0": 1, "be1": 1})
-    stimulus.set(30e-9, rst_n=1)
+    stimulus = reset_stimulus()
     active = [FIRST_EDGE + PERIOD * n for n in range(4)]
     stimulus.clock(active)
     stored[3] = 0x0000
@@ -161,10 +175,7 @@ def powerdown():
     wake = asleep + DOWN
     edges = [wake + SETTLE + PERIOD * n for n in range(WORDS)]
     stimulus.clock(edges)
-    reads = []
-    for n, edge in enumerate(edges):
-        stimulus.cycle(edge - PERIOD + HIGH if n else wake, read(n, stored[n]))
-        reads.append({"edge": edge, "until": edge + PERIOD, "word": stored[n]})
+    reads = read_every_word(stimulus, edges, stored, wake)
     stop = edges[-1] + PERIOD
     schedule = {"reads": reads, "held": [{"time": asleep + 1e-6, "word": 0}, {"time": wake - 10e-9, "word": 0}],
                 "sleep_current": [wake - 2e-6, wake], "wake": wake}
@@ -174,8 +185,7 @@ def powerdown():
 def powerdown_early():
     """10 us asleep with the clock running, SLEEP released 10 ns before an idle edge, then a write and every word read."""
     stored = list(CHECKERBOARD)
-    stimulus = Stimulus({pin: 0 for pin in DRIVEN} | {"be0": 1, "be1": 1})
-    stimulus.set(30e-9, rst_n=1)
+    stimulus = reset_stimulus()
     asleep = int(DOWN / PERIOD)
     edges = [FIRST_EDGE + PERIOD * n for n in range(asleep + 2 + 1 + WORDS)]
     stimulus.clock(edges)
@@ -184,11 +194,8 @@ def powerdown_early():
     stimulus.set(edges[idle] - 10e-9, sleep=0)
     stimulus.cycle(edges[idle + 1] - PERIOD + HIGH, write(3, stored[3] ^ 0xFFFF))
     stored[3] ^= 0xFFFF
-    reads = []
-    for n in range(WORDS):
-        edge = edges[idle + 2 + n]
-        stimulus.cycle(edge - PERIOD + HIGH, read(n, stored[n]))
-        reads.append({"edge": edge, "until": edge + PERIOD, "word": stored[n]})
+    first = idle + 2
+    reads = read_every_word(stimulus, edges[first:], stored, edges[first] - PERIOD + HIGH)
     stop = edges[-1] + PERIOD
     title = "Hoiram early wake edge after power-down"
     return deck(title, stimulus, stop, CHECKERBOARD, step="2n", extra=["v(xdut.vddp)"]), {"reads": reads}

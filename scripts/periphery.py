@@ -189,11 +189,12 @@ def control():
 
     # Inverters of L = 0.3 um set d against the FCS2 and RWL line delays at ff_hot
     block.comment("delay to clk_mid and clk_late")
-    previous = "clk_early"
-    for half, (name, start) in enumerate((("clk_mid", 1), ("clk_late", 3))):
-        for k in range(start, start + 2):
-            block.inv(previous, f"delay{k}", wn=0.42, wp=0.84, l=0.3)
-            previous = f"delay{k}"
+    previous, stage = "clk_early", 0
+    for name in ("clk_mid", "clk_late"):
+        for _ in range(2):
+            stage += 1
+            block.inv(previous, f"delay{stage}", wn=0.42, wp=0.84, l=0.3)
+            previous = f"delay{stage}"
         block.inv(previous, f"{name}_b", wn=0.84, wp=1.68)
         block.inv(f"{name}_b", name, wn=0.84, wp=1.68)
         previous = name
