@@ -5,9 +5,11 @@ PYTHON ?= python3
 CONFIG := signoff/hoiram.toml
 JOBS ?= 6
 
-.PHONY: all netlists sequencer march test pytest signoff clean
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-all: netlists sequencer
+.PHONY: all netlists sequencer layout march crossings test pytest signoff clean
+
+all: netlists sequencer layout
 
 # Regenerate the periphery netlists and macro decks from their scripts
 netlists:
@@ -19,13 +21,27 @@ sequencer: build/sequencer/hoiram_sequencer.spice
 build/sequencer/hoiram_sequencer.spice: rtl/hoiram_sequencer.sv scripts/synth_sequencer.tcl scripts/sequencer_spice.py
 	$(PYTHON) scripts/sequencer_spice.py
 
+# Draw the column from its layout script
+layout: build/gds/hoiram_column.gds
+
+build/gds/hoiram_column.gds: layout/hoiram_column.tcl layout/hoiram_bitcell.tcl layout/hoiram_column_periphery.tcl
+	mkdir -p build/gds
+	rm -f $@
+	$(MAGIC) layout/hoiram_column.tcl
+	test -s $@
+
 march: all
 	$(SIGNOFF) sim $(CONFIG) march --corner tt
+
+# Shortest bench of each block at the corner crossings, outside CI
+crossings: all
+	$(PYTHON) scripts/crossings.py
 
 pytest:
 	$(PYTHON) -m pytest -v tests
 
 signoff: all
+	$(SIGNOFF) run signoff/column.toml -j $(JOBS)
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 
 test: all pytest signoff

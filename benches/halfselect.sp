@@ -112,7 +112,8 @@ rforcem0 force qm0 {force}
 .ic v(q15)={vdd} v(qb15)=0
 
 .csparam start={cut1} judge1={judge1} finish={judge0} top={vdd}
-.tran 20p {stop} 0 50p
+.option method=gear
+.tran 20p {stop} 0 100p
 
 * Each cell's margin is the node that started high less the one that started
 * low, so a cell that flips at any time in the window gives a negative figure.
@@ -150,7 +151,7 @@ print column_mv row_mv
 * Trip point of each cell whose Q floats in write 1, and of the masked cell at 0
 alterparam force=1
 reset
-dc vforce 0 $&top 1m
+dc vforce 0 $&top 5m
 let margin = 10
 foreach row 2 4 6 8 10 12 14 m0
   meas dc trip when v(qb$row)=v(q$row)

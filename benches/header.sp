@@ -17,7 +17,7 @@ ropen open_src open_req 1k
 
 * sequencer and header block
 xseq clk rst_n sleep rail_good iso hdr_off ready vdd 0 hoiram_sequencer
-xhdr hdr_off iso rail_good iso_row run_col out_open_b dq_open dq_open_b vdd vddp 0 hoiram_header
+xhdr hdr_off iso rail_good in_iso iso_row run_col out_open_b dq_open dq_open_b vdd vddp 0 hoiram_header
 
 * loads: clamp stages, output latches, pins
 ciso_row iso_row 0 200f
@@ -26,6 +26,8 @@ cdq_open dq_open 0 30f
 cdq_open_b dq_open_b 0 30f
 cready ready 0 20f
 crail_good rail_good 0 5f
+* 25 isolation NOR inputs and the line across the array
+cin_iso in_iso 0 80f
 
 * periphery stand-in on VDDP: 3 pF and a 1 mA sink that fades out below 30 mV
 cvddp vddp 0 3p
@@ -38,8 +40,10 @@ xopen_n out_open_b open_req 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 
 cout_open_b out_open_b 0 5f
 
 .ic v(vddp)=0
-.tran 20p 1360n
-.save v(vddp) v(sleep) v(iso) v(ready) v(hdr_off) v(rail_good) v(iso_row) v(run_col) v(dq_open) v(dq_open_b)
+* Gear with 200 ps steps gave every timing figure of the 20 ps run within 1.3 % (doc/notes/integration.rst)
+.option method=gear
+.tran 20p 1360n 0 200p
+.save v(vddp) v(sleep) v(in_iso) v(iso) v(ready) v(hdr_off) v(rail_good) v(iso_row) v(run_col) v(dq_open) v(dq_open_b)
 + v(out_open_b) v(xhdr.iso_delayed) i(vvdd)
 
 * state checks
@@ -63,6 +67,8 @@ cout_open_b out_open_b 0 5f
 .meas tran early_ready find v(ready) at=1040n
 .meas tran early_hdr find v(hdr_off) at=1040n
 .meas tran early_good find v(rail_good) at=1040n
+.meas tran down_in_iso find v(in_iso) at=950n
+.meas tran early_in_iso find v(in_iso) at=1040n
 .meas tran wake_iso find v(iso) at=1145n
 .meas tran wake_ready find v(ready) at=1145n
 .meas tran wake_dq find v(dq_open) at=1130n
@@ -76,7 +82,7 @@ cout_open_b out_open_b 0 5f
 + +(active_iso>vdd/2)+(active_ready<vdd/2)+(active_dq<vdd/2)
 + +(isolate_iso<vdd/2)+(isolate_ready>vdd/2)+(isolate_hdr>vdd/2)+(off_hdr<vdd/2)+(off_iso<vdd/2)
 + +(down_good>vdd/2)+(down_row<vdd/2)+(down_col>vdd/2)+(down_dq>vdd/2)+(down_dqb<vdd/2)
-+ +(early_iso<vdd/2)+(early_ready>vdd/2)+(early_hdr>vdd/2)+(early_good<vdd/2)
++ +(early_iso<vdd/2)+(early_ready>vdd/2)+(early_hdr>vdd/2)+(early_good<vdd/2)+(down_in_iso<vdd/2)+(early_in_iso>vdd/2)
 + +(wake_iso>vdd/2)+(wake_ready<vdd/2)+(wake_dq<vdd/2)+(pulse_iso<vdd/2)+(pulse_ready>vdd/2)
 + +(again_good<vdd/2)+(again_iso>vdd/2)+(again_ready<vdd/2)+(again_hdr>vdd/2)'
 

@@ -9,19 +9,19 @@ Vvdd vdd 0 {vdd}
 Xdut clk en we a0 a1 a2 a3 be0 be1 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 sleep rst_n ready vdd 0 hoiram
 
 * inputs through 1 kOhm with 200 ps edges
-Vclk clk_s 0 PWL(0n {0*vdd} 99.9n {0*vdd} 100.1n {1*vdd} 149.9n {1*vdd} 150.1n {0*vdd} 199.9n {0*vdd} 200.1n {1*vdd} 249.9n {1*vdd} 250.1n {0*vdd} 299.9n {0*vdd} 300.1n {1*vdd} 349.9n {1*vdd} 350.1n {0*vdd} 399.9n {0*vdd} 400.1n {1*vdd} 449.9n {1*vdd} 450.1n {0*vdd} 499.9n {0*vdd} 500.1n {1*vdd} 549.9n {1*vdd} 550.1n {0*vdd} 599.9n {0*vdd} 600.1n {1*vdd} 649.9n {1*vdd} 650.1n {0*vdd} 699.9n {0*vdd} 700.1n {1*vdd} 749.9n {1*vdd} 750.1n {0*vdd} 799.9n {0*vdd} 800.1n {1*vdd} 849.9n {1*vdd} 850.1n {0*vdd} 899.9n {0*vdd} 900.1n {1*vdd} 949.9n {1*vdd} 950.1n {0*vdd} 999.9n {0*vdd} 1000.1n {1*vdd} 1049.9n {1*vdd} 1050.1n {0*vdd} 1099.9n {0*vdd} 1100.1n {1*vdd} 1149.9n {1*vdd} 1150.1n {0*vdd} 1199.9n {0*vdd} 1200.1n {1*vdd} 1249.9n {1*vdd} 1250.1n {0*vdd} 1299.9n {0*vdd} 1300.1n {1*vdd} 1349.9n {1*vdd} 1350.1n {0*vdd} 1399.9n {0*vdd} 1400.1n {1*vdd} 1449.9n {1*vdd} 1450.1n {0*vdd} 1499.9n {0*vdd} 1500.1n {1*vdd} 1549.9n {1*vdd} 1550.1n {0*vdd} 1599.9n {0*vdd} 1600.1n {1*vdd} 1649.9n {1*vdd} 1650.1n {0*vdd} 1699.9n {0*vdd} 1700.1n {1*vdd} 1749.9n {1*vdd} 1750.1n {0*vdd})
+Vclk clk_s 0 PWL(0n {0*vdd} 99.9n {0*vdd} 100.1n {1*vdd} 149.9n {1*vdd} 150.1n {0*vdd} 199.9n {0*vdd} 200.1n {1*vdd} 249.9n {1*vdd} 250.1n {0*vdd} 299.9n {0*vdd} 300.1n {1*vdd} 349.9n {1*vdd} 350.1n {0*vdd} 399.9n {0*vdd} 400.1n {1*vdd} 449.9n {1*vdd} 450.1n {0*vdd} 499.9n {0*vdd} 500.1n {1*vdd} 549.9n {1*vdd} 550.1n {0*vdd} 599.9n {0*vdd} 600.1n {1*vdd} 649.9n {1*vdd} 650.1n {0*vdd} 699.9n {0*vdd} 700.1n {1*vdd} 749.9n {1*vdd} 750.1n {0*vdd} 799.9n {0*vdd} 800.1n {1*vdd} 849.9n {1*vdd} 850.1n {0*vdd} 899.9n {0*vdd} 900.1n {1*vdd} 949.9n {1*vdd} 950.1n {0*vdd} 999.9n {0*vdd} 1000.1n {1*vdd} 1049.9n {1*vdd} 1050.1n {0*vdd} 1099.9n {0*vdd} 1100.1n {1*vdd} 1149.9n {1*vdd} 1150.1n {0*vdd} 1199.9n {0*vdd} 1200.1n {1*vdd} 1249.9n {1*vdd} 1250.1n {0*vdd} 1299.9n {0*vdd} 1300.1n {1*vdd} 1349.9n {1*vdd} 1350.1n {0*vdd} 1399.9n {0*vdd} 1400.1n {1*vdd} 1449.9n {1*vdd} 1450.1n {0*vdd} 1499.9n {0*vdd} 1500.1n {1*vdd} 1549.9n {1*vdd} 1550.1n {0*vdd} 1599.9n {0*vdd} 1600.1n {1*vdd} 1649.9n {1*vdd} 1650.1n {0*vdd} 1699.9n {0*vdd} 1700.1n {1*vdd} 1749.9n {1*vdd} 1750.1n {0*vdd} 1799.9n {0*vdd} 1800.1n {1*vdd} 1849.9n {1*vdd} 1850.1n {0*vdd} 1899.9n {0*vdd} 1900.1n {1*vdd} 1949.9n {1*vdd} 1950.1n {0*vdd})
 Rclk clk_s clk 1k
 Ven en_s 0 PWL(0n {0*vdd} 150n {0*vdd} 150.2n {1*vdd})
 Ren en_s en 1k
 Vwe we_s 0 PWL(0n {0*vdd} 150n {0*vdd} 150.2n {1*vdd} 250n {1*vdd} 250.2n {0*vdd} 350n {0*vdd} 350.2n {1*vdd} 450n {1*vdd} 450.2n {0*vdd} 550n {0*vdd} 550.2n {1*vdd} 650n {1*vdd} 650.2n {0*vdd} 750n {0*vdd} 750.2n {1*vdd} 850n {1*vdd} 850.2n {0*vdd} 950n {0*vdd} 950.2n {1*vdd} 1050n {1*vdd} 1050.2n {0*vdd} 1150n {0*vdd} 1150.2n {1*vdd} 1250n {1*vdd} 1250.2n {0*vdd} 1350n {0*vdd} 1350.2n {1*vdd} 1450n {1*vdd} 1450.2n {0*vdd} 1550n {0*vdd} 1550.2n {1*vdd} 1650n {1*vdd} 1650.2n {0*vdd})
 Rwe we_s we 1k
-Va0 a0_s 0 PWL(0n {0*vdd} 350n {0*vdd} 350.2n {1*vdd} 650n {1*vdd} 650.2n {0*vdd} 850n {0*vdd} 850.2n {1*vdd} 950n {1*vdd} 950.2n {0*vdd} 1150n {0*vdd} 1150.2n {1*vdd} 1250n {1*vdd} 1250.2n {0*vdd} 1350n {0*vdd} 1350.2n {1*vdd} 1550n {1*vdd} 1550.2n {0*vdd})
+Va0 a0_s 0 PWL(0n {0*vdd} 350n {0*vdd} 350.2n {1*vdd} 650n {1*vdd} 650.2n {0*vdd} 850n {0*vdd} 850.2n {1*vdd} 950n {1*vdd} 950.2n {0*vdd} 1150n {0*vdd} 1150.2n {1*vdd} 1250n {1*vdd} 1250.2n {0*vdd} 1350n {0*vdd} 1350.2n {1*vdd} 1550n {1*vdd} 1550.2n {0*vdd} 1750n {0*vdd} 1750.2n {1*vdd} 1850n {1*vdd} 1850.2n {0*vdd})
 Ra0 a0_s a0 1k
-Va1 a1_s 0 PWL(0n {0*vdd} 350n {0*vdd} 350.2n {1*vdd} 550n {1*vdd} 550.2n {0*vdd} 750n {0*vdd} 750.2n {1*vdd} 850n {1*vdd} 850.2n {0*vdd} 1050n {0*vdd} 1050.2n {1*vdd} 1250n {1*vdd} 1250.2n {0*vdd} 1450n {0*vdd} 1450.2n {1*vdd})
+Va1 a1_s 0 PWL(0n {0*vdd} 350n {0*vdd} 350.2n {1*vdd} 550n {1*vdd} 550.2n {0*vdd} 750n {0*vdd} 750.2n {1*vdd} 850n {1*vdd} 850.2n {0*vdd} 1050n {0*vdd} 1050.2n {1*vdd} 1250n {1*vdd} 1250.2n {0*vdd} 1450n {0*vdd} 1450.2n {1*vdd} 1850n {1*vdd} 1850.2n {0*vdd})
 Ra1 a1_s a1 1k
-Va2 a2_s 0 PWL(0n {0*vdd} 350n {0*vdd} 350.2n {1*vdd} 650n {1*vdd} 650.2n {0*vdd} 850n {0*vdd} 850.2n {1*vdd} 950n {1*vdd} 950.2n {0*vdd} 1150n {0*vdd} 1150.2n {1*vdd} 1250n {1*vdd} 1250.2n {0*vdd} 1350n {0*vdd} 1350.2n {1*vdd} 1550n {1*vdd} 1550.2n {0*vdd})
+Va2 a2_s 0 PWL(0n {0*vdd} 350n {0*vdd} 350.2n {1*vdd} 650n {1*vdd} 650.2n {0*vdd} 850n {0*vdd} 850.2n {1*vdd} 950n {1*vdd} 950.2n {0*vdd} 1150n {0*vdd} 1150.2n {1*vdd} 1250n {1*vdd} 1250.2n {0*vdd} 1350n {0*vdd} 1350.2n {1*vdd} 1550n {1*vdd} 1550.2n {0*vdd} 1850n {0*vdd} 1850.2n {1*vdd})
 Ra2 a2_s a2 1k
-Va3 a3_s 0 PWL(0n {0*vdd} 350n {0*vdd} 350.2n {1*vdd} 550n {1*vdd} 550.2n {0*vdd} 750n {0*vdd} 750.2n {1*vdd} 850n {1*vdd} 850.2n {0*vdd} 1050n {0*vdd} 1050.2n {1*vdd} 1250n {1*vdd} 1250.2n {0*vdd} 1450n {0*vdd} 1450.2n {1*vdd})
+Va3 a3_s 0 PWL(0n {0*vdd} 350n {0*vdd} 350.2n {1*vdd} 550n {1*vdd} 550.2n {0*vdd} 750n {0*vdd} 750.2n {1*vdd} 850n {1*vdd} 850.2n {0*vdd} 1050n {0*vdd} 1050.2n {1*vdd} 1250n {1*vdd} 1250.2n {0*vdd} 1450n {0*vdd} 1450.2n {1*vdd} 1750n {1*vdd} 1750.2n {0*vdd} 1850n {0*vdd} 1850.2n {1*vdd})
 Ra3 a3_s a3 1k
 Vbe0 be0_s 0 PWL(0n {1*vdd})
 Rbe0 be0_s be0 1k
@@ -132,21 +132,21 @@ Cready ready 0 20f
 .ic v(xdut.xcol13.q2)={0*vdd} v(xdut.xcol13.qb2)={1*vdd}
 .ic v(xdut.xcol14.q2)={1*vdd} v(xdut.xcol14.qb2)={0*vdd}
 .ic v(xdut.xcol15.q2)={0*vdd} v(xdut.xcol15.qb2)={1*vdd}
-.ic v(xdut.xcol0.q3)={0*vdd} v(xdut.xcol0.qb3)={1*vdd}
+.ic v(xdut.xcol0.q3)={1*vdd} v(xdut.xcol0.qb3)={0*vdd}
 .ic v(xdut.xcol1.q3)={1*vdd} v(xdut.xcol1.qb3)={0*vdd}
-.ic v(xdut.xcol2.q3)={0*vdd} v(xdut.xcol2.qb3)={1*vdd}
+.ic v(xdut.xcol2.q3)={1*vdd} v(xdut.xcol2.qb3)={0*vdd}
 .ic v(xdut.xcol3.q3)={1*vdd} v(xdut.xcol3.qb3)={0*vdd}
-.ic v(xdut.xcol4.q3)={0*vdd} v(xdut.xcol4.qb3)={1*vdd}
+.ic v(xdut.xcol4.q3)={1*vdd} v(xdut.xcol4.qb3)={0*vdd}
 .ic v(xdut.xcol5.q3)={1*vdd} v(xdut.xcol5.qb3)={0*vdd}
-.ic v(xdut.xcol6.q3)={0*vdd} v(xdut.xcol6.qb3)={1*vdd}
+.ic v(xdut.xcol6.q3)={1*vdd} v(xdut.xcol6.qb3)={0*vdd}
 .ic v(xdut.xcol7.q3)={1*vdd} v(xdut.xcol7.qb3)={0*vdd}
-.ic v(xdut.xcol8.q3)={0*vdd} v(xdut.xcol8.qb3)={1*vdd}
+.ic v(xdut.xcol8.q3)={1*vdd} v(xdut.xcol8.qb3)={0*vdd}
 .ic v(xdut.xcol9.q3)={1*vdd} v(xdut.xcol9.qb3)={0*vdd}
-.ic v(xdut.xcol10.q3)={0*vdd} v(xdut.xcol10.qb3)={1*vdd}
+.ic v(xdut.xcol10.q3)={1*vdd} v(xdut.xcol10.qb3)={0*vdd}
 .ic v(xdut.xcol11.q3)={1*vdd} v(xdut.xcol11.qb3)={0*vdd}
-.ic v(xdut.xcol12.q3)={0*vdd} v(xdut.xcol12.qb3)={1*vdd}
+.ic v(xdut.xcol12.q3)={1*vdd} v(xdut.xcol12.qb3)={0*vdd}
 .ic v(xdut.xcol13.q3)={1*vdd} v(xdut.xcol13.qb3)={0*vdd}
-.ic v(xdut.xcol14.q3)={0*vdd} v(xdut.xcol14.qb3)={1*vdd}
+.ic v(xdut.xcol14.q3)={1*vdd} v(xdut.xcol14.qb3)={0*vdd}
 .ic v(xdut.xcol15.q3)={1*vdd} v(xdut.xcol15.qb3)={0*vdd}
 .ic v(xdut.xcol0.q4)={1*vdd} v(xdut.xcol0.qb4)={0*vdd}
 .ic v(xdut.xcol1.q4)={0*vdd} v(xdut.xcol1.qb4)={1*vdd}
@@ -276,21 +276,21 @@ Cready ready 0 20f
 .ic v(xdut.xcol13.q11)={1*vdd} v(xdut.xcol13.qb11)={0*vdd}
 .ic v(xdut.xcol14.q11)={0*vdd} v(xdut.xcol14.qb11)={1*vdd}
 .ic v(xdut.xcol15.q11)={1*vdd} v(xdut.xcol15.qb11)={0*vdd}
-.ic v(xdut.xcol0.q12)={1*vdd} v(xdut.xcol0.qb12)={0*vdd}
+.ic v(xdut.xcol0.q12)={0*vdd} v(xdut.xcol0.qb12)={1*vdd}
 .ic v(xdut.xcol1.q12)={0*vdd} v(xdut.xcol1.qb12)={1*vdd}
-.ic v(xdut.xcol2.q12)={1*vdd} v(xdut.xcol2.qb12)={0*vdd}
+.ic v(xdut.xcol2.q12)={0*vdd} v(xdut.xcol2.qb12)={1*vdd}
 .ic v(xdut.xcol3.q12)={0*vdd} v(xdut.xcol3.qb12)={1*vdd}
-.ic v(xdut.xcol4.q12)={1*vdd} v(xdut.xcol4.qb12)={0*vdd}
+.ic v(xdut.xcol4.q12)={0*vdd} v(xdut.xcol4.qb12)={1*vdd}
 .ic v(xdut.xcol5.q12)={0*vdd} v(xdut.xcol5.qb12)={1*vdd}
-.ic v(xdut.xcol6.q12)={1*vdd} v(xdut.xcol6.qb12)={0*vdd}
+.ic v(xdut.xcol6.q12)={0*vdd} v(xdut.xcol6.qb12)={1*vdd}
 .ic v(xdut.xcol7.q12)={0*vdd} v(xdut.xcol7.qb12)={1*vdd}
-.ic v(xdut.xcol8.q12)={1*vdd} v(xdut.xcol8.qb12)={0*vdd}
+.ic v(xdut.xcol8.q12)={0*vdd} v(xdut.xcol8.qb12)={1*vdd}
 .ic v(xdut.xcol9.q12)={0*vdd} v(xdut.xcol9.qb12)={1*vdd}
-.ic v(xdut.xcol10.q12)={1*vdd} v(xdut.xcol10.qb12)={0*vdd}
+.ic v(xdut.xcol10.q12)={0*vdd} v(xdut.xcol10.qb12)={1*vdd}
 .ic v(xdut.xcol11.q12)={0*vdd} v(xdut.xcol11.qb12)={1*vdd}
-.ic v(xdut.xcol12.q12)={1*vdd} v(xdut.xcol12.qb12)={0*vdd}
+.ic v(xdut.xcol12.q12)={0*vdd} v(xdut.xcol12.qb12)={1*vdd}
 .ic v(xdut.xcol13.q12)={0*vdd} v(xdut.xcol13.qb12)={1*vdd}
-.ic v(xdut.xcol14.q12)={1*vdd} v(xdut.xcol14.qb12)={0*vdd}
+.ic v(xdut.xcol14.q12)={0*vdd} v(xdut.xcol14.qb12)={1*vdd}
 .ic v(xdut.xcol15.q12)={0*vdd} v(xdut.xcol15.qb12)={1*vdd}
 .ic v(xdut.xcol0.q13)={0*vdd} v(xdut.xcol0.qb13)={1*vdd}
 .ic v(xdut.xcol1.q13)={1*vdd} v(xdut.xcol1.qb13)={0*vdd}
@@ -341,15 +341,15 @@ Cready ready 0 20f
 .ic v(xdut.xcol14.q15)={0*vdd} v(xdut.xcol14.qb15)={1*vdd}
 .ic v(xdut.xcol15.q15)={1*vdd} v(xdut.xcol15.qb15)={0*vdd}
 
-.option klu
-.save v(clk) v(sleep) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) i(vvdd)
-.tran 1n 1800n uic
+.option klu method=gear trtol=4
+.save v(clk) v(sleep) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) i(vvdd) v(xdut.xcol0.sense) v(xdut.xcol0.dlat_b) v(xdut.xcol15.sense) v(xdut.xcol15.dlat_b)
+.tran 5n 2000n 0 5n uic
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata macro.txt v(clk) v(sleep) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) i(vvdd)
+wrdata macro.txt v(clk) v(sleep) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) i(vvdd) v(xdut.xcol0.sense) v(xdut.xcol0.dlat_b) v(xdut.xcol15.sense) v(xdut.xcol15.dlat_b)
 rusage all
 .endc
 

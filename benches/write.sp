@@ -71,7 +71,9 @@ x15 wbl rbl wwl_idle rwl fcs1 fcs2 q15 qb15 vdd 0 hoiram_bitcell
 
 .csparam half={vdd/2} rise1={rise1} judge1={judge1} rise0={rise0} judge0={judge0}
 .save v(wwl0) v(q0) v(qb0)
-.tran 10p {stop} 0 20p
+* Gear with 100 ps steps gave the 20 ps figure within 1.3 % (doc/notes/integration.rst)
+.option method=gear
+.tran 10p {stop} 0 100p
 
 * A write that never crosses, or crosses and flips back, is given the whole
 * window from the wordline to the judging time, so the figure always exists.

@@ -1,6 +1,6 @@
 * hoiram_header
 
-.subckt hoiram_header hdr_off iso rail_good iso_row run_col out_open_b dq_open dq_open_b vdd vddp vss
+.subckt hoiram_header hdr_off iso rail_good in_iso iso_row run_col out_open_b dq_open dq_open_b vdd vddp vss
 
 * header
 * L = 0.18 because L = 0.15 leaks about 250 times more at ff_hot. W sets about 30 mV at 1 mA at sf_cold.
@@ -45,6 +45,11 @@ XMclr_na good det_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 XMclr_nb good good_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMgood_p rail_good good_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMgood_n rail_good good_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* input isolation, high while the rail is not good
+* drives 25 NOR inputs and the line across the array
+XMin_iso_p in_iso rail_good vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMin_iso_n in_iso rail_good vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * iso delay line
 * long NMOS set both edges, so the delay spreads less over corners than with the slow cold PMOS

@@ -8,7 +8,13 @@ cases P1 to P4. The changes that followed from P1 to P4, and the three-clock
 column timing, were then reviewed against the specification, the locked limits
 and the changed plan alone, which gave findings C1 to C7. That review ran while
 the first cut of the sequencer and header block was being drawn, not before
-it, and its findings were checked against that cut afterwards. Each entry names
+it, and its findings were checked against that cut afterwards. The first
+landing was then read and partly rerun, which gave L1 to L5, and the plan for
+the drawn column, the model and the flow was reviewed, which gave N1 to N5.
+The input isolation that fixes L1 changes the architecture, so it was given
+to one more reviewer with only the specification, the lock and the changed
+plan, before it was built into the control block, the row decoder and the
+header. That review gave D1 to D4. Each entry names
 the test or run that covers it, or says that it is pending. Figures name their
 run.
 
@@ -195,8 +201,14 @@ Findings on the changed plan
        always-on output path of that device takes most of the power-down
        margin.
      - degrades margin
-     - Every PMOS on VDD outside the cell is pfet_01v8_hvt. The powerdown
-       bench reads 0x0000 last before sleep, the leakage-worst DOUT state.
+     - Always-on PMOS outside the cell are pfet_01v8 with L of 0.18 um or
+       more, which leaks about 0.37 nA/um at ff_hot. pfet_01v8_hvt is used
+       only where one device alone holds off a path in power-down: the
+       series devices of the row drivers, two inverters of the rail-good
+       detector, and the top device of each input isolation gate. An earlier
+       version of this entry said that every such PMOS is hvt, which the
+       netlists never were. The powerdown bench holds 0x0FF0 on DOUT, so both
+       output states leak.
      - powerdown bench, idd_ua at ff_hot.
    * - C5
      - If rail-good is not yet high at the first edge after t_WS, that edge is
@@ -218,3 +230,152 @@ Findings on the changed plan
      - The datasheet states that the clock completes the sleep cycle and
        stops low.
      - The datasheet is pending.
+
+Findings on the first landing
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - L1
+     - With the header off, the enables of the VDDP input latches sit near
+       0 V, so a high pin powers VDDP through the latch's input and feedback
+       PMOS (0.905 V after 3 us at ff_hot with SLEEP alone high). idd_ua
+       counted VDD only.
+     - blocks a binding row
+     - Every pin into the gated periphery passes a NOR with in_iso on VDD
+       (plan change "Inputs isolated while the rail is not good"). idd_ua
+       counts VDD and every input source held high.
+     - powerdown bench with every data and control pin high, then low, and
+       the early-edge bench from VDDP at 0 V.
+   * - L2
+     - The slow corners read only alternating words, and DOUT held 0x0000
+       through power-down.
+     - degrades margin
+     - pattern reads 0xFFFF and then 0x0000 at every corner. DOUT holds
+       0x0FF0 through power-down.
+     - pattern and powerdown at every corner.
+   * - L3
+     - Access time moved by 6 % with the integration settings, and
+       trapezoidal integration rang on the latch and sense nodes.
+     - degrades margin
+     - Gear integration with a truncation tolerance of 4 and a 5 ns step
+       limit in the macro decks (doc/notes/integration.rst).
+     - pattern at ss_cold against its 0.1 ns copy.
+   * - L4
+     - One CI run spent about 13,000 CPU seconds, about 110 minutes on two
+       cores.
+     - blocks the CI aim
+     - Fewer macro edges, a cheaper step limit in the cell benches, and
+       parallel runs set from the machine in CI.
+     - The README's run-time table and the CPU total of the CI run.
+   * - L5
+     - The fixed delay chain sets most of the access at the slow corners
+       (8 ns from the clock to RWL at sf_cold).
+     - minor
+     - None yet. No limit needs it, and a wordline timed from a replica FCS2
+       line is the first lever on the stretch row.
+     - pattern access_ns at every corner.
+
+Findings on the plan for the drawn column, the model and the flow
+-----------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - N1
+     - Inputs held at 0 by iso would make the edge that releases iso idle,
+       so the first read after wake lands about 150 ns after the request.
+     - blocks a binding row
+     - The inputs are released by rail-good, which rises inside t_WS, and
+       iso keeps only the clamps.
+     - powerdown wake_ns and errors at every corner.
+   * - N2
+     - A planted fault in the column's schematic alone changes nothing that
+       is simulated once the column has its layout key, and mild slips fail
+       no row.
+     - minor
+     - The circuit fault goes in the header, which stays schematic, and was
+       shown to fail header_states with signoff sim at tt (2 errors). The
+       layout fault patches the bitcell script and is caught by LVS.
+     - The faults check of both configurations.
+   * - N3
+     - The additions bring about 3,300 CPU seconds, and step size alone
+       recovers about as much.
+     - blocks the CI aim
+     - The coverage bench runs at ff_hot only, and the march takes its
+       address-in-data pass and masked write at tt. The early-edge bench is
+       18 cycles long. Both pin states share one power-down deck. The faults
+       rerun short rows.
+     - The README's run-time table and the CPU total of the CI run.
+   * - N4
+     - A command bench gets mismatch only on a row with samples, so the
+       model's sigma would be 0.
+     - degrades margin
+     - The model predicts access only in CI. The margins come from a make
+       target with 40 samples.
+     - Pending with the model.
+   * - N5
+     - The extracted capacitors miss the read ports' junctions, which hold
+       most of the read bitline's capacitance.
+     - degrades margin
+     - C_RBL is to be taken from a simulation of the extracted column.
+     - Pending with the model.
+
+Findings on the input isolation
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - D1
+     - Driving every input low in power-down also drives SLEEP and RST_N low,
+       which wakes or resets the macro, so the second current window
+       measures an awake periphery. CLK held high breaks the rule that the
+       clock stops low.
+     - blocks a binding row
+     - Only EN, WE, A, BE and DIN go high and then low. SLEEP and RST_N stay
+       high and CLK stays low for the whole 10 us.
+     - powerdown bench, idd_high_ua and idd_low_ua at ff_hot.
+   * - D2
+     - A release signal three inverters behind in_iso lags the slowest NOR
+       release by -0.14 ns at ss_cold and -0.44 ns at sf_cold, so an early
+       edge can see the inputs released while a far address or data bit
+       still reads its isolated 1.
+     - degrades margin
+     - in_ok comes from a replica isolation NOR followed by four inverters
+       of L = 1 um, and both the control block and the sequencer sample it.
+     - The early-edge bench, whose early edge carries a write. The sweep of
+       that edge across the in_ok rise is not run and stays pending.
+   * - D3
+     - With pins low, the 25 NOR gates leak 0.43 uA at ff_hot through their
+       in_iso PMOS, which no budget line carries.
+     - degrades margin
+     - The in_iso PMOS of each NOR is pfet_01v8_hvt.
+     - powerdown bench, idd_low_ua at ff_hot.
+   * - D4
+     - An idle early edge stays idle whether or not the backstop works, and
+       DOUT preloaded with the first word read hides a dropped read.
+     - minor
+     - The early edge carries a write of inverted data to word 5, which must
+       either be dropped or written whole. DOUT starts latched at the
+       inverse of the first word read.
+     - The early-edge bench at sf_cold and ff_hot.

@@ -67,3 +67,60 @@ Power-down keeps the array
 
 The powerdown bench prints ``errors``, the wrong bits over all 16 words read
 after wake, with a project row of maximum 0 at every corner.
+
+Inputs isolated while the rail is not good
+------------------------------------------
+
+With the header off, the enables of the VDDP input latches sit near 0 V, so a
+high pin reached VDDP through the latch's input PMOS and its feedback PMOS.
+Every pin that enters the gated periphery now passes first through a NOR gate
+on VDD, whose second input is ``in_iso``:
+
+========================  ==========================  ===============
+Pins                      Gate, on VDD                Placed in
+========================  ==========================  ===============
+EN, WE, BE[1:0], SLEEP    ``NOR(pin, in_iso)``        hoiram_control
+A[3:0]                    ``NOR(pin, in_iso)``        hoiram_rowdec
+DIN[k]                    ``NOR(pin, in_iso)``        hoiram_column
+========================  ==========================  ===============
+
+The pin sees only the two gates of its NOR. While ``in_iso`` is 1 the NOR
+drives 0 into the VDDP latch, so no latch input sits above the collapsed
+rail. The latches store the inverted pin, and the next stage takes the other
+latch output, so the logic is unchanged. An isolated input reads as a 1 on
+every pin, so the control block sees SLEEP = 1 and starts no access.
+
+``in_iso`` is formed in the header block from rail-good, on VDD:
+``in_iso = NOT rail_good``, buffered to drive 25 NOR inputs and the wire across
+the macro. Rail-good is cleared while the header is off and rises within
+30 ns of SLEEP falling (project row header_rail_good), so the inputs are
+released inside t_WS = 40 ns. They are not released on iso, because iso falls
+only after the edge that samples SLEEP = 0, and the input latches close on that
+same edge, which would turn the first access after wake into an idle cycle.
+
+The control block latched rail-good directly before this change. It now
+latches ``in_ok``, which is ``NOT in_iso`` taken at the far end of the
+``in_iso`` line through three inverters, so an edge that sees rail-good in
+the control block also sees every input released for at least those stages'
+delay. An edge that comes earlier stays idle, as before.
+
+CLK and RST_N need no gate, because CLK enters the periphery only at the gate
+of the clock buffer and RST_N reaches only the sequencer on VDD.
+
+Power-down current and the pins
+-------------------------------
+
+``powerdown.idd_ua`` is the mean current of VDD plus every input source over
+a window late in the power-down, after the rail has decayed. The power-down
+holds every input high for the first half and low for the second, in one
+deck, and idd_ua is the larger of the two windows' currents. The word held on
+DOUT through power-down has ones in it, so a held 1 that decays is counted.
+
+Wake from a discharged rail
+---------------------------
+
+The early-edge bench starts in OFF with VDDP and every periphery node at 0 V,
+the pattern stored in the array and DOUT, and the clock running. SLEEP falls
+10 ns before an idle edge, the first access comes one cycle later, and every
+word is read. It prints its errors (project row, 0 at every corner it runs)
+and its wake time.

@@ -16,8 +16,11 @@ EDGE = 200e-12
 FIRST_EDGE = 100e-9
 SETTLE = 40e-9  # t_WS: SLEEP falls this long before the first edge after power-down
 DOWN = 10e-6
+MAX_STEP = "5n"
+POWERDOWN_STEP = "1n"
 WORDS = 16
 BITS = 16
+COLUMNS = 16
 
 CHECKERBOARD = [0x5555 if word % 2 == 0 else 0xAAAA for word in range(WORDS)]
 INVERSE = [data ^ 0xFFFF for data in CHECKERBOARD]
@@ -71,15 +74,18 @@ def initial_array(words):
     return lines
 
 
-def deck(title, stimulus, stop, stored, step="1n", extra=()):
+def deck(title, stimulus, stop, stored, step=MAX_STEP, extra=(), initial=()):
     saved = " ".join(["v(clk)", "v(sleep)", *[f"v(dout{k})" for k in range(BITS)], "i(vvdd)", *extra])
     lines = [title, "", ".include ../cells/hoiram.spice", "", "* supply", "Vvdd vdd 0 {vdd}", "",
              "* macro", f"Xdut {' '.join(PINS)} hoiram", "", "* inputs through 1 kOhm with 200 ps edges"]
     lines += stimulus.sources()
     lines += ["", "* output loads"] + [f"Cdout{k} dout{k} 0 20f" for k in range(BITS)] + ["Cready ready 0 20f"]
-    lines += ["", "* stored pattern"] + initial_array(stored)
+    lines += ["", "* stored pattern"] + initial_array(stored) + list(initial)
     # Start from the stored pattern without an operating point: with 512 held nodes it took minutes and never closed
-    lines += ["", ".option klu", f".save {saved}", f".tran {step} {stop * 1e9:.6g}n uic", "", ".control", "set wr_singlescale",
+    # Gear integration, because trapezoidal rang on the latch and sense nodes. With trtol = 4 the access
+    # time came within 0.9 % of a 0.1 ns run (doc/notes/integration.rst).
+    lines += ["", ".option klu method=gear trtol=4", f".save {saved}", f".tran {step} {stop * 1e9:.6g}n 0 {step} uic", "",
+              ".control", "set wr_singlescale",
               "set wr_vecnames", "run", f"wrdata macro.txt {saved}", "rusage all", ".endc", "", ".end", ""]
     return "\n".join(lines)
 
@@ -137,20 +143,35 @@ def write_each_read_previous(patterns, contents):
     return accesses
 
 
+def address_in_data():
+    return [word * 0x1111 for word in range(WORDS)]
+
+
 def march():
-    """Checkerboard, then its inverse, each word written and the previous one read."""
-    accesses = write_each_read_previous((CHECKERBOARD, INVERSE), list(INVERSE))
+    """Checkerboard, then its inverse, each word written and the previous one read; power over these.
+    Then address in data and a masked write, the typical-corner pass of the coverage bench."""
+    contents = list(INVERSE)
+    accesses = write_each_read_previous((CHECKERBOARD, INVERSE), contents)
+    checkerboard = len(accesses)
+    accesses += write_each_read_previous((address_in_data(),), contents)
+    accesses.append(write(5, 0x0000, bytes_=1))
+    contents[5] &= 0xFF00
+    accesses.append(read(5, contents[5]))
     stimulus, edges, reads = program(accesses)
     stop = edges[-1] + PERIOD
-    schedule = {"reads": reads, "power": [edges[1], edges[-1] + PERIOD]}
+    schedule = {"reads": reads, "power": [edges[1], edges[checkerboard] + PERIOD]}
     return deck("Hoiram march at 10 MHz", stimulus, stop, INVERSE), schedule
 
 
 def pattern():
-    """Both values written and read in every column, in words 0, 15, 5 and 10."""
+    """Both values written and read in every column, in words 0, 15, 5 and 10, then 0xFFFF and 0x0000 read."""
     steps = [(0, 0xAAAA), (0, None), (15, 0x5555), (15, None), (5, 0x5555), (0, None), (10, 0xAAAA), (5, None),
-             (0, 0x5555), (10, None), (15, 0xAAAA), (0, None), (5, 0xAAAA), (15, None), (10, 0x5555), (10, None)]
-    contents, accesses = list(CHECKERBOARD), []
+             (0, 0x5555), (10, None), (15, 0xAAAA), (0, None), (5, 0xAAAA), (15, None), (10, 0x5555), (10, None),
+             (3, None), (12, None)]
+    contents = list(CHECKERBOARD)
+    # Every read bitline discharges at once through the header, then every output falls
+    contents[3], contents[12] = 0xFFFF, 0x0000
+    stored, accesses = list(contents), []
     for address, data in steps:
         if data is None:
             accesses.append(read(address, contents[address]))
@@ -159,46 +180,100 @@ def pattern():
             contents[address] = data
     stimulus, edges, reads = program(accesses)
     stop = edges[-1] + PERIOD
-    return deck("Hoiram pattern at 10 MHz", stimulus, stop, CHECKERBOARD), {"reads": reads}
+    # Keep the sense and latch nodes of the drawn column and a schematic one, to look for ringing
+    probes = [f"v(xdut.xcol{k}.{node})" for k in (0, COLUMNS - 1) for node in ("sense", "dlat_b")]
+    return deck("Hoiram pattern at 10 MHz", stimulus, stop, stored, extra=probes), {"reads": reads}
+
+
+def held_output(word):
+    """.ic lines that leave DOUT latched at word."""
+    lines = []
+    for bit in range(BITS):
+        one = word >> bit & 1
+        column = f"xdut.xcol{bit}"
+        lines.append(f".ic v({column}.dlat_m)={{{one}*vdd}} v({column}.dlat_f)={{{one}*vdd}} "
+                     f"v({column}.dlat_b)={{{1 - one}*vdd}} v(dout{bit})={{{one}*vdd}}")
+    return lines
+
+
+def asleep_state():
+    """.ic lines for the OFF state: the sequencer's flip-flops, the header gate and the always-on clamps.
+
+    The flip-flop nets are those of the synthesised netlist and the kit's cells. A net that is not there
+    only draws a warning, so the power-down measure also checks that VDDP starts near 0 V.
+    """
+    flops = {"x5_dfstp_1": {"a_381_47#": 0, "a_476_47#": 0, "a_652_21#": 1, "a_1032_413#": 1, "a_1182_261#": 0,
+                            "a_1602_47#": 0},
+             "x4_dfrtp_1": {"a_448_47#": 0, "a_543_47#": 0, "a_761_289#": 1, "a_1108_47#": 1, "a_1283_21#": 0},
+             "x3_dfrtn_1": {"a_448_47#": 0, "a_543_47#": 0, "a_761_289#": 1, "a_1108_47#": 1, "a_1283_21#": 0}}
+    lines = []
+    for flop, nets in flops.items():
+        lines.append(".ic " + " ".join(f"v(xdut.xsequencer.{flop}.{net})={{{level}*vdd}}" for net, level in nets.items()))
+    # The supply and the rail too: uic takes junction charges from these, and left at 0 V the header's
+    # well junctions kicked VDDP to 0.8 V at the first step
+    levels = {"vdd": 1, "xdut.vddp": 0, "xdut.iso": 1, "xdut.hdr_off": 1, "xdut.xheader.hdr_on": 0,
+              "xdut.xheader.hdr_gate": 1, "xdut.xheader.det_off": 1, "xdut.xheader.good": 0,
+              "xdut.xheader.good_b": 1, "xdut.xheader.iso_delayed": 1, "xdut.iso_row": 1, "xdut.run_col": 0,
+              "xdut.dq_open": 0, "xdut.dq_open_b": 1, "xdut.rail_good": 0, "xdut.in_iso": 1}
+    lines.append(".ic " + " ".join(f"v({net})={{{level}*vdd}}" for net, level in levels.items()))
+    return lines
 
 
 def powerdown():
-    """Read 0x0000, sleep on a write of changed data, 10 us off with the clock stopped, wake, read every word."""
+    """Read a word, sleep on a write of changed data, 10 us off with every pin high then low, wake, read every word."""
     stored = list(CHECKERBOARD)
     stimulus = reset_stimulus()
     active = [FIRST_EDGE + PERIOD * n for n in range(4)]
     stimulus.clock(active)
-    stored[3] = 0x0000
-    for edge, access in zip(active[1:], (write(3, 0x0000), read(3, 0x0000), write(3, 0xFFFF) | {"sleep": 1})):
+    held = 0x0FF0
+    stored[3] = held
+    for edge, access in zip(active[1:], (write(3, held), read(3, held), write(3, held ^ 0xFFFF) | {"sleep": 1})):
         stimulus.cycle(edge - PERIOD + HIGH, access)
     asleep = active[-1] + HIGH
     wake = asleep + DOWN
+    middle = asleep + DOWN / 2
+
+    # Drive every data and control pin high, then low. SLEEP and RST_N stay high and CLK stays low,
+    # or the macro would wake or reset.
+    pins = [pin for pin in DRIVEN if pin not in ("sleep", "rst_n", "clk")]
+    stimulus.set(asleep + 100e-9, **{pin: 1 for pin in pins})
+    stimulus.set(middle, **{pin: 0 for pin in pins})
     edges = [wake + SETTLE + PERIOD * n for n in range(WORDS)]
     stimulus.clock(edges)
     reads = read_every_word(stimulus, edges, stored, wake)
     stop = edges[-1] + PERIOD
-    schedule = {"reads": reads, "held": [{"time": asleep + 1e-6, "word": 0}, {"time": wake - 10e-9, "word": 0}],
-                "sleep_current": [wake - 2e-6, wake], "wake": wake}
-    return deck("Hoiram power-down and wake", stimulus, stop, CHECKERBOARD, step="2n", extra=["v(xdut.vddp)"]), schedule
+    windows = [{"name": "high", "from": middle - 2e-6, "to": middle, "high": [*pins, "sleep", "rst_n"]},
+               {"name": "low", "from": wake - 2e-6, "to": wake, "high": ["sleep", "rst_n"]}]
+    schedule = {"reads": reads, "held": [{"time": asleep + 1e-6, "word": held}, {"time": wake - 10e-9, "word": held}],
+                "sleep_current": windows, "wake": wake}
+    extra = ["v(xdut.vddp)", *(f"i(v{pin})" for pin in DRIVEN)]
+    return deck("Hoiram power-down and wake", stimulus, stop, stored, step=POWERDOWN_STEP, extra=extra), schedule
 
 
 def powerdown_early():
-    """10 us asleep with the clock running, SLEEP released 10 ns before an idle edge, then a write and every word read."""
+    """From OFF with the periphery at 0 V and the clock running, SLEEP falls 10 ns before an edge that
+    carries a write: the rail-good backstop must make it idle or let it write whole. The next edge writes,
+    then every word is read, and DOUT starts latched at the inverse of the first word read."""
     stored = list(CHECKERBOARD)
-    stimulus = reset_stimulus()
-    asleep = int(DOWN / PERIOD)
-    edges = [FIRST_EDGE + PERIOD * n for n in range(asleep + 2 + 1 + WORDS)]
+    stimulus = Stimulus({pin: 0 for pin in DRIVEN} | {"be0": 1, "be1": 1, "sleep": 1, "rst_n": 1})
+    edges = [FIRST_EDGE + PERIOD * n for n in range(2 + WORDS)]
     stimulus.clock(edges)
-    stimulus.cycle(edges[1] - PERIOD + HIGH, {"sleep": 1})
-    idle = asleep + 1
-    stimulus.set(edges[idle] - 10e-9, sleep=0)
-    stimulus.cycle(edges[idle + 1] - PERIOD + HIGH, write(3, stored[3] ^ 0xFFFF))
+    wake = edges[0] - 10e-9
+    stimulus.cycle(edges[0] - PERIOD + HIGH, write(5, stored[5] ^ 0xFFFF) | {"sleep": 1})
+    stimulus.set(wake, sleep=0)
+    stimulus.cycle(edges[0] + HIGH, write(3, stored[3] ^ 0xFFFF))
+    early = {5: [stored[5], stored[5] ^ 0xFFFF]}
     stored[3] ^= 0xFFFF
-    first = idle + 2
-    reads = read_every_word(stimulus, edges[first:], stored, edges[first] - PERIOD + HIGH)
+    reads = read_every_word(stimulus, edges[2:], stored, edges[1] + HIGH)
+    for word, either in early.items():
+        reads[word]["either"] = either
+    held = stored[0] ^ 0xFFFF
     stop = edges[-1] + PERIOD
-    title = "Hoiram early wake edge after power-down"
-    return deck(title, stimulus, stop, CHECKERBOARD, step="2n", extra=["v(xdut.vddp)"]), {"reads": reads}
+    schedule = {"reads": reads, "held": [{"time": wake, "word": held}], "wake": wake, "rail_start": [wake, 0.1]}
+    title = "Hoiram early wake edge from a discharged rail"
+    initial = ["", "* OFF, periphery at 0 V, DOUT holding the inverse of the first word read"]
+    initial += asleep_state() + held_output(held)
+    return deck(title, stimulus, stop, CHECKERBOARD, extra=["v(xdut.vddp)"], initial=initial), schedule
 
 
 def coverage():
@@ -207,7 +282,7 @@ def coverage():
     contents[6] = 0x0000
     stored = list(contents)
     accesses = [read(6, 0x0000), read(7, 0xFFFF)]
-    in_data = [word * 0x1111 for word in range(WORDS)]
+    in_data = address_in_data()
     accesses += write_each_read_previous((in_data, [data ^ 0xFFFF for data in in_data]), contents)
     accesses.append(write(5, 0x0000, bytes_=1))
     contents[5] &= 0xFF00

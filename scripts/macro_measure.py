@@ -3,7 +3,8 @@
 
 Checks the DOUT waveforms of a macro bench against its read schedule, and
 prints errors, access_ns and, where the schedule asks, power_uw, idd_ua and
-wake_ns. Usage: macro_measure.py SCHEDULE.json [WAVEFORMS] (default
+wake_ns. idd_ua is the larger of the power-down windows' currents, each
+counting VDD and the input sources that the window holds high. Usage: macro_measure.py SCHEDULE.json [WAVEFORMS] (default
 $SIGNOFF_DIR/macro.txt); the supply is $SIGNOFF_VDD.
 """
 
@@ -74,18 +75,21 @@ def clock_edge(table, nominal, vdd):
 
 
 def check_read(table, read, vdd):
-    """(wrong bits, access time) of one read. Access is to each bit's last crossing toward its final value."""
+    """(wrong bits, access time) of one read. Access is to each bit's last crossing toward its final value.
+
+    A read may list "either" words, when an early access may or may not have written: the sampled word
+    is then judged against the nearest of them, so a word written in part still counts its wrong bits.
+    """
     time = table["time"]
     edge = clock_edge(table, read["edge"], vdd)
     sample = read["until"] - SAMPLE_BEFORE
-    wrong, access = 0, 0.0
-    for bit in range(BITS):
-        volts = trace(table, f"v(dout{bit})")
-        want = read["word"] >> bit & 1
-        if (level_at(time, volts, sample) > vdd / 2) != bool(want):
-            wrong += 1
-            continue
-        last = crossings(time, volts, vdd / 2, edge, sample)
+    levels = [level_at(time, trace(table, f"v(dout{bit})"), sample) > vdd / 2 for bit in range(BITS)]
+    nearest = min(read.get("either", [read["word"]]),
+                  key=lambda word: sum(level != bool(word >> bit & 1) for bit, level in enumerate(levels)))
+    right = [level == bool(nearest >> bit & 1) for bit, level in enumerate(levels)]
+    wrong, access = right.count(False), 0.0
+    for bit in (bit for bit in range(BITS) if right[bit]):
+        last = crossings(time, trace(table, f"v(dout{bit})"), vdd / 2, edge, sample)
         if last:
             access = max(access, last[-1] - edge)
     return wrong, access
@@ -99,6 +103,12 @@ def average(table, name, start, stop):
     points = np.concatenate(([start], time[inside], [stop]))
     samples = np.interp(points, time, values)
     return float(INTEGRATE(samples, points) / (stop - start))
+
+
+def supply_current(table, window):
+    """Mean current in uA drawn from VDD and from every input source held high in the window."""
+    sources = ["vvdd", *(f"v{pin}" for pin in window["high"])]
+    return -sum(average(table, f"i({source})", window["from"], window["to"]) for source in sources) * 1e6
 
 
 def check_held(table, held, vdd):
@@ -118,7 +128,17 @@ def measure(schedule, table, vdd):
     if "power" in schedule:
         figures["power_uw"] = -vdd * average(table, "i(vvdd)", *schedule["power"]) * 1e6
     if "sleep_current" in schedule:
-        figures["idd_ua"] = -average(table, "i(vvdd)", *schedule["sleep_current"]) * 1e6
+        windows = {window["name"]: supply_current(table, window) for window in schedule["sleep_current"]}
+        if not windows:
+            raise MeasureError("the schedule has no power-down window")
+        figures["idd_ua"] = max(windows.values())
+        figures |= {f"idd_{name}_ua": current for name, current in windows.items()}
+    if "rail_start" in schedule:
+        when, limit = schedule["rail_start"]
+        start = level_at(table["time"], trace(table, "v(xdut.vddp)"), when)
+        if start > limit:
+            raise MeasureError(f"VDDP is at {start:.3f} V at {when * 1e9:.1f} ns, not discharged below {limit} V")
+        figures["vddp_start_mv"] = start * 1e3
     if "wake" in schedule:
         falls = crossings(table["time"], trace(table, "v(sleep)"), vdd / 2, schedule["wake"] - 2e-9, schedule["wake"] + 2e-9, "fall")
         if not falls:

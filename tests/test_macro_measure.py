@@ -91,6 +91,19 @@ def test_wrong_bits_are_counted():
     assert macro_measure.measure(schedule, table(dout, [100e-9]), VDD)["errors"] == 2
 
 
+def test_either_word_is_judged_against_the_nearest():
+    print("0x00FF read where 0x00FF or 0xFF00 may stand passes; 0x0F0F fails with 8 wrong bits either way")
+
+    def dout(word):
+        return lambda bit, time: ramp(time, 102e-9, 1, False, bool(word >> bit & 1))
+
+    for order in ([0x00FF, 0xFF00], [0xFF00, 0x00FF]):
+        schedule = {"reads": [{"edge": 100e-9, "until": 200e-9, "word": order[0], "either": order}]}
+        assert macro_measure.measure(schedule, table(dout(0x00FF), [100e-9]), VDD)["errors"] == 0
+        assert macro_measure.measure(schedule, table(dout(0x0F0F), [100e-9]), VDD)["errors"] == 8
+        assert macro_measure.measure(schedule, table(dout(0x01FF), [100e-9]), VDD)["errors"] == 1
+
+
 def test_edge_reference_is_the_rising_clock():
     print("a clock that only falls near the read edge is refused")
 
@@ -109,11 +122,40 @@ def test_power_current_and_wake():
         return ramp(time, 104e-9, 1, False, True)
 
     schedule = {"reads": [{"edge": 100e-9, "until": 200e-9, "word": 0xFFFF}], "power": [0, 400e-9],
-                "sleep_current": [10e-9, 50e-9], "wake": 60e-9}
+                "sleep_current": [{"name": "low", "from": 10e-9, "to": 50e-9, "high": []}], "wake": 60e-9}
     figures = macro_measure.measure(schedule, table(dout, [100e-9], sleep_fall=60e-9), VDD)
     assert figures["power_uw"] == pytest.approx(12.0, rel=0.01)
     assert figures["idd_ua"] == pytest.approx(10.0, rel=0.01)
     assert figures["wake_ns"] == pytest.approx(44.1, abs=0.1)
+
+
+def test_sleep_current_counts_high_pins_and_takes_the_larger_window():
+    print("VDD gives 1 uA throughout; EN gives 3 uA, then sinks 0.5 uA while low")
+    data = table(lambda bit, time: np.zeros_like(time), [], current=-1e-6)
+    time = data["time"]
+    data["i(ven)"] = np.where(time < 200e-9, -3e-6, 0.5e-6)
+    data["i(vwe)"] = np.full_like(time, -2e-6)
+    high = {"name": "high", "from": 50e-9, "to": 150e-9, "high": ["en"]}
+    low = {"name": "low", "from": 250e-9, "to": 350e-9, "high": []}
+    for windows in ([high, low], [low, high]):
+        figures = macro_measure.measure({"reads": [], "held": [{"time": 10e-9, "word": 0}], "sleep_current": windows}, data, VDD)
+        assert figures["idd_ua"] == pytest.approx(4.0, rel=0.01)
+        assert figures["idd_high_ua"] == pytest.approx(4.0, rel=0.01)
+        assert figures["idd_low_ua"] == pytest.approx(1.0, rel=0.01)
+    print("a window naming a source that was not saved is refused")
+    with pytest.raises(macro_measure.MeasureError):
+        macro_measure.measure({"reads": [], "held": [{"time": 10e-9, "word": 0}], "sleep_current": [high | {"high": ["a0"]}]}, data, VDD)
+
+
+def test_rail_must_start_discharged():
+    print("VDDP at 50 mV at the wake request passes a 0.1 V bound, at 0.3 V it is refused")
+    data = table(lambda bit, time: np.zeros_like(time), [])
+    schedule = {"reads": [], "held": [{"time": 10e-9, "word": 0}], "rail_start": [20e-9, 0.1]}
+    data["v(xdut.vddp)"] = np.full_like(data["time"], 0.05)
+    assert macro_measure.measure(schedule, data, VDD)["vddp_start_mv"] == pytest.approx(50, rel=0.01)
+    data["v(xdut.vddp)"] = np.where(data["time"] < 100e-9, 0.3, 0.0)
+    with pytest.raises(macro_measure.MeasureError):
+        macro_measure.measure(schedule, data, VDD)
 
 
 def test_failed_read_gives_a_failing_wake():

@@ -1,0 +1,76 @@
+Integration settings of the benches
+===================================
+
+Symptom
+-------
+
+The macro decks used trapezoidal integration with a 1 ns step limit. At
+ss_cold the pattern deck gave an access time that moved by 6 % with the
+integration settings, and at sf_cold the latch and sense nodes zig-zagged by
+20 to 40 mV on alternate time points for more than 15 ns after each edge.
+
+Cause
+-----
+
+Trapezoidal integration does not damp the fast poles of the latch and sense
+nodes, so it rings there. With the default truncation tolerance (trtol = 7),
+gear integration takes steps through the clock edges that are too long, and
+its access time is about 3 % above the fine-step figure whatever the step
+limit. The step limit itself matters little, because the clock edges, not the
+quiet stretches, set the step count.
+
+Runs
+----
+
+Each run is the pattern deck of the first landing (schematic column, reads of
+0x5555 and 0xAAAA) at ss_cold, run alone with `signoff sim` on one thread.
+The reference is gear integration with a 0.1 ns step limit.
+
+==================================  ==============  ===============  =========
+Settings                            access_ns       against the      CPU, s
+                                                    reference
+==================================  ==============  ===============  =========
+gear, 0.1 ns (reference)            11.979          0                794
+trapezoidal, 1 ns (first landing)   12.62           +5.4 %           195
+gear, 0.4 ns                        12.248          +2.2 %           349
+gear, 1 ns                          12.339          +3.0 %           272
+gear, 2 ns                          12.307          +2.7 %           263
+gear, 5 ns                          12.309          +2.8 %           251
+gear, 5 ns, trtol = 1               11.952          -0.2 %           469
+gear, 5 ns, trtol = 2               11.995          +0.1 %           382
+gear, 5 ns, trtol = 3               12.056          +0.6 %           368
+gear, 5 ns, trtol = 4               12.080          +0.8 %           326
+==================================  ==============  ===============  =========
+
+The cell benches were compared the same way, with their first-landing step of
+20 ps (write) and 50 ps (half-select) and the header's 20 ps as reference:
+
+=========================================  ===================  ======
+Bench, corner, settings                    Figure               CPU, s
+=========================================  ===================  ======
+write, ss_cold, 8 samples, trap 20 ps      time_ns 11.487       43
+write, gear 20 ps                          11.487               39
+write, gear 50 ps                          11.433 (-0.5 %)      18
+write, gear 100 ps                         11.333 (-1.3 %)      12
+write, gear 200 ps                         11.154 (-2.9 %)      10
+halfselect, ff_hot, 6 samples, trap 50 ps  column_mv 1274.8     93
+halfselect, gear 20 ps                     1273.3               105
+halfselect, gear 100 ps                    1275.2 (+0.15 %)     86
+header, sf_cold, trap 20 ps                rail_good_ns 14.789  70
+header, gear 200 ps                        14.841 (+0.35 %)     10
+header, gear 1 ns                          15.200 (+2.8 %)      5
+=========================================  ===================  ======
+
+At 200 ps the header's other timing figures (settle, iso delay, row lead and
+lag, clamp edges, latch enable) stayed within 1.3 % of the 20 ps run, and
+every state check gave the same result.
+
+Fix
+---
+
+- Macro decks: gear integration, trtol = 4, 5 ns step limit. The access time
+  is within 0.9 % of the reference, without ringing, for 15 % less CPU time
+  than trtol = 2.
+- write and halfselect: gear, 100 ps step limit. The half-select bench also
+  sweeps the trip points in 5 mV steps in place of 1 mV.
+- header: gear, 200 ps step limit.
