@@ -12,8 +12,9 @@ XM4 vqb q vss vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.5 ad=0.21 as=0.58 pd=0.2
 
 * Q side: M8 pull-up, M6 feedback cut, M5 pull-down
 XM8 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1 ps=1
-* M6 wide so that the stack holds Q low against M7 in a masked column
-XM6 q fcs1 vq vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.21 pd=2.58 ps=0.21
+* M6 wide so that the stack holds Q low against M7 in a masked column, and 0.35 um long
+* because its 16 gates on FCS1 set most of the write energy
+XM6 q fcs1 vq vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.35 ad=0.58 as=0.21 pd=2.58 ps=0.21
 * M5 short: its gate loads QB, which M4 must discharge during write 1
 XM5 vq qb vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.105 as=0.29 pd=0.21 ps=1.58
 

@@ -46,7 +46,7 @@ proc bitcell::draw {} {
     rect poly 2.71 0.37 3.08 0.64
     rect poly 3.07 0.42 3.75 0.92
     # M6, gate fcs1
-    rect poly 0.16 0.895 2.73 1.395
+    rect poly 0.16 1.045 2.73 1.395
     # M7, gate wwl
     rect poly 1.27 1.86 2.73 2.36
     rect poly 0.96 1.865 1.29 2.135

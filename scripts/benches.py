@@ -17,7 +17,6 @@ FIRST_EDGE = 100e-9
 SETTLE = 40e-9  # t_WS: SLEEP falls this long before the first edge after power-down
 DOWN = 10e-6
 MAX_STEP = "5n"
-POWERDOWN_STEP = "1n"
 WORDS = 16
 BITS = 16
 COLUMNS = 16
@@ -247,7 +246,7 @@ def powerdown():
     schedule = {"reads": reads, "held": [{"time": asleep + 1e-6, "word": held}, {"time": wake - 10e-9, "word": held}],
                 "sleep_current": windows, "wake": wake}
     extra = ["v(xdut.vddp)", *(f"i(v{pin})" for pin in DRIVEN)]
-    return deck("Hoiram power-down and wake", stimulus, stop, stored, step=POWERDOWN_STEP, extra=extra), schedule
+    return deck("Hoiram power-down and wake", stimulus, stop, stored, extra=extra), schedule
 
 
 def powerdown_early():

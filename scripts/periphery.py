@@ -163,13 +163,14 @@ def control():
     for pin in ("en", "we", "be0", "be1", "sleep"):
         block.isolation(pin, f"{pin}_n")
 
-    # Replica of the slowest input release, then long inverters that outlast the input latch and decoder.
-    # The sequencer samples in_ok too, so both leave isolation on the same edge.
+    # Replica of the slowest input release, then four 0.3 um inverters: about 5 ns at ss_cold beyond the
+    # release itself, which outlasts the input latch and the decoder. The sequencer samples in_ok too,
+    # so both leave isolation on the same edge.
     block.comment("input release, in_ok")
     block.isolation("vss", "release")
     previous = "release"
     for stage in range(1, 5):
-        block.inv(previous, f"release{stage}", wn=0.42, wp=0.84, l=1.0, supply="vdd")
+        block.inv(previous, f"release{stage}", wn=0.42, wp=0.84, l=0.3, supply="vdd")
         previous = f"release{stage}"
     block.inv(previous, "in_ok_b", wn=0.84, wp=1.68, supply="vdd")
     block.inv("in_ok_b", "in_ok", wn=0.84, wp=1.68, supply="vdd")

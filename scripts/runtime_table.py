@@ -3,7 +3,8 @@
 
 Reads ngspice's own usage lines (rusage all) from every run log of
 a sign-off folder and prints a Markdown table of CPU time and peak size for
-each bench. Usage: runtime_table.py [FOLDER] (default build/signoff/hoiram).
+each bench, with a total line. Usage: runtime_table.py [FOLDER] (default
+build/signoff/hoiram).
 """
 
 import re
@@ -27,8 +28,11 @@ def usage(text):
     return float(times[0]), float(sizes[0])
 
 
-def collect(folder):
-    """{bench: [(point, seconds, megabytes)]} for every run log under folder/spec."""
+def collect(folder, without=None):
+    """{bench: [(point, seconds, megabytes)]} for every run log under folder/spec.
+
+    Benches whose logs have no usage report go into the set without, when one is given.
+    """
     found = defaultdict(list)
     logs = sorted(Path(folder, "spec").glob("*/*/run.log"))
     if not logs:
@@ -37,6 +41,8 @@ def collect(folder):
         try:
             seconds, megabytes = usage(log.read_text(errors="replace"))
         except TableError:
+            if without is not None:
+                without.add(log.parent.parent.name)
             continue
         found[log.parent.parent.name].append((log.parent.name, seconds, megabytes))
     if not found:
@@ -49,12 +55,17 @@ def table(found):
     for bench, runs in sorted(found.items()):
         seconds = [run[1] for run in runs]
         lines.append(f"| {bench} | {len(runs)} | {max(seconds):.0f} | {sum(seconds):.0f} | {max(run[2] for run in runs):.0f} |")
+    runs = [run for bench in found.values() for run in bench]
+    lines.append(f"| total | {len(runs)} | | {sum(run[1] for run in runs):.0f} | {max(run[2] for run in runs):.0f} |")
     return "\n".join(lines)
 
 
 def main(argv):
     folder = argv[1] if len(argv) > 1 else "build/signoff/hoiram"
-    print(table(collect(folder)))
+    without = set()
+    print(table(collect(folder, without)))
+    if without:
+        print(f"\nNot in the table, because their logs have no usage report: {', '.join(sorted(without))}.")
 
 
 if __name__ == "__main__":

@@ -35,6 +35,20 @@ def test_largest_and_total_in_either_order(tmp_path):
         write_log(folder, "pattern", "ss_cold", order[1], 2600.0)
         text = runtime_table.table(runtime_table.collect(folder))
         assert "| pattern | 2 | 400 | 500 | 2600 |" in text
+        assert "| total | 2 | | 500 | 2600 |" in text
+
+
+def test_total_adds_benches_and_names_those_without_a_report(tmp_path):
+    print("march 300 s and pattern 120 s add to 420 s; snm has no report")
+    write_log(tmp_path, "march", "tt", 300.0, 2500.0)
+    write_log(tmp_path, "pattern", "tt", 120.0, 2400.0)
+    silent = tmp_path / "spec" / "snm" / "tt_sample_1" / "run.log"
+    silent.parent.mkdir(parents=True)
+    silent.write_text("no usage here\n")
+    without = set()
+    text = runtime_table.table(runtime_table.collect(tmp_path, without))
+    assert "| total | 2 | | 420 | 2500 |" in text
+    assert without == {"snm"}
 
 
 def test_missing_or_garbled_logs_fail(tmp_path):

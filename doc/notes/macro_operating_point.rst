@@ -12,3 +12,21 @@ the first 30 ns and the first clock edge is an idle cycle, so the periphery
 settles before the first access. A 300 ns copy then ran in 65 s and 2.4 GB.
 
 Runs: the pattern deck at tt, by hand, with and without ``uic`` and KLU.
+
+Starting in power-down from a discharged rail
+---------------------------------------------
+
+The early-edge bench starts in OFF with VDDP at 0 V, so it sets the
+sequencer's flip-flops, the header gate, the clamps and DOUT by ``.ic``
+as well. In its first run VDDP stood at 0.78 V at the first time point and
+the measure refused the run. With ``uic``, ngspice takes the junction and
+gate charges from the ``.ic`` voltages, and counts every node without one as
+0 V, the supply among them. The header's 1000 um of well junction between
+VDD and VDDP then held a charge that no longer fitted once VDD stood at its
+source's value, and it kicked VDDP up. The bench now also gives VDD its
+supply voltage and VDDP 0 V by ``.ic``, and VDDP stays below 16 mV until
+SLEEP falls. The measure still refuses a run whose VDDP is above 0.1 V at
+the wake request.
+
+Runs: the early-edge deck at sf_cold cut to 120 ns, by hand, with and
+without the two ``.ic`` entries.
