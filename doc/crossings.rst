@@ -189,12 +189,19 @@ existing runs without simulating with ``--report``.
 Results
 -------
 
-Every figure below comes from one invocation on 2026-12-25, from 12:02 to
-12:30 UTC, of ``python3 scripts/crossings.py --cores 6`` on the working
+Every figure below comes from one invocation on 2026-12-25, from 11:46 to
+12:15 UTC, of ``python3 scripts/crossings.py --cores 6`` on the working
 tree that was then committed with this document: M6 of the bitcell 0.35 um
 long, the release chain's inverters 0.3 um long, and the column drawn and
 extracted. The set ran beside two other single-core simulations on an
 eight-core machine. Each run folder keeps the netlists that it simulated.
+The fifteen schematic columns then carried wire loads of 10, 15, 16 and
+16 fF on WBL, RBL, FCS1 and FCS2 and 2.1 fF of each wordline per column,
+taken from the extraction before M6 was shortened. They were later set to
+the extraction with M6 0.35 um long (9.9, 14.5, 15.2 and 15.7 fF, and 2.0 fF
+of WWL and 2.2 fF of RWL per column); the crossings were not run again after
+that change, which lowers FCS1's load by 0.8 fF and changes the others by
+less than 0.5 fF.
 
 The resistor and capacitor corners change none of these figures. The
 write, halfselect, snm and header benches simulate schematics that contain no

@@ -47,8 +47,9 @@ Findings on the original plan
        plan's first assumption, so write 1 was sized at the easy skew.
      - degrades margin
      - Corners are tt, ss_cold, ff_hot, fs_cold and sf_cold as locked.
-     - The locked corners. The crossings outside CI are not run yet and are
-       listed in signoff/pending.
+     - The locked corners in CI. The twelve crossings were run outside CI
+       with the shortest bench of each block (doc/crossings.rst, run of
+       2026-12-25, every limit met).
    * - R3
      - Input latches reopen while column lines are still driven, so the next
        word's data reaches a row whose wordline is still falling.
@@ -86,7 +87,10 @@ Findings on the original plan
      - degrades margin
      - Rail-good gates the access enable, and now also the sequencer's exit
        from isolation (P1).
-     - The variant from VDDP at 0 V with an early edge is pending.
+     - powerdown_early bench at ff_hot and sf_cold (project row
+       powerdown_early): OFF with VDDP at 0 V, an early edge 10 ns after
+       SLEEP falls, then every word read. The sweep of that edge across
+       the rise of in_ok is pending (early_edge_sweep).
    * - R8
      - ISOLATE always moves to OFF, so a withdrawn sleep request drops two
        accesses.
@@ -139,7 +143,9 @@ Cases from the second reading
      - data loss at a legal input
      - The sequencer leaves OFF or ISOLATE only on an edge that samples
        SLEEP = 0 and rail-good = 1.
-     - The early-edge variant of the powerdown bench is pending.
+     - powerdown_early bench at ff_hot and sf_cold (project row
+       powerdown_early). The sweep of the early edge is pending
+       (early_edge_sweep).
    * - P2
      - DOUT decays and floats in power-down although the pin table says that
        it is held.
@@ -216,8 +222,8 @@ Findings on the changed plan
      - blocks a binding row
      - The header is sized so that rail-good rises well inside t_WS at
        sf_cold.
-     - powerdown bench, wake_ns at every corner. The run from VDDP at 0 V is
-       pending.
+     - powerdown bench, wake_ns at every corner, and the powerdown_early
+       bench from VDDP at 0 V (project row powerdown_early).
    * - C6
      - No transistor bench ran the one-edge entry or checked that DOUT holds.
      - minor

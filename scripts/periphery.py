@@ -101,9 +101,11 @@ class Block:
         return "\n".join(head + self.lines + ["", ".ends", ""])
 
 
-# Column wire loads of the drawn column's extraction, in fF, for the columns that stay schematic
-COLUMN_WIRES = {"wbl": 10, "rbl": 15, "fcs1": 16, "fcs2": 16}
-ROW_WIRE_PER_COLUMN = 2.1
+# Wire loads of the drawn column's extraction, in fF, for the columns that stay schematic: each net's
+# extracted capacitance to every other net, summed (sign-off extraction with M6 0.35 um long)
+COLUMN_WIRES = {"wbl": 9.9, "rbl": 14.5, "fcs1": 15.2, "fcs2": 15.7}
+# Each wordline's extracted capacitance in one column, in fF
+ROW_WIRES_PER_COLUMN = {"wwl": 2.0, "rwl": 2.2}
 
 
 def column_load():
@@ -265,7 +267,7 @@ def top():
         lines.append(f"Xcol{k} din{k} dout{k} in_iso lat_open lat_open_b pre_b rd_cut wr_en{byte} wr0_{byte} run_col "
                      f"dq_open dq_open_b {' '.join(rows)} vdd vddp vss {cell}")
     lines += ["", "* wordline wire loads over the schematic columns"]
-    lines += [f"C{net} {net} vss {ROW_WIRE_PER_COLUMN * (COLUMNS - 1):g}f" for net in rows]
+    lines += [f"C{net} {net} vss {ROW_WIRES_PER_COLUMN[net.rstrip('0123456789')] * (COLUMNS - 1):g}f" for net in rows]
     lines += ["", "* control wire loads across the array"]
     lines += [f"C{net} {net} vss 15f" for net in ("lat_open", "lat_open_b", "pre_b", "rd_cut", "wr_en0", "wr_en1",
                                                    "wr0_0", "wr0_1", "run_col", "iso_row", "dq_open", "dq_open_b",
