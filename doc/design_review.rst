@@ -367,8 +367,11 @@ Findings on the input isolation
        edge can see the inputs released while a far address or data bit
        still reads its isolated 1.
      - degrades margin
-     - in_ok comes from a replica isolation NOR followed by four inverters
-       of L = 1 um, and both the control block and the sequencer sample it.
+     - in_ok comes from a replica isolation NOR followed by four inverters,
+       and both the control block and the sequencer sample it. The
+       inverters were first 1 um long, which made in_ok so late at ss_cold
+       that the first read after wake was idle; they are 0.3 um long
+       (doc/notes/release_chain.rst).
      - The early-edge bench, whose early edge carries a write. The sweep of
        that edge across the in_ok rise is not run and stays pending.
    * - D3

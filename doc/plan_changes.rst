@@ -102,7 +102,10 @@ The control block latched rail-good directly before this change. It now
 latches ``in_ok``, which is ``NOT in_iso`` taken at the far end of the
 ``in_iso`` line through three inverters, so an edge that sees rail-good in
 the control block also sees every input released for at least those stages'
-delay. An edge that comes earlier stays idle, as before.
+delay. An edge that comes earlier stays idle, as before. As built after the
+review of this change (finding D2 of the design review), ``in_ok`` comes
+from a replica of the isolation NOR with its pin at 0 V, followed by four
+inverters 0.3 um long and two buffers, and the sequencer samples it too.
 
 CLK and RST_N need no gate, because CLK enters the periphery only at the gate
 of the clock buffer and RST_N reaches only the sequencer on VDD.

@@ -42,13 +42,14 @@ class Stimulus:
                 points += [(time, points[-1][1]), (time + EDGE, level)]
 
     def cycle(self, time, access):
-        """Inputs of one cycle, applied at time (the previous falling edge)."""
+        """Inputs of one cycle, centred on time (the previous falling edge), so that their edges share the
+        clock's break points"""
         levels = {"en": access.get("en", 0), "we": access.get("we", 0), "sleep": access.get("sleep", 0)}
         address, data, bytes_ = access.get("a", 0), access.get("din", 0), access.get("be", 3)
         levels |= {f"a{bit}": address >> bit & 1 for bit in range(4)}
         levels |= {f"din{bit}": data >> bit & 1 for bit in range(BITS)}
         levels |= {"be0": bytes_ & 1, "be1": bytes_ >> 1 & 1}
-        self.set(time, **levels)
+        self.set(time - EDGE / 2, **levels)
 
     def clock(self, edges):
         for edge in edges:

@@ -74,3 +74,30 @@ Fix
 - write and halfselect: gear, 100 ps step limit. The half-select bench also
   sweeps the trip points in 5 mV steps in place of 1 mV.
 - header: gear, 200 ps step limit.
+
+A longer step limit for the power-down deck
+-------------------------------------------
+
+The power-down deck idles for 10 us with the periphery off, and at a 5 ns
+step limit that stretch holds about 2,000 of its time points. A longer limit
+for that deck alone was tried with `signoff sim signoff/hoiram.toml powerdown`
+on the working tree of 2026-12-25 (extracted far column, M6 0.35 um long),
+against the 5 ns runs of the clean-clone CI run at commit 22573e9:
+
+==========  ==========  ==============================================  ==========
+Corner      Step limit  Figures                                         CPU, s
+==========  ==========  ==============================================  ==========
+ss_cold     5 ns        wake_ns 58.013, access 18.1115, idd 0.0057905   421
+ss_cold     10 ns       wake_ns 58.011, access 18.109, idd 0.0057855    380
+ss_cold     20 ns       wake_ns 58.010, access 18.108, idd 0.0057863    334
+ff_hot      5 ns        wake_ns 43.857, idd 0.0854673                   348
+ff_hot      10 ns       not finished, stopped after 505 s               > 505
+ff_hot      20 ns       not finished, stopped after 1,497 s             > 1,497
+==========  ==========  ==============================================  ==========
+
+At ss_cold the figures agree within 0.1 % and the longer limit saves up to
+a fifth of the CPU time, but at ff_hot the same decks ran longer than the
+5 ns one by a factor of more than 1.4 (10 ns) and 4 (20 ns) and were stopped.
+Their logs print nothing before the end of the run, so where the time went
+was not found. The power-down deck keeps the 5 ns limit of the other macro
+decks.
