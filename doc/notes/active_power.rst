@@ -47,7 +47,10 @@ gate.
 
 The march at tt with the new M6 (``signoff sim signoff/hoiram.toml march
 --corner tt`` on the working tree of 2026-12-25, extracted far column) gave
-``power_uw`` = 29.90 uW and errors 0. The row is met, but by only 0.1 uW:
+``power_uw`` = 29.90 uW and errors 0. With the schematic columns' wire loads
+then set to the extraction with the shorter M6 (FCS1 15.2 fF in place of
+16 fF) and the inputs centred on the clock edge, the clean-clone CI run at
+commit 9d30337 gave 29.76 uW. The row is met, but by only 0.24 uW:
 any later addition to the periphery's switched capacitance, or a second
 drawn column with more wire, must be weighed against it. The next step, if
 one is needed, is the width of M6 (2.0 um), which the hold SNM at sf_cold

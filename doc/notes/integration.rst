@@ -101,3 +101,30 @@ a fifth of the CPU time, but at ff_hot the same decks ran longer than the
 Their logs print nothing before the end of the run, so where the time went
 was not found. The power-down deck keeps the 5 ns limit of the other macro
 decks.
+
+Inputs centred on the clock's falling edge
+------------------------------------------
+
+The macro decks changed their inputs from the falling clock edge's midpoint
+for 200 ps, so each falling edge made four break points (clock start, input
+start, clock end, input end) within 0.3 ns, and after each break point the
+integrator restarts with a short step. The inputs now change centred on the
+falling edge and share the clock's two break points. Runs with `signoff sim`
+on the working tree of 2026-12-25, each alone, against the clean-clone CI
+run at commit 490d428 (which ran eight simulations at a time, so its CPU
+seconds are not comparable and only time points are):
+
+===================  ===========================  ===========================
+Deck, corner         Before (CI run at 490d428)   Inputs centred
+===================  ===========================  ===========================
+pattern, ss_cold     access 14.876 ns,            access 14.882 ns,
+                     3,527 time points            3,367 time points
+pattern, tt          access 4.469 ns, 3,292       access 4.472 ns, 3,145
+march, tt            power 29.778 uW, errors 0,   power 29.765 uW, errors 0,
+                     16,984 time points           16,190 time points
+powerdown, ff_hot    wake 43.86 ns, idd 0.08549   wake 43.96 ns, idd 0.08548
+                     uA, 5,385 time points        uA, 5,277 time points
+===================  ===========================  ===========================
+
+The figures move by 0.2 % or less, and the decks take 2 to 5 % fewer time
+points.
