@@ -14,7 +14,7 @@ a pin sees only gates and can't back-power the gated rail.
 ```
               VDD (always on)
                |
-        +------+--------------------------------------------+
+        +------+---------------------------------------------+
         |  hoiram_header: header, rail-good, iso buffers,    |
         |  input isolation enable (in_iso)                   |
         |  hoiram_sequencer: ACTIVE / ISOLATE / OFF          |
@@ -38,7 +38,8 @@ Every figure below comes from the clean-clone run of `.ci/run` at commit
 column (bit 15) of every macro bench is the drawn column, extracted by the
 sign-off from its layout; the other fifteen columns are its schematic with the
 extracted wire loads of the drawn column added (`cells/hoiram_column_load.spice`).
-The header, control block and row decoder are schematics. The Source column
+The header, control block and row decoder are schematics, and the sequencer
+is its netlist synthesized from the RTL. The Source column
 says which. The worst value over the corners is shown.
 
 | Row | Limit | Result | Worst corner | Source | Status |
