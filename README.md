@@ -227,8 +227,10 @@ CPU seconds vary from run to run on this machine. The pattern deck at
 ss_cold took 287 s in this run, 319 s run alone with the same deck, and 423 s
 in the CI run at commit 490d428, whose decks changed their inputs 0.1 ns after
 the clock edge and took 4.5 % more time points; that whole run took 7,328 CPU
-seconds, over the 7,200. The margin of this run, 584 s, is therefore not
-large. On a two-core machine `.ci/run` sets two parallel runs, and from the
+seconds, over the 7,200. A later clean-clone run at commit ea9a9cc, which
+differs from 9d30337 only in the README and the pending list, gave the same
+figures in 6,902 CPU seconds (6,769 s user and 133 s system) and 1,417 s of
+wall time. The margin under 7,200 s, 300 to 600 s, is therefore not large. On a two-core machine `.ci/run` sets two parallel runs, and from the
 CPU total the run should take about an hour; that was not run.
 
 ## Documents
