@@ -83,13 +83,14 @@ def check_read(table, read, vdd):
     time = table["time"]
     edge = clock_edge(table, read["edge"], vdd)
     sample = read["until"] - SAMPLE_BEFORE
-    levels = [level_at(time, trace(table, f"v(dout{bit})"), sample) > vdd / 2 for bit in range(BITS)]
+    volts = [trace(table, f"v(dout{bit})") for bit in range(BITS)]
+    levels = [level_at(time, volts[bit], sample) > vdd / 2 for bit in range(BITS)]
     nearest = min(read.get("either", [read["word"]]),
                   key=lambda word: sum(level != bool(word >> bit & 1) for bit, level in enumerate(levels)))
     right = [level == bool(nearest >> bit & 1) for bit, level in enumerate(levels)]
     wrong, access = right.count(False), 0.0
     for bit in (bit for bit in range(BITS) if right[bit]):
-        last = crossings(time, trace(table, f"v(dout{bit})"), vdd / 2, edge, sample)
+        last = crossings(time, volts[bit], vdd / 2, edge, sample)
         if last:
             access = max(access, last[-1] - edge)
     return wrong, access
