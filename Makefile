@@ -7,7 +7,7 @@ JOBS ?= 6
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists sequencer layout march crossings test pytest signoff clean
+.PHONY: all netlists sequencer layout march crossings seqflow model-sweep datasheet-plots test pytest signoff clean
 
 all: netlists sequencer layout
 
@@ -36,6 +36,19 @@ march: all
 # Shortest bench of each block at the corner crossings, outside CI
 crossings: all
 	$(PYTHON) scripts/crossings.py
+
+# Sequencer through the stock ORFS flow, timed at the slow and fast corners, in build/seqflow
+seqflow:
+	$(PYTHON) scripts/seqflow.py
+
+# Error model: margins with their samples and the access blocks, 1.0 to 1.32 V, outside CI
+model-sweep: all
+	$(PYTHON) model/model_sweep.py --jobs $(JOBS)
+
+# Datasheet curves from the model sweep and the sign-off runs
+datasheet-plots:
+	$(PYTHON) scripts/datasheet_plots.py --sweep build/model_sweep --snm build/signoff/hoiram/spec/snm \
+		--powerdown build/signoff/hoiram/spec/powerdown --wake-corner sf_cold --schedule benches/powerdown.json --out doc
 
 pytest:
 	$(PYTHON) -m pytest -v tests

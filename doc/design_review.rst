@@ -96,7 +96,8 @@ Findings on the original plan
        accesses.
      - minor
      - ISOLATE returns to ACTIVE on an edge that samples SLEEP = 0.
-     - The sequencer's self-checking bench is pending.
+     - The sequencer's self-checking bench (row sequencer_bench), which
+       withdraws a one-cycle SLEEP pulse at and after the falling edge.
    * - R9
      - CI run time and memory were underestimated about fivefold.
      - blocks the CI aim
@@ -194,7 +195,8 @@ Findings on the changed plan
      - degrades margin
      - A sleep flag is registered at every rising edge from the SLEEP pin,
        and the falling edge moves ISOLATE to OFF only when it is set.
-     - powerdown bench. The sequencer's own bench is pending.
+     - powerdown bench, and the sequencer's self-checking bench with a
+       power-on straight into sleep (row sequencer_bench).
    * - C3
      - A header gate or sequencer fed from the VDDP latch of SLEEP would
        oscillate as the rail decays.
@@ -235,7 +237,7 @@ Findings on the changed plan
      - minor
      - The datasheet states that the clock completes the sleep cycle and
        stops low.
-     - The datasheet is pending.
+     - doc/datasheet.rst, section Power-down and wake.
 
 Findings on the first landing
 -----------------------------
@@ -313,9 +315,13 @@ Findings on the plan for the drawn column, the model and the flow
        is simulated once the column has its layout key, and mild slips fail
        no row.
      - minor
-     - The circuit fault goes in the header, which stays schematic, and was
-       shown to fail header_states with signoff sim at tt (2 errors). The
-       layout fault patches the bitcell script and is caught by LVS.
+     - The circuit faults go in blocks that stay schematic. One in the
+       header was shown to fail header_states with signoff sim at tt (2
+       errors). One in the control block's delay chain (inverters 0.7 um long)
+       moves the model's wordline delay and was shown to fail the project
+       row model_read_access with signoff sim at ss_cold (22.8 ns against
+       20 ns). The layout fault patches the bitcell script and is caught by
+       LVS.
      - The faults check of both configurations.
    * - N3
      - The additions bring about 3,300 CPU seconds, and step size alone
@@ -330,15 +336,19 @@ Findings on the plan for the drawn column, the model and the flow
      - A command bench gets mismatch only on a row with samples, so the
        model's sigma would be 0.
      - degrades margin
-     - The model predicts access only in CI. The margins come from a make
-       target with 40 samples.
-     - Pending with the model.
+     - The model predicts access only in CI. The margins come from
+       ``make model-sweep``, which runs the margin benches with 40 samples at
+       every corner and supply.
+     - model_access at every corner, and the recorded sweep in the README
+       and the datasheet.
    * - N5
      - The extracted capacitors miss the read ports' junctions, which hold
        most of the read bitline's capacitance.
      - degrades margin
-     - C_RBL is to be taken from a simulation of the extracted column.
-     - Pending with the model.
+     - C_RBL is taken from the extracted column, as charge over swing of two
+       probe ramps of different slopes on its read bitline (about 27 fF at
+       ss_cold, against 14.5 fF of wire).
+     - model_access at every corner.
 
 Findings on the input isolation
 -------------------------------

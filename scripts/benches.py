@@ -250,15 +250,16 @@ def powerdown():
     return deck("Hoiram power-down and wake", stimulus, stop, stored, extra=extra), schedule
 
 
-def powerdown_early():
-    """From OFF with the periphery at 0 V and the clock running, SLEEP falls 10 ns before an edge that
-    carries a write: the rail-good backstop must make it idle or let it write whole. The next edge writes,
-    then every word is read, and DOUT starts latched at the inverse of the first word read."""
+def powerdown_early(lead=10e-9, probes=()):
+    """From OFF with the periphery at 0 V and the clock running, SLEEP starts to fall lead before the middle
+    of an edge that carries a write: the rail-good backstop must make it idle or let it write whole. The next
+    edge writes, then every word is read, and DOUT starts latched at the inverse of the first word read.
+    probes are further nodes to save, such as v(xdut.in_ok)."""
     stored = list(CHECKERBOARD)
     stimulus = Stimulus({pin: 0 for pin in DRIVEN} | {"be0": 1, "be1": 1, "sleep": 1, "rst_n": 1})
     edges = [FIRST_EDGE + PERIOD * n for n in range(2 + WORDS)]
     stimulus.clock(edges)
-    wake = edges[0] - 10e-9
+    wake = edges[0] - lead
     stimulus.cycle(edges[0] - PERIOD + HIGH, write(5, stored[5] ^ 0xFFFF) | {"sleep": 1})
     stimulus.set(wake, sleep=0)
     stimulus.cycle(edges[0] + HIGH, write(3, stored[3] ^ 0xFFFF))
@@ -273,7 +274,7 @@ def powerdown_early():
     title = "Hoiram early wake edge from a discharged rail"
     initial = ["", "* OFF, periphery at 0 V, DOUT holding the inverse of the first word read"]
     initial += asleep_state() + held_output(held)
-    return deck(title, stimulus, stop, CHECKERBOARD, extra=["v(xdut.vddp)"], initial=initial), schedule
+    return deck(title, stimulus, stop, CHECKERBOARD, extra=["v(xdut.vddp)", *probes], initial=initial), schedule
 
 
 def coverage():
@@ -292,9 +293,26 @@ def coverage():
     return deck("Hoiram address, mask and keeper coverage at 10 MHz", stimulus, stop, stored), {"reads": reads}
 
 
+def model_read():
+    """The error model's short read: an idle edge, then two words that differ in every bit, with DOUT
+    starting at the inverse of the first, so every output switches in both reads."""
+    stored = list(CHECKERBOARD)
+    first, second = 5, 10
+    stimulus, edges, reads = program([read(first, stored[first]), read(second, stored[second])], first=60e-9)
+    # Judge the last read 10 ns after the output latch closes, and stop there
+    reads[-1]["until"] = edges[-1] + HIGH + 10e-9
+    stop = reads[-1]["until"]
+    initial = ["", "* DOUT holding the inverse of the first word read"] + held_output(stored[first] ^ 0xFFFF)
+    rows = [f"v(xdut.rwl{first})", f"v(xdut.rwl{second})"]
+    schedule = {"reads": reads, "rows": [first, second]}
+    return deck("Hoiram error model short read", stimulus, stop, stored, extra=rows, initial=initial), schedule
+
+
 def main():
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else "benches")
-    for name, (text, schedule) in (("march", march()), ("pattern", pattern()), ("powerdown", powerdown()), ("coverage", coverage()), ("powerdown_early", powerdown_early())):
+    benches = (("march", march()), ("pattern", pattern()), ("powerdown", powerdown()), ("coverage", coverage()),
+               ("powerdown_early", powerdown_early()), ("model_read", model_read()))
+    for name, (text, schedule) in benches:
         (folder / f"{name}.sp").write_text(text)
         (folder / f"{name}.json").write_text(json.dumps(schedule, indent=1) + "\n")
         print(f"wrote {folder / name}.sp and {folder / name}.json, {len(schedule['reads'])} reads")
