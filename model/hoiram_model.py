@@ -74,7 +74,7 @@ def bit_failure(probabilities):
         if not 0 <= p <= 1:
             raise ModelError(f"{p} is not a probability")
         survive += math.log1p(-p) if p < 1 else -math.inf
-    return -math.expm1(survive)
+    return max(0.0, -math.expm1(survive))
 
 
 def macro_failure(p_bit, bits=MACRO_BITS):
@@ -83,7 +83,7 @@ def macro_failure(p_bit, bits=MACRO_BITS):
         raise ModelError(f"{p_bit} is not a probability")
     if p_bit == 1:
         return 1.0
-    return -math.expm1(bits * math.log1p(-p_bit))
+    return max(0.0, -math.expm1(bits * math.log1p(-p_bit)))
 
 
 def worst(values, larger_is_worse=True):
