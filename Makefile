@@ -7,7 +7,7 @@ JOBS ?= 6
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists sequencer layout march crossings seqflow model-sweep datasheet-plots test pytest signoff clean
+.PHONY: all netlists sequencer layout march crossings seqflow model-sweep early-edge-sweep datasheet-plots test pytest signoff clean
 
 all: netlists sequencer layout
 
@@ -44,6 +44,10 @@ seqflow:
 # Error model: margins with their samples and the access blocks, 1.0 to 1.32 V, outside CI
 model-sweep: all
 	$(PYTHON) model/model_sweep.py --jobs $(JOBS)
+
+# Early wake edge stepped across the rise of in_ok at ss_cold and sf_cold, outside CI
+early-edge-sweep: all
+	$(PYTHON) scripts/early_edge_sweep.py
 
 # Datasheet curves from the model sweep and the sign-off runs
 datasheet-plots:

@@ -89,8 +89,9 @@ Findings on the original plan
        from isolation (P1).
      - powerdown_early bench at ff_hot and sf_cold (project row
        powerdown_early): OFF with VDDP at 0 V, an early edge 10 ns after
-       SLEEP falls, then every word read. The sweep of that edge across
-       the rise of in_ok is pending (early_edge_sweep).
+       SLEEP falls, then every word read. The early wake edge sweep
+       (doc/early_edge_sweep.rst) at ss_cold and sf_cold: errors 0 at every
+       edge, word 5 kept or written whole.
    * - R8
      - ISOLATE always moves to OFF, so a withdrawn sleep request drops two
        accesses.
@@ -145,8 +146,9 @@ Cases from the second reading
      - The sequencer leaves OFF or ISOLATE only on an edge that samples
        SLEEP = 0 and rail-good = 1.
      - powerdown_early bench at ff_hot and sf_cold (project row
-       powerdown_early). The sweep of the early edge is pending
-       (early_edge_sweep).
+       powerdown_early), and the early wake edge sweep at ss_cold and
+       sf_cold (doc/early_edge_sweep.rst): errors 0 at every edge, word 5
+       kept or written whole.
    * - P2
      - DOUT decays and floats in power-down although the pin table says that
        it is held.
@@ -383,7 +385,11 @@ Findings on the input isolation
        that the first read after wake was idle; they are 0.3 um long
        (doc/notes/release_chain.rst).
      - The early-edge bench, whose early edge carries a write. The sweep of
-       that edge across the in_ok rise is not run and stays pending.
+       that edge across the in_ok rise (doc/early_edge_sweep.rst) gave errors
+       0 at every edge at ss_cold and sf_cold, with word 5 kept or written
+       whole. It showed that over about 3 ns after in_ok rises the control
+       block starts the write and the sequencer's iso alone, through the row
+       clamps, keeps it idle.
    * - D3
      - With pins low, the 25 NOR gates leak 0.43 uA at ff_hot through their
        in_iso PMOS, which no budget line carries.

@@ -74,7 +74,7 @@ def initial_array(words):
     return lines
 
 
-def deck(title, stimulus, stop, stored, step=MAX_STEP, extra=(), initial=()):
+def deck(title, stimulus, stop, stored, step=MAX_STEP, extra=(), initial=(), trtol=4):
     saved = " ".join(["v(clk)", "v(sleep)", *[f"v(dout{k})" for k in range(BITS)], "i(vvdd)", *extra])
     lines = [title, "", ".include ../cells/hoiram.spice", "", "* supply", "Vvdd vdd 0 {vdd}", "",
              "* macro", f"Xdut {' '.join(PINS)} hoiram", "", "* inputs through 1 kOhm with 200 ps edges"]
@@ -84,7 +84,7 @@ def deck(title, stimulus, stop, stored, step=MAX_STEP, extra=(), initial=()):
     # Start from the stored pattern without an operating point: with 512 held nodes it took minutes and never closed
     # Gear integration, because trapezoidal rang on the latch and sense nodes. With trtol = 4 the access
     # time came within 0.9 % of a 0.1 ns run (doc/notes/integration.rst).
-    lines += ["", ".option klu method=gear trtol=4", f".save {saved}", f".tran {step} {stop * 1e9:.6g}n 0 {step} uic", "",
+    lines += ["", f".option klu method=gear trtol={trtol}", f".save {saved}", f".tran {step} {stop * 1e9:.6g}n 0 {step} uic", "",
               ".control", "set wr_singlescale",
               "set wr_vecnames", "run", f"wrdata macro.txt {saved}", "rusage all", ".endc", "", ".end", ""]
     return "\n".join(lines)
@@ -247,7 +247,9 @@ def powerdown():
     schedule = {"reads": reads, "held": [{"time": asleep + 1e-6, "word": held}, {"time": wake - 10e-9, "word": held}],
                 "sleep_current": windows, "wake": wake}
     extra = ["v(xdut.vddp)", *(f"i(v{pin})" for pin in DRIVEN)]
-    return deck("Hoiram power-down and wake", stimulus, stop, stored, extra=extra), schedule
+    # trtol = 7 here: against 4, the figures moved by 0.3 % or less (idd 2 %) for a tenth less CPU time
+    # (doc/notes/integration.rst)
+    return deck("Hoiram power-down and wake", stimulus, stop, stored, extra=extra, trtol=7), schedule
 
 
 def powerdown_early(lead=10e-9, probes=()):

@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import hashlib
 import json
 import math
 import re
@@ -29,18 +30,22 @@ OUT = Path("build/early_edge")
 CONFIG = OUT / "early_edge.toml"
 BASE = "signoff/hoiram.toml"
 CORNERS = ("ss_cold", "sf_cold")
+JOBS = 3
+TIME = "/usr/bin/time"
+
+# Leads of the early edge over SLEEP's fall
 PROBE_LEAD = 10e-9
 STEP = 100e-12
 STEPS = 5
 REACH = 0.45
-AHEAD = 3
-EXTRA_ROUNDS = 5
+COARSE = 500e-12
+SEARCH = 4e-9
+EXTRA_ROUNDS = 12
 GRID = 10e-12
-JOBS = 3
-TIME = "/usr/bin/time"
+
+# Nodes saved beside the read-back: the release and its latched copy, the early word's row and its
+# enable, READY and iso, then in_iso and rail-good
 EARLY_WORD = 5
-# Nodes kept beside the read-back: the release, the early word's row and READY, then the backstop's
-# nets, which only a failing run needs
 PROBES = ("v(xdut.in_ok)", "v(xdut.wwl5)", "v(ready)", "v(xdut.rail_good)", "v(xdut.in_iso)", "v(xdut.iso)",
           "v(xdut.wwl_en)", "v(xdut.xcontrol.in_ok_l)")
 FIGURES = ("errors", "access_ns", "vddp_start_mv", "wake_ns")
@@ -103,6 +108,16 @@ def peak(table, name, start, stop):
     return float(max(ends.max(), inside.max(initial=-np.inf)))
 
 
+def time_above(table, name, level, start, stop):
+    """Time in [start, stop] that a node spends above level."""
+    time, volts = table["time"], macro_measure.trace(table, name)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"the window {start * 1e9:.1f} to {stop * 1e9:.1f} ns lies outside the run")
+    points = [start, *macro_measure.crossings(time, volts, level, start, stop), stop]
+    return sum(after - before for before, after in zip(points, points[1:])
+               if np.interp((before + after) / 2, time, volts) > level)
+
+
 def word_read(table, read, vdd):
     """The word on DOUT where macro_measure samples a read."""
     when = read["until"] - macro_measure.SAMPLE_BEFORE
@@ -138,6 +153,7 @@ def early_edge_facts(schedule, table, lead, vdd):
             "edge_to_in_ok_ns": (edge - release) * 1e9, "word": word, "word_state": word_state(word, kept, written),
             "wwl_peak_v": peak(table, f"v(xdut.wwl{EARLY_WORD})", edge, edge + benches.PERIOD),
             "wwl_en_peak_v": peak(table, "v(xdut.wwl_en)", edge, edge + benches.PERIOD),
+            "wwl_high_ns": time_above(table, f"v(xdut.wwl{EARLY_WORD})", vdd / 2, edge, edge + benches.PERIOD) * 1e9,
             "ready_edge": math.floor((ready - edge) / benches.PERIOD) + 1}
 
 
@@ -196,6 +212,7 @@ class Run:
     figures: dict = field(default_factory=dict)
     facts: dict = field(default_factory=dict)
     problem: str = ""
+    netlists: str = ""
 
     @property
     def name(self):
@@ -247,10 +264,24 @@ def execute(run):
     return result.returncode
 
 
-def reusable(run):
-    """A finished run whose simulated deck still holds every source, node and step line of the deck."""
+def fingerprint(run):
+    """Hash of the cells and the top level that a run simulated."""
+    cells = (run.results / "cells.spice").read_text()
+    deck = (run.results / "run.sp").read_text()
+    start = deck.index(".subckt hoiram ")
+    lines = (cells + deck[start:deck.index(".ends", start)]).splitlines()
+    return hashlib.sha256("\n".join(line for line in lines if not line.startswith("*")).encode()).hexdigest()[:12]
+
+
+def reusable(run, netlists):
+    """A finished run of the same netlists whose simulated deck holds every source, node and step line of the deck."""
     simulated = run.results / "run.sp"
-    if not (ROOT / run.timing).exists() or not simulated.exists():
+    if not (ROOT / run.timing).exists() or not simulated.exists() or not (run.results / "cells.spice").exists():
+        return False
+    try:
+        if fingerprint(run) != netlists:
+            return False
+    except ValueError:
         return False
     lines = set(simulated.read_text().splitlines())
     deck = (ROOT / OUT / f"{run.name}.sp").read_text().splitlines()
@@ -275,14 +306,15 @@ def collect(run):
             schedule = json.load(handle)
         table = macro_measure.load(run.results / "macro.txt")
         run.facts = early_edge_facts(schedule, table, run.lead, run.vdd)
+        run.netlists = fingerprint(run)
     except (MeasureError, OSError, ValueError, KeyError, IndexError) as error:
         run.problem = str(error)
     return run
 
 
-def run_all(runs, jobs, progress, total, done, resume=False):
+def run_all(runs, jobs, progress, total, done, netlists=None):
     def one(run):
-        if resume and reusable(run) and not collect(run).problem:
+        if netlists and reusable(run, netlists) and not collect(run).problem:
             progress.say(f"kept {run.name} {run.corner} from an earlier run")
             return 0
         progress.say(f"start {run.name} {run.corner}: {' '.join(run.command())}")
@@ -301,20 +333,37 @@ def run_all(runs, jobs, progress, total, done, resume=False):
             progress.say(f"{len(done)}/{total} {run.name} {run.corner}: {run.summary()}")
 
 
+def changeover(runs, outcome):
+    """Leads that resolve where outcome first changes along runs, ordered from the in_ok crossing outwards:
+    a coarse step further out while it has not changed, then 100 ps steps across the first change."""
+    for inner, outer in zip(runs, runs[1:]):
+        if outcome(inner) != outcome(outer):
+            gap = round(abs(outer.lead - inner.lead) / STEP)
+            toward = 1 if outer.lead > inner.lead else -1
+            return [inner.lead + toward * step * STEP for step in range(1, gap)]
+    last = runs[-1]
+    if abs(last.facts["edge_to_in_ok_ns"]) * 1e-9 + COARSE > SEARCH:
+        return []
+    return [last.lead + (COARSE if last.lead > runs[0].lead else -COARSE)]
+
+
 def more_leads(swept):
-    """Leads to add to one corner: a step before while the earliest edge comes less than REACH ns before
-    in_ok, and AHEAD steps after until the latest reaches REACH ns after it with the sequencer woken by the
-    early edge in the last two runs. The early edge itself delays in_ok a little, and in_ok rises over
-    about 2 ns at the cold corners, so the probe's grid can fall short of both."""
+    """Leads to add to one corner. Before the crossing, the search is for the earliest edge at which the
+    control block still starts the write, and after it for the first edge that the sequencer takes as well.
+    A step of 100 ps is also added on a side that the grid leaves short of REACH, because the early edge
+    itself delays in_ok a little."""
     finished = sorted((run for run in swept if not run.problem), key=lambda run: run.lead)
     if not finished or len(finished) < len(swept):
         return []
     leads = []
     if finished[0].facts["edge_to_in_ok_ns"] > -REACH:
         leads.append(finished[0].lead - STEP)
-    woke = [run.facts["ready_edge"] == 1 for run in finished[-2:]]
-    if finished[-1].facts["edge_to_in_ok_ns"] < REACH or len(woke) < 2 or not all(woke):
-        leads += [finished[-1].lead + step * STEP for step in range(1, AHEAD + 1)]
+    else:
+        leads += changeover(finished[::-1], lambda run: run.facts["wwl_en_peak_v"] > run.vdd / 2)
+    if finished[-1].facts["edge_to_in_ok_ns"] < REACH:
+        leads.append(finished[-1].lead + STEP)
+    else:
+        leads += changeover(finished, lambda run: run.facts["ready_edge"] == 1)
     return [round(lead / GRID) * GRID for lead in leads]
 
 
@@ -328,18 +377,20 @@ def sweep_leads(probe):
 # Results
 
 COLUMNS = ["corner", "lead_ns", "bench", "in_ok_ns", "edge_ns", "edge_to_in_ok_ns", "errors", "word5", "word5_state",
-           "wwl_en_peak_v", "wwl5_peak_v", "ready_edge", "wake_ns", "access_ns", "vddp_start_mv", "cpu_s", "problem"]
+           "wwl_en_peak_v", "wwl5_peak_v", "wwl5_high_ns", "ready_edge", "wake_ns", "access_ns", "vddp_start_mv",
+           "cpu_s", "netlists", "problem"]
 
 
 def row_of(run):
     row = {"corner": run.corner, "lead_ns": f"{run.lead * 1e9:.3f}", "bench": run.name, "cpu_s": f"{run.cpu_s:.0f}",
-           "problem": run.problem}
+           "netlists": run.netlists, "problem": run.problem}
     if not run.problem:
         facts, figures = run.facts, run.figures
         row |= {"in_ok_ns": f"{facts['in_ok_ns']:.4f}", "edge_ns": f"{facts['edge_ns']:.4f}",
                 "edge_to_in_ok_ns": f"{facts['edge_to_in_ok_ns']:.4f}", "errors": f"{figures['errors']:g}",
                 "word5": f"0x{facts['word']:04X}", "word5_state": facts["word_state"],
                 "wwl_en_peak_v": f"{facts['wwl_en_peak_v']:.3f}", "wwl5_peak_v": f"{facts['wwl_peak_v']:.3f}",
+                "wwl5_high_ns": f"{facts['wwl_high_ns']:.2f}",
                 "ready_edge": str(facts["ready_edge"]),
                 "wake_ns": f"{figures['wake_ns']:.2f}", "access_ns": f"{figures['access_ns']:.3f}",
                 "vddp_start_mv": f"{figures['vddp_start_mv']:.2f}"}
@@ -354,69 +405,63 @@ def write_results(runs):
         for run in runs:
             writer.writerow(row_of(run))
 
-    # Table for the user guide
-    header = ["Corner", "Lead (ns)", "Edge from in_ok (ns)", "Errors", f"Word {EARLY_WORD}", "wwl_en peak (V)",
-              f"WWL{EARLY_WORD} peak (V)", "READY after edge", "wake_ns"]
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for run in [None] + runs:
-        if run is None:
-            cells = header
-        elif run.problem:
-            cells = [run.corner, f"{run.lead * 1e9:.2f}", "no figures", "", "", "", "", "", ""]
-        else:
-            cells = [run.corner, f"{run.lead * 1e9:.2f}", f"{run.facts['edge_to_in_ok_ns']:+.2f}",
-                     f"{run.figures['errors']:g}", run.facts["word_state"], f"{run.facts['wwl_en_peak_v']:.2f}",
-                     f"{run.facts['wwl_peak_v']:.2f}",
-                     str(run.facts["ready_edge"]), f"{run.figures['wake_ns']:.1f}"]
-        lines.append(f"   * - {cells[0]}")
-        lines += [f"     - {cell}" for cell in cells[1:]]
+    # Tables for the user guide, one a corner
+    header = ["Lead (ns)", "Edge from in_ok (ns)", "Errors", f"Word {EARLY_WORD}", "wwl_en peak (V)",
+              f"WWL{EARLY_WORD} high (ns)", "READY after edge", "wake_ns"]
+    lines = []
+    for corner in dict.fromkeys(run.corner for run in runs):
+        rows = []
+        for run in (run for run in runs if run.corner == corner):
+            if run.problem:
+                rows.append([f"{run.lead * 1e9:.2f}", "no figures"] + [""] * (len(header) - 2))
+                continue
+            facts = run.facts
+            rows.append([f"{run.lead * 1e9:.2f}", f"{facts['edge_to_in_ok_ns']:+.2f}", f"{run.figures['errors']:g}",
+                         facts["word_state"], f"{facts['wwl_en_peak_v']:.2f}", f"{facts['wwl_high_ns']:.1f}",
+                         str(facts["ready_edge"]), f"{run.figures['wake_ns']:.1f}"])
+        widths = [max(len(row[column]) for row in [header] + rows) for column in range(len(header))]
+        rule = "  ".join("=" * width for width in widths)
+        lines += [corner, "", rule, "  ".join(name.ljust(width) for name, width in zip(header, widths)).rstrip(), rule]
+        lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
+        lines += [rule, ""]
     (ROOT / OUT / "table.rst").write_text("\n".join(lines) + "\n")
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Sweep the early wake edge across the rise of in_ok.")
-    parser.add_argument("--corners", default=",".join(CORNERS), help="corners, with commas between them")
-    parser.add_argument("--jobs", type=int, default=JOBS, help="macro runs at a time")
-    parser.add_argument("--report", action="store_true", help="read back the runs in build/early_edge only")
-    parser.add_argument("--resume", action="store_true", help="keep the finished runs in build/early_edge")
-    parser.add_argument("--extra-rounds", type=int, default=EXTRA_ROUNDS,
-                        help="rounds of added steps at most, after the planned grid")
-    options = parser.parse_args()
+def summarize(done):
+    print("\ncorner    lead ns   edge - in_ok ns  errors  word 5   wwl_en V  WWL5 ns  READY  wake_ns    CPU s")
+    for run in sorted(done, key=lambda run: (run.corner, run.lead)):
+        if run.problem:
+            print(f"{run.corner:<9} {run.lead * 1e9:7.2f}   FAILED: {run.problem}")
+            continue
+        print(f"{run.corner:<9} {run.lead * 1e9:7.2f}   {run.facts['edge_to_in_ok_ns']:+15.3f}  "
+              f"{run.figures['errors']:6g}  {run.facts['word_state']:<8} {run.facts['wwl_en_peak_v']:8.3f}  "
+              f"{run.facts['wwl_high_ns']:7.2f}  {run.facts['ready_edge']:5d}  {run.figures['wake_ns']:7.1f}  "
+              f"{run.cpu_s:7.0f}")
+    print(f"\n{len(done)} runs, {sum(run.cpu_s for run in done):.0f} s CPU; results in {OUT / 'results.csv'}, "
+          f"table in {OUT / 'table.rst'}")
 
-    # Check the tools and corners
-    try:
-        supplies = corner_supplies()
-        corners = options.corners.split(",")
-        for corner in corners:
-            if corner not in supplies:
-                raise SweepError(f"{BASE} has no corner {corner}")
-        if not options.report:
-            for tool in ("signoff", TIME):
-                if shutil.which(tool) is None:
-                    raise SweepError(f"missing tool {tool}")
-    except SweepError as error:
-        print(f"early_edge_sweep: error: {error}", file=sys.stderr)
-        return 1
-    (ROOT / OUT).mkdir(parents=True, exist_ok=True)
-    progress, done = Progress(), []
 
-    # Find the in_ok crossing at each corner from a probe at the present lead
-    probes = [Run(corner, PROBE_LEAD, supplies[corner]) for corner in corners]
-    try:
-        write_config([PROBE_LEAD])
-    except SweepError as error:
-        print(f"early_edge_sweep: error: {error}", file=sys.stderr)
-        return 1
-    if options.report:
-        done += [collect(run) for run in probes]
-    else:
-        run_all(probes, min(options.jobs, JOBS), progress, len(probes), done, options.resume)
-    failed = [run for run in probes if run.problem]
-    if failed:
-        for run in failed:
-            print(f"early_edge_sweep: error: probe {run.corner}: {run.problem}", file=sys.stderr)
-        write_results(done)
-        return 1
+def run_sweep(options, supplies, progress, done):
+    """Probe each corner, step the edge across in_ok, then extend; raises SweepError when a run fails."""
+    jobs = max(1, min(options.jobs, JOBS))
+
+    def launch(runs, netlists=None):
+        if options.report:
+            done.extend(collect(run) for run in runs)
+        else:
+            run_all(runs, jobs, progress, len(done) + len(runs), done, netlists if options.resume else None)
+        failed = [run for run in runs if run.problem]
+        if failed:
+            raise SweepError(f"{failed[0].name} {failed[0].corner}: {failed[0].problem}")
+
+    # Find the in_ok crossing at each corner from a fresh probe at the present lead
+    probes = [Run(corner, PROBE_LEAD, supplies[corner]) for corner in options.corners.split(",")]
+    write_config([PROBE_LEAD])
+    launch(probes)
+    netlists = {run.netlists for run in probes}
+    if len(netlists) != 1:
+        raise SweepError("the probes simulated different netlists")
+    netlists = netlists.pop()
 
     # Step the edge across that crossing, the corners taken in turn
     sweeps = []
@@ -426,17 +471,10 @@ def main():
                      f"leads {leads[0] * 1e9:.2f} to {leads[-1] * 1e9:.2f} ns")
         sweeps.append([Run(run.corner, lead, run.vdd) for lead in leads if bench_name(lead) != run.name])
     order = [run for step in zip_longest(*sweeps) for run in step if run]
-    try:
-        write_config([PROBE_LEAD] + [run.lead for run in order])
-    except SweepError as error:
-        print(f"early_edge_sweep: error: {error}", file=sys.stderr)
-        return 1
-    if options.report:
-        done += [collect(run) for run in order]
-    else:
-        run_all(order, min(options.jobs, JOBS), progress, len(probes) + len(order), done, options.resume)
+    write_config([PROBE_LEAD] + [run.lead for run in order])
+    launch(order, netlists)
 
-    # Extend each corner's sweep past the points where the control block and the sequencer take in_ok
+    # Extend each corner past the edges at which the control block and the sequencer take in_ok
     for _ in range(options.extra_rounds):
         extra = []
         for probe in probes:
@@ -445,41 +483,55 @@ def main():
         if not extra:
             break
         order += extra
-        try:
-            write_config([PROBE_LEAD] + [run.lead for run in order])
-        except SweepError as error:
-            print(f"early_edge_sweep: error: {error}", file=sys.stderr)
-            return 1
+        write_config([PROBE_LEAD] + [run.lead for run in order])
         progress.say("added " + ", ".join(f"{run.name} {run.corner}" for run in extra))
-        if options.report:
-            done += [collect(run) for run in extra]
-        else:
-            run_all(extra, min(options.jobs, JOBS), progress, len(probes) + len(order), done, options.resume)
-        if any(run.problem for run in extra):
-            break
+        launch(extra, netlists)
+
+    # Every run must have simulated the probes' netlists
+    changed = [run for run in done if run.netlists != netlists]
+    if changed:
+        raise SweepError(f"{changed[0].name} {changed[0].corner} simulated other netlists than the probes "
+                         f"({changed[0].netlists}, not {netlists}), so the cells changed during the sweep")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Sweep the early wake edge across the rise of in_ok.")
+    parser.add_argument("--corners", default=",".join(CORNERS), help="corners, with commas between them")
+    parser.add_argument("--jobs", type=int, default=JOBS, help="macro runs at a time, at most 3")
+    parser.add_argument("--report", action="store_true", help="read back the runs in build/early_edge only")
+    parser.add_argument("--resume", action="store_true",
+                        help="keep finished runs of the same netlists as this invocation's probes")
+    parser.add_argument("--extra-rounds", type=int, default=EXTRA_ROUNDS,
+                        help="rounds of added steps at most, after the planned grid")
+    options = parser.parse_args()
+    progress, done = Progress(), []
+
+    # Check the tools and corners, then sweep
+    try:
+        supplies = corner_supplies()
+        for corner in options.corners.split(","):
+            if corner not in supplies:
+                raise SweepError(f"{BASE} has no corner {corner}")
+        if not options.report:
+            for tool in ("signoff", TIME):
+                if shutil.which(tool) is None:
+                    raise SweepError(f"missing tool {tool}")
+        run_sweep(options, supplies, progress, done)
+    except SweepError as error:
+        print(f"early_edge_sweep: error: {error}", file=sys.stderr)
+        if done:
+            write_results(done)
+            summarize(done)
+        return 1
     write_results(done)
+    summarize(done)
 
-    # Summary
-    print("\ncorner    lead ns   edge - in_ok ns  errors  word 5   wwl_en V  WWL5 V  READY  wake_ns    CPU s")
-    for run in sorted(done, key=lambda run: (run.corner, run.lead)):
-        if run.problem:
-            print(f"{run.corner:<9} {run.lead * 1e9:7.2f}   FAILED: {run.problem}")
-            continue
-        print(f"{run.corner:<9} {run.lead * 1e9:7.2f}   {run.facts['edge_to_in_ok_ns']:+15.3f}  "
-              f"{run.figures['errors']:6g}  {run.facts['word_state']:<8} {run.facts['wwl_en_peak_v']:8.3f}  "
-              f"{run.facts['wwl_peak_v']:6.3f}  "
-              f"{run.facts['ready_edge']:5d}  {run.figures['wake_ns']:7.1f}  {run.cpu_s:7.0f}")
-    print(f"\n{len(done)} runs, {sum(run.cpu_s for run in done):.0f} s CPU; results in {OUT / 'results.csv'}, "
-          f"table in {OUT / 'table.rst'}")
-
-    failed = [run for run in done if run.problem]
-    for run in failed:
-        print(f"early_edge_sweep: error: {run.name} {run.corner}: {run.problem}", file=sys.stderr)
-    broken = [run for run in done if not run.problem and (run.figures["errors"] or run.facts["word_state"] == "neither")]
+    # A run that errs or tears the early word is a design failure
+    broken = [run for run in done if run.figures["errors"] or run.facts["word_state"] == "neither"]
     for run in broken:
         print(f"early_edge_sweep: {run.name} {run.corner}: errors {run.figures['errors']:g}, "
               f"word {EARLY_WORD} read 0x{run.facts['word']:04X}", file=sys.stderr)
-    return 1 if failed or broken else 0
+    return 1 if broken else 0
 
 
 if __name__ == "__main__":

@@ -148,14 +148,14 @@ def rowdec():
         block.nand([low, high, "rwl_en"], f"rwl{k}_b", wn=1.26, wp=0.84)
         # Last stages on VDD: iso_row at the top of the PMOS stack and as a second pull-down.
         # The top device alone sets the stack's leakage in power-down. On the read wordlines, whose
-        # rise sets the access, it is a 0.18 um regular PMOS and the stack is 8 um wide; an lvt
+        # rise sets the access, it is a 0.18 um regular PMOS and the stack is 12 um wide; an lvt
         # switching device was faster still but cost 0.5 uW of active power.
         block.fet("ph", f"wwl{k}_p", "iso_row", "vdd", 6.0)
         block.fet("p", f"wwl{k}", f"wwl{k}_b", f"wwl{k}_p", 4.0)
         block.fet("n", f"wwl{k}", f"wwl{k}_b", "vss", 0.84)
         block.fet("n", f"wwl{k}", "iso_row", "vss", 0.84)
-        block.fet("pa", f"rwl{k}_p", "iso_row", "vdd", 8.0)
-        block.fet("p", f"rwl{k}", f"rwl{k}_b", f"rwl{k}_p", 8.0)
+        block.fet("pa", f"rwl{k}_p", "iso_row", "vdd", 12.0)
+        block.fet("p", f"rwl{k}", f"rwl{k}_b", f"rwl{k}_p", 12.0)
         block.fet("n", f"rwl{k}", f"rwl{k}_b", "vss", 0.84)
         block.fet("n", f"rwl{k}", "iso_row", "vss", 0.84)
     return block

@@ -86,6 +86,7 @@ def test_word_state_row_and_ready():
     assert (facts["word_state"], facts["word"], facts["ready_edge"]) == ("kept", KEPT, 2)
     assert facts["wwl_peak_v"] == pytest.approx(0.0, abs=1e-6)
     assert facts["wwl_en_peak_v"] == pytest.approx(0.0, abs=1e-6)
+    assert facts["wwl_high_ns"] == 0
 
     print("the enable of the early cycle is judged apart from the next cycle's")
     schedule, data = early_table(99e-9, word=KEPT, row=0.0, ready=205e-9, enable=0.7)
@@ -95,6 +96,7 @@ def test_word_state_row_and_ready():
     facts = sweep.early_edge_facts(schedule, data, LEAD, VDD)
     assert (facts["word_state"], facts["word"], facts["ready_edge"]) == ("written", WRITTEN, 1)
     assert facts["wwl_peak_v"] == pytest.approx(1.05, abs=1e-6)
+    assert facts["wwl_high_ns"] == pytest.approx(45.0, abs=0.1)
 
     schedule, data = early_table(99e-9, word=0x55AA, row=0.6)
     facts = sweep.early_edge_facts(schedule, data, LEAD, VDD)
@@ -135,6 +137,19 @@ def test_peak_window_must_lie_in_the_run():
     _, data = early_table(99e-9)
     with pytest.raises(MeasureError):
         sweep.peak(data, "v(xdut.wwl5)", 1.8e-6, 2.0e-6)
+    with pytest.raises(MeasureError):
+        sweep.time_above(data, "v(xdut.wwl5)", VDD / 2, 1.8e-6, 2.0e-6)
+
+
+def test_time_above_counts_each_pulse_once():
+    print("pulses of 12 ns and 3 ns with 0.2 ns edges above VDD/2 in a 100 ns window; a pulse cut by the window")
+    time = np.arange(0, 200e-9, 0.05e-9)
+    volts = np.interp(time, [10e-9, 10.2e-9, 22e-9, 22.2e-9, 40e-9, 40.2e-9, 43e-9, 43.2e-9, 95e-9, 95.2e-9],
+                      [0, VDD, VDD, 0, 0, VDD, VDD, 0, 0, VDD])
+    data = {"time": time, "v(x)": volts}
+    assert sweep.time_above(data, "v(x)", VDD / 2, 0, 100e-9) * 1e9 == pytest.approx(12 + 3 + 4.9, abs=0.01)
+    assert sweep.time_above(data, "v(x)", VDD / 2, 15e-9, 41e-9) * 1e9 == pytest.approx(7.1 + 0.9, abs=0.01)
+    assert sweep.time_above(data, "v(x)", VDD / 2, 50e-9, 90e-9) == 0
 
 
 def test_leads_centre_on_the_release():
@@ -149,31 +164,43 @@ def test_leads_centre_on_the_release():
 
 
 def swept(points):
-    """Finished runs at sf_cold from (lead ns, edge from in_ok ns, READY's edge)."""
-    return [sweep.Run("sf_cold", lead * 1e-9, VDD, facts={"edge_to_in_ok_ns": edge, "ready_edge": ready})
-            for lead, edge, ready in points]
+    """Finished runs at sf_cold from (lead ns, edge from in_ok ns, wwl_en peak V, READY's edge)."""
+    return [sweep.Run("sf_cold", lead * 1e-9, VDD, facts={"edge_to_in_ok_ns": edge, "wwl_en_peak_v": enable,
+                                                        "ready_edge": ready})
+            for lead, edge, enable, ready in points]
 
 
-def test_more_leads_extends_each_short_side():
-    print("edges from -0.40 to +0.30 ns, sequencer never woken: one lead before, three after")
-    runs = swept([(24.0, -0.4, 2), (24.1, -0.3, 2), (24.7, 0.3, 2)])
-    assert sweep.more_leads(runs) == pytest.approx([23.9e-9, 24.8e-9, 24.9e-9, 25.0e-9], abs=1e-15)
+def test_more_leads_fills_a_short_grid():
+    print("edges from -0.40 to +0.30 ns: one 100 ps step on each side")
+    runs = swept([(24.0, -0.4, 1.1, 2), (24.1, -0.3, 1.1, 2), (24.7, 0.3, 1.1, 2)])
+    assert sweep.more_leads(runs) == pytest.approx([23.9e-9, 24.8e-9], abs=1e-15)
 
-    print("edges reach both sides but only the latest woke the sequencer: three more after")
-    runs = swept([(23.5, -0.6, 2), (24.4, 0.5, 2), (24.5, 0.6, 1)])
-    assert sweep.more_leads(runs) == pytest.approx([24.6e-9, 24.7e-9, 24.8e-9], abs=1e-15)
 
-    print("the same in the other order of waking: still three more after")
-    runs = swept([(23.5, -0.6, 2), (24.4, 0.5, 1), (24.5, 0.6, 2)])
-    assert sweep.more_leads(runs) == pytest.approx([24.6e-9, 24.7e-9, 24.8e-9], abs=1e-15)
+def test_more_leads_searches_coarsely_until_a_change():
+    print("grid reached, control block always starting, sequencer never woken: 500 ps further each way")
+    runs = swept([(23.5, -0.6, 1.1, 2), (24.0, -0.1, 1.1, 2), (24.5, 0.5, 1.1, 2)])
+    assert sweep.more_leads(runs) == pytest.approx([23.0e-9, 25.0e-9], abs=1e-15)
 
-    print("both sides reached and the last two woke: nothing to add")
-    runs = swept([(23.5, -0.6, 2), (24.4, 0.5, 1), (24.5, 0.6, 1)])
+    print("no coarse step past 4 ns from the crossing")
+    runs = swept([(20.4, -3.7, 1.1, 2), (24.0, -0.1, 1.1, 2), (27.8, 3.8, 1.1, 2)])
+    assert sweep.more_leads(runs) == []
+
+
+def test_more_leads_fills_the_first_change_in_100_ps():
+    print("control idle at -1.1 ns, sequencer woken at +1.0 ns: 100 ps steps across both gaps")
+    runs = swept([(23.0, -1.1, 0.1, 2), (23.5, -0.6, 1.1, 2), (24.0, -0.1, 1.1, 2), (24.5, 0.5, 1.1, 2),
+                  (25.0, 1.0, 1.1, 1)])
+    expected = [23.4e-9, 23.3e-9, 23.2e-9, 23.1e-9, 24.6e-9, 24.7e-9, 24.8e-9, 24.9e-9]
+    assert sweep.more_leads(runs) == pytest.approx(expected, abs=1e-15)
+
+    print("both changes already 100 ps apart: nothing to add")
+    runs = swept([(23.0, -1.1, 0.1, 2), (23.1, -1.0, 1.1, 2), (24.0, -0.1, 1.1, 2), (24.5, 0.5, 1.1, 2),
+                  (24.6, 0.6, 1.1, 1), (25.1, 1.1, 1.1, 1)])
     assert sweep.more_leads(runs) == []
 
 
 def test_more_leads_waits_for_failed_runs():
     print("a run without figures stops the extension")
-    runs = swept([(24.0, -0.4, 2), (24.7, 0.3, 2)])
+    runs = swept([(24.0, -0.4, 1.1, 2), (24.7, 0.3, 1.1, 2)])
     runs.append(sweep.Run("sf_cold", 24.8e-9, VDD, problem="no CPU time"))
     assert sweep.more_leads(runs) == []

@@ -128,3 +128,27 @@ powerdown, ff_hot    wake 43.86 ns, idd 0.08549   wake 43.96 ns, idd 0.08548
 
 The figures move by 0.2 % or less, and the decks take 2 to 5 % fewer time
 points.
+
+A looser error tolerance for the power-down deck
+------------------------------------------------
+
+The power-down deck was then run with trtol = 7 in place of 4, with
+``signoff sim signoff/hoiram.toml powerdown --corner ff_hot,ss_cold`` on the
+tree of commit 5f9d582, against the trtol = 4 runs of the clean-clone CI run
+at that commit:
+
+==========  ======  ==============================================================  ===============
+Corner      trtol   Figures                                                         Analysis, s
+==========  ======  ==============================================================  ===============
+ss_cold     4       wake_ns 55.540, access 15.538, idd 0.005749, errors 0           393
+ss_cold     7       wake_ns 55.571, access 15.570, idd 0.005631, errors 0           363
+ff_hot      4       wake_ns 43.829, access 3.826, idd 0.088552, errors 0            333
+ff_hot      7       wake_ns 43.842, access 3.838, idd 0.088519, errors 0            298
+==========  ======  ==============================================================  ===============
+
+Wake and access moved by 0.3 % or less and the power-down current by 2 % at
+ss_cold, far inside their limits, for 8 to 10 % less analysis time (about 1,100
+fewer time points a run). Unlike the longer step limit, the
+looser tolerance ran normally at ff_hot. The power-down deck now uses
+trtol = 7, and the other macro decks keep 4, because their access and power
+figures lie closer to their limits.
