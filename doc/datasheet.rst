@@ -1,0 +1,415 @@
+Hoiram datasheet
+================
+
+Hoiram is a 256-bit static RAM hard macro on SKY130, organised as 16 words of
+16 bits, for the packet buffer of a duty-cycled sensor-node radio. It runs
+from one supply of 1.08 to 1.32 V at 0 to 70 C. The array uses the
+single-ended 8T cell with dynamic feedback control: in a write, the column
+lines FCS1 and FCS2 cut the feedback of the written column's cells, so one
+NMOS pass device writes each cell, and a separate read port reads the cell
+without touching its stored node. Reads and writes are synchronous to the
+rising edge of CLK, one access a cycle.
+
+A pfet_01v8 header switches the periphery off in power-down, while the array
+keeps its data on the always-on supply VDD. A small state machine on VDD, the
+sequencer, isolates the periphery before the header turns off and releases it
+once the gated rail is good again. DOUT holds the last word read through
+power-down and wake.
+
+Pins
+----
+
+Every input drives only gates on VDD, and while the periphery is isolated
+those gates are blocked, so a pin can't power the gated rail. Outputs are
+driven from VDD.
+
+============= ========= ====== =============================================== =====================
+Pin           Direction Domain Function                                        In power-down
+============= ========= ====== =============================================== =====================
+CLK           in        VDD    Rising edge starts an access. The high phase    Must stop low
+                               is the access, the low phase restores the lines
+EN            in        VDD    1 makes the cycle an access, 0 an idle cycle    Ignored
+WE            in        VDD    1 writes, 0 reads                               Ignored
+A[3:0]        in        VDD    Word address                                    Ignored
+BE[1:0]       in        VDD    Byte write enables, BE[0] for DIN[7:0]; a       Ignored
+                               masked byte keeps its data
+DIN[15:0]     in        VDD    Write data                                      Ignored
+DOUT[15:0]    out       VDD    Read data, equal to the stored bits             Holds the last word
+                                                                               read
+SLEEP         in        VDD    1 requests power-down, sampled on the rising    Held at 1
+                               edge. Its falling edge turns the header on at
+                               once
+RST_N         in        VDD    Asynchronous reset of the sequencer, active low Held at 1
+READY         out       VDD    1 while the periphery is powered and released   0
+VDD, VSS      supply           Always-on supply and ground
+============= ========= ====== =============================================== =====================
+
+Operating conditions
+--------------------
+
+============================================ ==================================
+Supply VDD                                   1.08 to 1.32 V
+Temperature                                  0 to 70 C
+Clock                                        10 MHz, 50 ns high and 50 ns low
+Input drive in the benches                   1 kOhm source, 200 ps edges
+Output load in the benches                   20 fF on every DOUT bit and READY
+============================================ ==================================
+
+The clock's high time must be at least 45 ns, because a cell is specified to
+write within a 40 ns wordline pulse. A half-selected cell floats one node for
+the high time, so the high time must not be longer than 50 ns, the value at
+which every bench ran. Longer high times were not run.
+
+Operation
+---------
+
+Read and write
+~~~~~~~~~~~~~~
+
+You present EN, WE, A, BE and DIN during the low phase of CLK, and they are
+sampled on the rising edge. A read drives DOUT with the addressed word t_ACC
+after the edge. DOUT keeps the old word for at least t_OH after the edge and
+may dip toward 0 between t_OH and t_ACC, because the output latch follows the
+sense stage while it is open. Writes and idle cycles leave DOUT unchanged.
+A write stores the enabled bytes of DIN in the addressed word, and a masked
+byte keeps its data.
+
+::
+
+              |<---- t_CL ---->|<------------ t_CH ------------>|
+   CLK        ________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\________
+   EN, WE,    ==X=========== valid ==========================X=========
+   A, BE, DIN   |<--- t_IS --->|<------------ t_IH ------------>|
+   DOUT       ====== previous word ====|.. dip ..|== new word ==========
+                               |<-t_OH->|
+                               |<------ t_ACC ------>|
+
+In the benches every input changes at the falling edge of CLK, so the setup
+time that was verified is the low phase (t_IS = t_CL) and the hold time is the
+high phase (t_IH = t_CH). Shorter setup and hold times were not
+characterised.
+
+Power-down and wake
+~~~~~~~~~~~~~~~~~~~
+
+To power down, you raise SLEEP before a rising edge, as for any input, with
+EN at either level. That edge isolates the periphery (READY falls) and starts
+no access, and the header turns off at the following falling edge. CLK must
+complete that cycle and then stop low. While SLEEP is 1 the array keeps its
+data, DOUT holds its word and every input is ignored.
+
+To wake up, you lower SLEEP while CLK is low. The header turns on at once,
+without a clock. The first rising edge that comes at least t_WS after SLEEP
+falls releases the periphery, and its access proceeds. An edge that comes too
+early, while the gated rail is not yet good, is an idle cycle, and the
+periphery is released by a later edge. RST_N low puts the sequencer in its
+isolated state, from which the first edge with SLEEP at 0 and a good rail
+releases the periphery.
+
+::
+
+   SLEEP ___/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\______________________
+   CLK   _/‾‾\__/‾‾\________ stopped low _______________/‾‾‾‾\____/‾‾
+   READY ‾‾‾‾‾‾‾‾‾\_________________________________________/‾‾‾‾‾‾‾‾
+   VDDP  ‾‾‾‾‾‾‾‾‾‾‾\ (decays) ...                /‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+                    |                          |<- t_WS ->|
+                    header off                 header on   first access
+
+Timing
+------
+
+The figures come from the clean-clone run named under Electrical
+characteristics. Read access and output hold are the worst of the five
+corners.
+
+========= ================================================ ========= ========= =====================================
+Symbol    Parameter                                         Min       Max       Source
+========= ================================================ ========= ========= =====================================
+t_CYC     Clock period                                      100 ns              every macro bench ran at 10 MHz
+t_CH      Clock high time                                   45 ns     50 ns     write pulse; benches at 50 ns
+t_CL      Clock low time                                    50 ns               benches
+t_IS      Setup of EN, WE, A, BE, DIN, SLEEP to CLK rise    t_CL                inputs change at the falling edge
+t_IH      Hold of the same inputs after CLK rise            t_CH                inputs change at the falling edge
+t_ACC     CLK rise to DOUT valid                                      12.70 ns  pattern bench, sf_cold
+t_OH      DOUT held after the next read's CLK rise          0.79 ns             model bench, ff_hot
+t_WS      SLEEP fall to the first access edge, CLK low      40 ns               powerdown benches
+t_WAKE    SLEEP fall to the first read's DOUT valid                   55.3 ns   powerdown bench, ss_cold
+========= ================================================ ========= ========= =====================================
+
+The sequencer's own timing was found with the kit's standard-cell Liberty,
+whose slowest corner is at 1.28 V. At that corner and the fastest one, with a
+5 % derate, the flow constrains SLEEP to 10 ns of setup and 5 ns of hold at
+the sequencer, RST_N to 10 ns of recovery and 5 ns of removal, and READY to be
+valid within 10 ns of the CLK rise (7.02 ns at the slow corner), and every
+path meets its constraint (worst setup slack 2.117 ns, worst hold slack
+0.200 ns). At 1.08 V the sequencer's timing
+is shown by the powerdown benches on transistors, not by the Liberty.
+
+Electrical characteristics
+--------------------------
+
+Every figure below comes from the clean-clone run of ``.ci/run`` named in the
+README (commit fbcabe8, 2026-12-25). "Macro" means the whole macro on
+transistors with the drawn column extracted from its layout, the other
+fifteen columns as schematics with the extracted wire loads, and the
+periphery as schematics. "Cell" means the bitcell's schematic with mismatch,
+40 samples, and the figure is the worst sample (the hold SNM is the mean less
+three sigma, the worse of 0 and 70 C). "Model" means the error model from
+block simulations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - fs_cold
+     - sf_cold
+     - Source
+   * - Checkerboard march and its inverse, errors
+     - 0
+     - 0
+     - 
+     - 
+     - 
+     - 
+     - macro
+   * - Pattern, errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - macro
+   * - Read access, ns
+     - 20 at ss_cold
+     - 4.09
+     - 11.81
+     - 2.21
+     - 6.94
+     - 12.70
+     - macro
+   * - Write time, worst of 40 samples, ns
+     - 40
+     - 
+     - 13.02
+     - 0.53
+     - 17.22
+     - 
+     - cell
+   * - Half-select, unselected rows, least of 40, mV
+     - above 0
+     - 
+     - 1021.8
+     - 1275.7
+     - 
+     - 
+     - cell
+   * - Half-select, masked columns, least of 40, mV
+     - above 0
+     - 
+     - 891.3
+     - 1067.0
+     - 
+     - 
+     - cell
+   * - Hold SNM at 1.08 V, mean less 3 sigma, mV
+     - 200
+     - 308.7
+     - 316.7
+     - 301.1
+     - 361.7
+     - 255.8
+     - cell
+   * - Wake after 10 us power-down, ns
+     - 100
+     - 46.3
+     - 55.3
+     - 43.8
+     - 50.2
+     - 54.2
+     - macro
+   * - Power-down errors, array and held DOUT
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - macro
+   * - Power-down current, pins high, uA
+     - 3 at ff_hot
+     - 0.0123
+     - 0.0058
+     - 0.0920
+     - 0.0098
+     - 0.0069
+     - macro
+   * - Power-down current, pins low, uA
+     - 3 at ff_hot
+     - 0.0076
+     - 0.0033
+     - 0.0621
+     - 0.0058
+     - 0.0038
+     - macro
+   * - Active power, reads and writes at 10 MHz, uW
+     - 30 at tt
+     - 29.93
+     - 
+     - 
+     - 
+     - 
+     - macro
+   * - Early wake from VDDP at 0 V, errors
+     - 0
+     - 
+     - 
+     - 0
+     - 
+     - 0
+     - macro
+   * - Lone 0, address in data, masked write, errors
+     - 0
+     - 
+     - 
+     - 0
+     - 
+     - 
+     - macro
+   * - Header and sequencer states, errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - header schematic
+   * - Rail-good after SLEEP falls, from 0 V, ns
+     - 30
+     - 7.28
+     - 17.47
+     - 4.18
+     - 13.15
+     - 15.09
+     - header schematic
+   * - Column alone, errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted column
+   * - Column alone, read wordline to DOUT, ns
+     - 
+     - 1.18
+     - 2.91
+     - 0.66
+     - 2.03
+     - 2.63
+     - extracted column
+   * - Model read access, ns
+     - 
+     - 3.85
+     - 10.89
+     - 2.15
+     - 6.52
+     - 11.93
+     - model
+   * - Short read on transistors, ns
+     - 
+     - 4.07
+     - 11.76
+     - 2.21
+     - 6.89
+     - 12.60
+     - macro
+   * - Model against transistors, %
+     - 15
+     - 5.3
+     - 7.4
+     - 2.7
+     - 5.5
+     - 5.3
+     - model
+   * - Output hold t_OH, ns
+     - 
+     - 1.40
+     - 3.74
+     - 0.79
+     - 2.31
+     - 3.62
+     - macro
+
+Curves
+------
+
+Read access against supply at each corner, from the error model's block
+simulations. The access blocks ran with ``signoff sim model/sweep.toml
+model_blocks`` at each corner and supply on the tree of commit fbcabe8 on
+2026-12-25 (19:12 to 19:15 UTC). The read access row itself is the pattern
+bench's, on transistors, in the table above.
+
+.. image:: datasheet_access_vdd.png
+
+Bit-failure probability against supply from ``make model-sweep``, run on
+2026-12-25 from 17:20 to 18:05 UTC on the tree of commit c60fe24, whose bitcell
+and column are those of fbcabe8. The four margins
+of each point (hold SNM, write time against the 40 ns pulse, and both
+half-select differences) come from 40 samples, each is taken as Gaussian, and
+a bit fails if any margin is negative. Probabilities far below 1e-3 are
+Gaussian extrapolations, and only their order of size means anything. Inside
+the specified supply range the highest bit-failure probability is 4.0e-82
+(fs_cold, 1.08 V). Below it, at 1.00 V and fs_cold, write 1 fails in 3.8 % of
+the bits.
+
+.. image:: datasheet_failure_vdd.png
+
+The hold butterfly of the worst sample at the worst corner (sf_cold, 0 C,
+1.08 V), from the snm runs of the CI run:
+
+.. image:: datasheet_butterfly.png
+
+The wake-up at sf_cold from the powerdown run of the CI run: SLEEP falls
+after 10 us of power-down, the header restores VDDP, and the first read's
+DOUT follows 40 ns later:
+
+.. image:: datasheet_wake.png
+
+The drawn column, 72.02 um tall and 564.7 um2 in area (the sign-off's area
+figure), from its GDS:
+
+.. image:: hoiram_column_layout.png
+
+The plots are drawn by ``scripts/datasheet_plots.py`` (``make
+datasheet-plots``) from the sweep table and from the sign-off folders of the
+CI run, and the column by ``scripts/layout_png.py``.
+
+Stability and start-up
+----------------------
+
+No block of the macro contains a feedback amplifier or a bias circuit. The
+blocks with positive feedback are the bitcell, the input, data and output
+latches, the read bitline keeper (a weak PMOS fed back from the sense
+stage) and the latch of the rail-good detector in the header. The detector's
+comparator is enabled only while the header is on and the rail is not yet
+good. Each of them starts from a defined state as follows.
+
+============================= ================================================ ==================================================
+Block                         How it starts                                    Run that shows it
+============================= ================================================ ==================================================
+Bitcell                       Keeps its data on VDD through power-down         powerdown, errors 0 at every corner
+Input, address and data       VDDP starts at 0 V. The inputs stay isolated     powerdown_early from VDDP at 0 V (ff_hot,
+latches (VDDP)                until the rail is good, then an edge loads them  sf_cold), and every macro bench from reset
+Output latch (VDD)            Held closed while iso is 1, so it keeps its      powerdown, the held DOUT word at every corner
+                              word through power-down and wake
+Bitline keeper                Precharge sets the bitline high every cycle      column bench and every macro read
+Rail-good detector and latch  Cleared while the header is off, enabled while   header bench (header_rail_good) from VDDP at 0 V
+                              it is on and the rail is not yet good
+Sequencer                     Asynchronous reset to the isolated state         sequencer reset test, unknowns 0
+Header turn-on                SLEEP's fall turns it on without a clock         wake row, powerdown at every corner
+============================= ================================================ ==================================================

@@ -34,28 +34,35 @@ a pin sees only gates and can't back-power the gated rail.
 ## Results
 
 Every figure below comes from the clean-clone run of `.ci/run` at commit
-9d30337 on 2026-12-25 (SIGNOFF PASS for the column, SIGNOFF OPEN for the macro, 1,363 s wall on 8 cores). The far
-column (bit 15) of every macro bench is the drawn column, extracted by the
-sign-off from its layout; the other fifteen columns are its schematic with the
-extracted wire loads of the drawn column added (`cells/hoiram_column_load.spice`).
-The header, control block and row decoder are schematics, and the sequencer
-is its netlist synthesized from the RTL. The Source column
-says which. The worst value over the corners is shown.
+fbcabe8 on 2026-12-25 (SIGNOFF PASS for the column and for the macro, 1,568 s
+wall on 8 cores). The far column (bit 15) of every macro bench is the drawn
+column, extracted by the sign-off from its layout; the other fifteen columns
+are its schematic with the extracted wire loads of the drawn column added
+(`cells/hoiram_column_load.spice`). The header, control block and row decoder
+are schematics, and the sequencer is its netlist synthesized from the RTL. The
+Source column says which. The worst value over the corners is shown.
 
 | Row | Limit | Result | Worst corner | Source | Status |
 |---|---|---|---|---|---|
 | Checkerboard march and its inverse, errors (function_tt) | 0 | 0 | tt | macro | met |
 | Pattern, errors, every corner (function) | 0 | 0 | all five | macro | met |
-| Read access, 1.08 V, slow, 0 C (read_access) | at most 20 ns | 14.88 ns | ss_cold | macro | met |
-| Read access, stretch (read_access_12ns) | at most 12 ns | 14.88 ns | ss_cold | macro | stretch missed |
+| Read access, 1.08 V, slow, 0 C (read_access) | at most 20 ns | 11.81 ns | ss_cold | macro | met |
+| Read access, stretch (read_access_12ns) | at most 12 ns | 11.81 ns | ss_cold | macro | stretch met |
 | Write 1 and 0, 40 samples (write) | at most 40 ns | 13.02 ns | ss_cold | bitcell schematic | met |
 | Write 1 and 0 at fs_cold, 40 samples (project row write_fs_cold) | at most 40 ns | 17.22 ns | fs_cold | bitcell schematic | met |
 | Half-select, unselected rows, 40 samples (halfselect_column) | at least 0 mV | 1021.8 mV | ss_cold | bitcell schematic | met |
 | Half-select, masked columns, 40 samples (halfselect_row) | at least 0 mV | 891.3 mV | ss_cold | bitcell schematic | met |
 | Hold SNM, mean minus 3 sigma, 1.08 V, 0 and 70 C (hold_snm) | at least 200 mV (stretch 250 mV) | 255.8 mV | sf_cold, 0 C | bitcell schematic | met, stretch met |
-| Wake after 10 us power-down (wake) | at most 100 ns | 58.2 ns | ss_cold | macro | met |
-| Power-down current, VDD and every input source (sleep_current) | at most 3 uA | 0.0855 uA | ff_hot | macro | met |
-| Active power, reads and writes at 10 MHz (active_power) | at most 30 uW | 29.76 uW | tt | macro | met |
+| Wake after 10 us power-down (wake) | at most 100 ns | 55.3 ns | ss_cold | macro | met |
+| Power-down current, VDD and every input source (sleep_current) | at most 3 uA | 0.0920 uA | ff_hot | macro | met |
+| Active power, reads and writes at 10 MHz (active_power) | at most 30 uW | 29.93 uW | tt | macro | met |
+| Model against transistors, read access (model_access) | at most 15 % | 7.4 % | ss_cold | model and macro | met |
+| Model read access (project row model_read_access) | at most 20 ns | 10.89 ns | ss_cold | model | met |
+| Sequencer bench, failures (sequencer_bench) | 0 | 0 | | Icarus, RTL and netlist | met |
+| Sequencer reset test, unknowns (sequencer_reset) | 0 | 0 | | Icarus, RTL and netlist | met |
+| Sequencer setup slack, 5 % derate (sequencer_setup) | at least 0 ns | 2.117 ns | slow Liberty | ORFS and OpenSTA | met |
+| Sequencer hold slack, 5 % derate (sequencer_hold) | at least 0 ns | 0.200 ns | fast Liberty | ORFS and OpenSTA | met |
+| Sequencer routing violations (sequencer_routing) | 0 | 0 | | ORFS | met |
 | Power-down errors, array and held DOUT (project row) | 0 | 0 | all five | macro | met |
 | Wake from a discharged rail with an early edge (project row powerdown_early) | 0 | 0 | ff_hot, sf_cold | macro | met |
 | Lone 0, address in data and its inverse, masked write (project row coverage) | 0 | 0 | ff_hot | macro | met |
@@ -63,9 +70,7 @@ says which. The worst value over the corners is shown.
 | Rail-good after SLEEP falls, from VDDP at 0 V (project row header_rail_good) | at most 30 ns | 17.47 ns | ss_cold | header schematic | met |
 | Column alone, rows 0 and 15 written and read (column_function) | 0 | 0 | all five | extracted column | met |
 | Column DRC and LVS | clean | clean, 174 devices and 47 ports match | | drawn column | met |
-| Planted faults | caught | both caught: M7 drawn without its lvt implant, by LVS; the input isolation fed from the rail-good latch's inverted node, by header_states (2 errors at every corner) | | | met |
-| Model against transistors, read access (model_access) | at most 15 % | not built | | | pending |
-| Sequencer bench, reset test, setup, hold, routing | | not built | | | pending |
+| Planted faults | caught | all five caught: M7 drawn without its lvt implant, by LVS; the input isolation fed from the rail-good latch's inverted node, by header_states; the clock delay chain drawn with 0.7 um inverters, by model_read_access; iso released without rail-good and the header gate without its SLEEP pin term, by sequencer_bench | | | met |
 
 "Macro" is the whole macro with the extracted far column, the fifteen
 schematic columns with extracted wire loads, and the header, control block,
@@ -73,24 +78,25 @@ row decoder and sequencer from their netlists. The march at tt also writes and
 reads address in data and a masked write, which its errors count; the inverse
 address-in-data pass and the lone 0 run at ff_hot only, in the coverage bench.
 
-Every row that is not met or not built is listed in `signoff/pending`, which CI
-prints. The read access of 14.88 ns at ss_cold meets the 20 ns limit and misses
-the 12 ns stretch target; the attempts and their runs are in
-`doc/notes/access_ss_cold.rst`. Active power meets its limit by only 0.24 uW
-(`doc/notes/active_power.rst`).
+No row is missed and no part is left unbuilt, so `signoff/pending`, which CI
+prints, is empty. The read wordline's last stage was widened to meet the
+12 ns stretch target; the attempts and their runs are in
+`doc/notes/read_access_stretch.rst`. Active power meets its limit by only
+0.07 uW (`doc/notes/active_power.rst`, and the attempt 2 of the stretch note,
+which missed it).
 
 The macro benches of the same run give these figures at each corner:
 
 | Corner | Pattern access, ns | Wake, ns | First read after wake, ns | Power-down current, pins high / low, uA | Early-edge bench: VDDP when SLEEP falls, mV; SLEEP's fall to first read, ns | Column alone, wordline to DOUT, ns |
 |---|---|---|---|---|---|---|
-| tt | 4.47 | 46.6 | 6.60 | 0.0112 / 0.0070 | | 1.18 |
-| ss_cold | 14.88 | 58.2 | 18.24 | 0.0058 / 0.0032 | | 2.91 |
-| ff_hot | 2.39 | 44.0 | 3.96 | 0.0855 / 0.0587 | 7.96; 212.3 | 0.66 |
-| fs_cold | 7.53 | 50.6 | 10.61 | 0.0087 / 0.0053 | | 2.03 |
-| sf_cold | 15.94 | 57.3 | 17.33 | 0.0060 / 0.0034 | 1.62; 225.6 | 2.63 |
+| tt | 4.09 | 46.3 | 6.33 | 0.0123 / 0.0076 | | 1.18 |
+| ss_cold | 11.81 | 55.3 | 15.27 | 0.0058 / 0.0033 | | 2.91 |
+| ff_hot | 2.21 | 43.8 | 3.84 | 0.0920 / 0.0621 | 7.96; 212.1 | 0.66 |
+| fs_cold | 6.94 | 50.2 | 10.15 | 0.0098 / 0.0058 | | 2.03 |
+| sf_cold | 12.70 | 54.2 | 14.19 | 0.0069 / 0.0038 | 1.62; 222.4 | 2.63 |
 
 So sf_cold, with its slow PMOS, is slower than the ss_cold corner of the
-locked row, and still inside 20 ns. The early-edge bench's wake figure runs
+locked row (12.70 ns against 11.81 ns), and still inside 20 ns. The early-edge bench's wake figure runs
 from SLEEP's fall to the first read, which comes on the third edge after it
 (the first two edges write), so it is not a wake time in the sense of the
 wake row.
@@ -127,7 +133,9 @@ run outside CI with each block's shortest bench: write, halfselect and snm with
 The lowest margins were a half-select trip margin of 81.8 mV (sf_hot) and a
 hold SNM of 267.1 mV (mean minus three sigma, sf_hot). `doc/crossings.rst`
 gives each corner, the commands and every figure, from the run of
-`python3 scripts/crossings.py --cores 6` on 2026-12-25, 11:46 to 12:15 UTC.
+`python3 scripts/crossings.py --cores 6` on 2026-12-25, 11:46 to 12:15 UTC. They ran on the tree of commit 2009d4e and
+were not run again after the column's wire loads and the read wordline
+driver changed.
 
 ## Bitcell
 
@@ -171,11 +179,139 @@ wordline to DOUT of 0.66 ns (ff_hot) to 2.91 ns (ss_cold).
 
 `$PYTHON_EXE scripts/layout_png.py` draws the PNG above from the GDS.
 
+## Error model
+
+`model/hoiram_model.py` predicts read access from block simulations at each
+corner and turns the cell's margins into failure probabilities. Read access is
+
+    t_access = t_wordline + t_bitline + t_output
+    t_bitline = C_RBL * dV_trip / (I_read - I_leak)
+
+The model bench (`model/model_bench.py`, bench `model`) simulates at each
+corner, through the sign-off's models and netlists:
+
+- the charge that the drawn column's switched lines take over their swing, for
+  the extracted column and for its schematic with wire loads;
+- the periphery (header, sequencer, control block and row decoder) with those
+  loads in place of the sixteen columns, under the stimulus of the short read
+  below, for t_wordline, from the clock edge to the read wordline at half swing;
+- the extracted column with its read bitline held by a probe that ramps it
+  down at two slopes with the read wordline low and one with it high, for
+  C_RBL (charge over swing, the read ports' junctions included), the sense
+  trip dV_trip, and the read and leakage currents (the keeper against the
+  fifteen unread cells), averaged over the swing;
+- the extracted column reading a 1 into 20 fF, for t_output, from the bitline
+  through the sense trip to DOUT at half swing;
+- and the whole macro on transistors reading two words that differ in every
+  bit (`benches/model_read.sp`), whose access is measured as in the pattern
+  bench.
+
+The CI run named under Results gives, at each corner:
+
+| Figure | tt | ss_cold | ff_hot | fs_cold | sf_cold |
+|---|---|---|---|---|---|
+| t_wordline, ns | 2.76 | 8.07 | 1.54 | 4.59 | 9.36 |
+| t_bitline, ns | 0.32 | 0.77 | 0.17 | 0.68 | 0.45 |
+| t_output, ns | 0.77 | 2.05 | 0.44 | 1.24 | 2.12 |
+| C_RBL, fF | 27.6 | 27.3 | 28.3 | 28.0 | 25.9 |
+| dV_trip, mV | 786 | 910 | 636 | 741 | 932 |
+| I_read, uA | 68.0 | 32.7 | 109.3 | 30.9 | 53.7 |
+| I_leak, uA | 0.97 | 0.29 | 1.94 | 0.56 | 0.17 |
+| Model access, ns | 3.85 | 10.89 | 2.15 | 6.52 | 11.93 |
+| Transistor access, short read, ns | 4.07 | 11.76 | 2.21 | 6.89 | 12.60 |
+| Error, % (model_access, at most 15) | 5.3 | 7.4 | 2.7 | 5.5 | 5.3 |
+| Output hold t_OH, ns | 1.40 | 3.74 | 0.79 | 2.31 | 3.62 |
+
+The error is largest at ss_cold, 7.4 % against the specification's 15 %. The
+model runs short by 0.1 to 0.9 ns at every corner, mostly because its bitline
+equation takes the full read current from the moment the wordline passes half
+swing, while the macro's wordline still takes a nanosecond or more to rise
+(`doc/notes/model_first_runs.rst`). The extracted capacitors of the read
+bitline hold 14.5 fF of wire, and C_RBL, charge over swing, is about twice
+that, because the sixteen read ports' junctions are on the line. The model
+bench's decks take 70 to 83 s a corner (ngspice's elapsed time, one thread),
+most of it in the short read.
+
+`make model-sweep` runs the write, halfselect and snm benches with their 40
+samples at every corner from 1.0 to 1.32 V in steps of 0.04 V (snm at 0 and
+70 C), and the model's blocks at the same points. Each margin (hold SNM, 40 ns
+less the write time, and both half-select differences) becomes a failure
+probability Phi(-mu / sigma), and the four are combined into the probability
+that a bit fails and that the 256-bit macro fails. The table is written to
+`build/model_sweep/model_sweep.csv`.
+
+The sweep ran as `python3 model/model_sweep.py --jobs 6` (what `make
+model-sweep` runs once the build is made) on the tree of commit c60fe24, on
+2026-12-25 from 17:20 to 18:05 UTC, 45 minutes on six cores. The read
+wordline driver was then widened (`doc/notes/read_access_stretch.rst`), which
+changes no cell bench, and the access blocks were run again on the final tree
+from 19:12 to 19:15 UTC with `signoff sim model/sweep.toml model_blocks` at
+each corner and the same supplies. Access is the model's, from the block
+runs, and every probability comes from 40 samples a point:
+
+| Corner | 1.00 V: access, ns | P bit | P macro | 1.04 V: access, ns | P bit | 1.08 V: access, ns | P bit | 1.32 V: access, ns |
+|---|---|---|---|---|---|---|---|---|
+| tt | 10.14 | under 1e-300 | under 1e-300 | 7.84 | under 1e-300 | 6.35 | under 1e-300 | 2.76 |
+| ss_cold | 22.50 | 7.6e-09 | 1.9e-06 | 15.13 | 1.7e-48 | 10.89 | 7.6e-182 | 3.62 |
+| ff_hot | 5.51 | under 1e-300 | under 1e-300 | 4.64 | under 1e-300 | 3.98 | under 1e-300 | 2.15 |
+| fs_cold | 10.53 | 0.038 | 1 | 8.12 | 6.7e-18 | 6.52 | 4e-82 | 2.78 |
+| sf_cold | 29.00 | 1.7e-129 | 4.4e-127 | 17.87 | under 1e-300 | 11.93 | under 1e-300 | 3.24 |
+
+From 1.12 V up, every probability is below 1e-286 at every corner. The write
+margin is the largest term wherever a probability is above that: at fs_cold
+and 1.00 V, below the specified supply, write 1 has 6.8 ns of mean margin
+with a sigma of 3.8 ns, and 3.8 % of bits would fail. Probabilities below
+about 1e-3 extrapolate a Gaussian fit far beyond its 40 samples, so only their
+order of size means anything. Inside the specification's range (1.08 to
+1.32 V) the highest bit-failure probability is 4.0e-82 (fs_cold, 1.08 V).
+
+![Read access against supply](doc/datasheet_access_vdd.png)
+![Bit-failure probability against supply](doc/datasheet_failure_vdd.png)
+
+## Sequencer
+
+The sequencer (`rtl/hoiram_sequencer.sv`) is checked three ways, each a
+command bench of the sign-off with its rows at one corner. The figures are
+those of the CI run named under Results.
+
+- `benches/sequencer_tb.sv`, a self-checking Icarus testbench around a
+  reference model of the state table, walks every transition (reset, sleep in
+  one cycle, a withdrawn request, edges held by a rail that is not good, SLEEP
+  falling with the clock stopped) and then 20,000 random cycles from seed 2611,
+  comparing iso, hdr_off and ready after every clock edge and every input
+  change. It runs on the RTL and on the kit-cell netlist that the macro
+  simulates.
+- `benches/sequencer_reset_tb.sv` fails on any unknown output during and after
+  reset, with the clock running and stopped and the inputs unknown.
+- `scripts/seqflow.py` takes the RTL through the stock ORFS flow for sky130hd
+  (`flow/config.mk`, `flow/constraint.sdc`) and times the routed netlist with
+  OpenSTA and the flow's parasitics at the kit's slowest (ss_n40C_1v28) and
+  fastest (ff_n40C_1v95) Liberty, one at a time, with a 5 % derate.
+
+| Row | Limit | Result | Source |
+|---|---|---|---|
+| Sequencer bench, failures (sequencer_bench) | 0 | 0, in 62,431 checks on the RTL and 62,431 on the netlist | Icarus |
+| Reset test, unknown outputs (sequencer_reset) | 0 | 0 | Icarus |
+| Worst setup slack, slow and fast Liberty, 5 % derate (sequencer_setup) | at least 0 ns | 2.117 ns, SLEEP to hdr_off at the slow corner | ORFS and OpenSTA |
+| Worst hold slack (sequencer_hold) | at least 0 ns | 0.200 ns, iso's register into itself at the fast corner | ORFS and OpenSTA |
+| Routing violations (sequencer_routing) | 0 | 0 | ORFS |
+
+The flow constrains CLK at 10 MHz with a 50 ns high phase, SLEEP to 10 ns of
+setup and 5 ns of hold, RST_N to 10 ns of recovery and 5 ns of removal, READY
+and iso to be valid 10 ns after the clock, and hdr_off to settle 5 ns before
+the next edge; in_ok, which rises without regard to the clock, is bounded to
+5 ns into its register with no hold check (the reasons are in
+`flow/constraint.sdc`). One run of the flow takes about 46 CPU seconds.
+Two planted slips in the RTL, iso released without rail-good and the header
+gate without its SLEEP pin term, are caught by the bench.
+
 ## Running it
 
 You need ngspice 45, Yosys (with read_slang), Magic with the sky130A tech
-files, Netgen, KLayout, Python 3 with NumPy and pytest, the SKY130 PDK under
-`$PDK_ROOT`, and `signoff`, the project's sign-off tool. `signoff` judges every
+files, Netgen, KLayout, Icarus Verilog, OpenROAD with OpenSTA and the
+OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with NumPy, pytest and
+Matplotlib, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's
+sign-off tool. `signoff` judges every
 bench and row; its last line is the verdict, and only `SIGNOFF PASS` means
 signed off. `SIGNOFF OPEN` means that every failing item stands in
 `signoff/pending`.
@@ -190,6 +326,16 @@ cores and memory, about 2.5 GB a macro run):
 
     make test
 
+These targets run outside CI and record what the documents cite:
+
+| Target | What it runs |
+|---|---|
+| `make model-sweep` | the error model's margins and access from 1.0 to 1.32 V at every corner (`build/model_sweep/model_sweep.csv`) |
+| `make early-edge-sweep` | the early wake edge stepped across the rise of in_ok at ss_cold and sf_cold (`doc/early_edge_sweep.rst`) |
+| `make seqflow` | the sequencer's ORFS flow and timing alone, in `build/seqflow` |
+| `make datasheet-plots` | the datasheet's curves, from the sweep and the sign-off folders |
+| `make crossings` | the corner crossings (`doc/crossings.rst`) |
+
 `make netlists` types out the periphery netlists (`scripts/periphery.py`) and
 the macro decks (`scripts/benches.py`) again; both outputs are committed, and a
 test fails if they are stale. `make layout` draws the column's GDS. `make
@@ -199,42 +345,51 @@ set ran with `--cores 6` in 28 minutes.
 ## Run time
 
 CPU time and peak size as ngspice reports them (`rusage all` in each deck),
-from the same clean-clone run of `.ci/run` at commit 9d30337, tabulated by
+from the same clean-clone run of `.ci/run` at commit fbcabe8, tabulated by
 `python3 scripts/runtime_table.py`. The snm bench prints no usage report (its
-400 runs take about half a second each), so it is not in the table.
+400 runs take about half a second each), and the model, sequencer and seqflow
+benches are commands, so they are not in the table. The model bench's decks
+took 374 s of ngspice time over the five corners, and the flow about 46 s.
 
 | Bench | Runs | CPU time a run, s (largest) | CPU time, all runs, s | Peak size, MB |
 |---|---|---|---|---|
-| coverage | 1 | 799 | 799 | 2523 |
-| halfselect | 80 | 3 | 161 | 125 |
-| header | 5 | 4 | 21 | 141 |
-| march | 1 | 1306 | 1306 | 2525 |
-| pattern | 5 | 320 | 1338 | 2520 |
-| powerdown | 5 | 421 | 1822 | 2524 |
-| powerdown_early | 2 | 308 | 532 | 2520 |
-| write | 120 | 1 | 75 | 109 |
-| column (signoff/column.toml) | 5 | 5 | 22 | 149 |
-| total | 224 | | 6076 | 2525 |
+| coverage | 1 | 826 | 826 | 2527 |
+| halfselect | 80 | 3 | 192 | 125 |
+| header | 5 | 4 | 19 | 141 |
+| march | 1 | 1372 | 1372 | 2530 |
+| pattern | 5 | 363 | 1536 | 2524 |
+| powerdown | 5 | 380 | 1690 | 2527 |
+| powerdown_early | 2 | 321 | 559 | 2524 |
+| write | 120 | 1 | 86 | 109 |
+| column (signoff/column.toml) | 5 | 5 | 24 | 149 |
+| total | 224 | | 6304 | 2530 |
 
 The whole `make test` of that run, as `/usr/bin/time` measured it around
-`make`, took 6,616 CPU seconds (6,498 s user and 118 s system), faults,
-layout, DRC, LVS and extraction included, and 1,363 s (22.7 minutes) of wall
-time on this eight-core machine with eight parallel runs. That is within the
-7,200 CPU seconds that one CI run may spend (an hour on two cores) and under
-30 minutes of wall time. The march, one run of 1,306 s, sets the wall time.
+`make`, took 7,482 CPU seconds (7,304 s user and 178 s system), faults,
+layout, DRC, LVS, extraction, the flow and the model included, and 1,568 s
+(26.1 minutes) of wall time on this eight-core machine with eight parallel
+runs. That is 282 s over the 7,200 CPU seconds that one CI run may spend (an
+hour on two cores): the CPU budget is not met. The run before it, at commit
+5f9d582 with four parallel runs while other simulations shared the machine,
+took 7,343 s.
 
-CPU seconds vary from run to run on this machine. The pattern deck at
-ss_cold took 287 s in this run, 319 s run alone with the same deck, and 423 s
-in the CI run at commit 490d428, whose decks changed their inputs 0.1 ns after
-the clock edge and took 4.5 % more time points; that whole run took 7,328 CPU
-seconds, over the 7,200. A later clean-clone run at commit ea9a9cc, which
-differs from 9d30337 only in the README and the pending list, gave the same
-figures in 6,902 CPU seconds (6,769 s user and 133 s system) and 1,417 s of
-wall time. The margin under 7,200 s, 300 to 600 s, is therefore not large. On a two-core machine `.ci/run` sets two parallel runs, and from the
-CPU total the run should take about an hour; that was not run.
+The additions of this change cost about 560 s: the model bench's five corners
+(about 400 s), its planted fault (the model bench again at ss_cold), the two
+logic faults, the flow and the sequencer's benches. The power-down deck's
+looser tolerance saved about 180 s (`doc/notes/integration.rst`). CPU seconds
+also vary from run to run on this machine by several percent: the pattern
+decks took 1,338 s at commit 9d30337 and 1,536 s here, with the same deck and
+a changed row decoder. The levers left are the same looser tolerance on the
+coverage and early-edge decks (about 135 s, whose figures are error counts)
+and a short read without its idle first edge (about 85 s); neither was run.
+On a two-core machine `.ci/run` sets two parallel runs, and from the CPU total
+the run should take a little over an hour; that was not run.
 
 ## Documents
 
+- `doc/datasheet.rst`: pins, timing, electrical figures at every corner and
+  the curves, for whoever places the macro.
+- `doc/early_edge_sweep.rst`: the early wake edge across the rise of in_ok.
 - `doc/design_review.rst`: the findings of the plan reviews (including the
   review of the input isolation) and what covers each.
 - `doc/plan_changes.rst`: the clock windows, the power-down changes and the
