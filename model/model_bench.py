@@ -14,6 +14,7 @@ sys.path[:0] = [str(ROOT / "model"), str(ROOT / "scripts")]
 
 import hoiram_model as model  # noqa: E402
 import macro_measure  # noqa: E402
+from benches import CHECKERBOARD  # noqa: E402
 
 READ_DECK = ROOT / "benches/model_read.sp"
 READ_SCHEDULE = ROOT / "benches/model_read.json"
@@ -21,7 +22,6 @@ TOP = ROOT / "cells/hoiram.spice"
 
 # The drawn column is column 15; the read row stores 1 there, so its bitline discharges
 COLUMN = 15
-CHECKERBOARD = [0x5555 if word % 2 == 0 else 0xAAAA for word in range(model.WORDS)]
 READ_ROW = 5
 
 # Column lines that switch in a read, their level at rest and in the access
@@ -39,6 +39,18 @@ SETTLE = 10e-9
 
 class BenchError(Exception):
     pass
+
+
+def line_levels(pin):
+    """A column line's level at rest and in a read; the column clamps stay released."""
+    if pin == "run_col":
+        return 1, 1
+    return SWITCHED.get(pin, (0, 0))
+
+
+def step_time(k):
+    """When the line loads deck steps the k-th switched line."""
+    return 2e-9 + STEP * k
 
 
 def subckt(text, name):
@@ -103,17 +115,15 @@ def pin_deck(environment, netlist, vdd):
             if pin == "dout":
                 lines.append(f"C{view}_dout {view}_dout 0 20f")
                 continue
-            rest, access = SWITCHED.get(pin, (0, 0))
-            if pin == "run_col":
-                rest = access = 1
+            rest, access = line_levels(pin)
             if pin in SWITCHED:
-                when = 2e-9 + STEP * list(SWITCHED).index(pin)
+                when = step_time(list(SWITCHED).index(pin))
                 points = [(0, rest), (when, rest), (when + EDGE, access)]
                 saved += [f"v({view}_{pin})", f"i(v{view}_{pin})"]
             else:
                 points = [(0, rest)]
             lines.append(source(f"{view}_{pin}", f"{view}_{pin}", points, vdd))
-    stop = 2e-9 + STEP * len(SWITCHED) + 2e-9
+    stop = step_time(len(SWITCHED)) + 2e-9
     lines += [".option method=gear", f".save {' '.join(saved)}", f".tran 10p {stop * 1e9:.6g}n 0 20p",
               ".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata pins.txt {' '.join(saved)}",
               ".endc", ".end", ""]
@@ -125,7 +135,7 @@ def pin_loads(table, vdd):
     loads = {}
     for view in ("hoiram_column", "hoiram_column_load"):
         for k, pin in enumerate(SWITCHED):
-            when = 2e-9 + STEP * k
+            when = step_time(k)
             loads[view, pin] = model.pin_capacitance(table["time"], table[f"v({view}_{pin})".lower()],
                                                      table[f"i(v{view}_{pin})".lower()], when - 0.1e-9, when + STEP - 0.2e-9)
     return loads
@@ -174,9 +184,7 @@ def column_lines(vdd, pin_nets, read_state_at, wordline):
     for pin in pin_nets:
         if pin in ("vdd", "vddp", "vss", "rbl", "dout"):
             continue
-        rest, access = SWITCHED.get(pin, (0, 0))
-        if pin == "run_col":
-            rest = access = 1
+        rest, access = line_levels(pin)
         if pin == f"rwl{READ_ROW}":
             points = wordline
         elif pin in SWITCHED and not pin.startswith("rwl"):
