@@ -4,22 +4,32 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/hoiram.toml
 JOBS ?= 6
+JOBS_1K ?= 2
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists sequencer layout march crossings seqflow model-sweep early-edge-sweep datasheet-plots test pytest signoff clean
+.PHONY: all netlists sequencer bank-block layout march banks crossings seqflow model-sweep early-edge-sweep datasheet-plots test pytest signoff clean
 
-all: netlists sequencer layout
+all: netlists sequencer bank-block layout
 
 # Regenerate the periphery netlists and macro decks from their scripts
 netlists:
 	$(PYTHON) scripts/periphery.py
 	$(PYTHON) scripts/benches.py
 
+# Logic blocks as kit-cell netlists
 sequencer: build/sequencer/hoiram_sequencer.spice
 
-build/sequencer/hoiram_sequencer.spice: rtl/hoiram_sequencer.sv scripts/synth_sequencer.tcl scripts/sequencer_spice.py
-	$(PYTHON) scripts/sequencer_spice.py
+build/sequencer/hoiram_sequencer.spice: rtl/hoiram_sequencer.sv scripts/synth_logic.tcl scripts/logic_spice.py
+	$(PYTHON) scripts/logic_spice.py hoiram_sequencer build/sequencer
+
+# The bank block's three parts, each a netlist of its own (rtl/hoiram1k_banks.sv only wires them)
+BANK_BLOCK := hoiram1k_bank_ctrl hoiram1k_bank_iso hoiram1k_dout_mux
+
+bank-block: $(BANK_BLOCK:%=build/bank_block/%.spice)
+
+build/bank_block/%.spice: rtl/%.sv scripts/synth_logic.tcl scripts/logic_spice.py
+	$(PYTHON) scripts/logic_spice.py $* build/bank_block
 
 # Draw the column from its layout script
 layout: build/gds/hoiram_column.gds
@@ -33,13 +43,17 @@ build/gds/hoiram_column.gds: layout/hoiram_column.tcl layout/hoiram_bitcell.tcl 
 march: all
 	$(SIGNOFF) sim $(CONFIG) march --corner tt
 
+banks: all
+	$(SIGNOFF) sim signoff/hoiram1k.toml banks --corner tt
+
 # Shortest bench of each block at the corner crossings, outside CI
 crossings: all
 	$(PYTHON) scripts/crossings.py
 
-# Sequencer through the stock ORFS flow, timed at the slow and fast corners, in build/seqflow
+# Logic blocks through the stock ORFS flow, timed at the slow and fast corners, in build/flow/DESIGN
 seqflow:
-	$(PYTHON) scripts/seqflow.py
+	$(PYTHON) scripts/logic_flow.py hoiram_sequencer
+	$(PYTHON) scripts/logic_flow.py hoiram1k_banks
 
 # Error model: margins with their samples and the access blocks, 1.0 to 1.32 V, outside CI
 model-sweep: all
@@ -60,6 +74,7 @@ pytest:
 signoff: all
 	$(SIGNOFF) run signoff/column.toml -j $(JOBS)
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+	$(SIGNOFF) run signoff/hoiram1k.toml -j $(JOBS_1K)
 
 test: all pytest signoff
 

@@ -6,7 +6,7 @@ Hoiram error model short read
 Vvdd vdd 0 {vdd}
 
 * macro
-Xdut clk en we a0 a1 a2 a3 be0 be1 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 sleep rst_n ready vdd 0 hoiram
+Xdut clk en we a0 a1 a2 a3 be0 be1 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 sleep rst_n ready in_ok vdd 0 hoiram
 
 * inputs through 1 kOhm with 200 ps edges
 Vclk clk_s 0 PWL(0n {0*vdd} 59.9n {0*vdd} 60.1n {1*vdd} 109.9n {1*vdd} 110.1n {0*vdd} 159.9n {0*vdd} 160.1n {1*vdd} 209.9n {1*vdd} 210.1n {0*vdd} 259.9n {0*vdd} 260.1n {1*vdd} 309.9n {1*vdd} 310.1n {0*vdd})
@@ -82,6 +82,7 @@ Cdout13 dout13 0 20f
 Cdout14 dout14 0 20f
 Cdout15 dout15 0 20f
 Cready ready 0 20f
+Cin_ok in_ok 0 20f
 
 * stored pattern
 .ic v(xdut.xcol0.q0)={1*vdd} v(xdut.xcol0.qb0)={0*vdd}

@@ -6,7 +6,7 @@ Hoiram pattern at 10 MHz
 Vvdd vdd 0 {vdd}
 
 * macro
-Xdut clk en we a0 a1 a2 a3 be0 be1 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 sleep rst_n ready vdd 0 hoiram
+Xdut clk en we a0 a1 a2 a3 be0 be1 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 sleep rst_n ready in_ok vdd 0 hoiram
 
 * inputs through 1 kOhm with 200 ps edges
 Vclk clk_s 0 PWL(0n {0*vdd} 99.9n {0*vdd} 100.1n {1*vdd} 149.9n {1*vdd} 150.1n {0*vdd} 199.9n {0*vdd} 200.1n {1*vdd} 249.9n {1*vdd} 250.1n {0*vdd} 299.9n {0*vdd} 300.1n {1*vdd} 349.9n {1*vdd} 350.1n {0*vdd} 399.9n {0*vdd} 400.1n {1*vdd} 449.9n {1*vdd} 450.1n {0*vdd} 499.9n {0*vdd} 500.1n {1*vdd} 549.9n {1*vdd} 550.1n {0*vdd} 599.9n {0*vdd} 600.1n {1*vdd} 649.9n {1*vdd} 650.1n {0*vdd} 699.9n {0*vdd} 700.1n {1*vdd} 749.9n {1*vdd} 750.1n {0*vdd} 799.9n {0*vdd} 800.1n {1*vdd} 849.9n {1*vdd} 850.1n {0*vdd} 899.9n {0*vdd} 900.1n {1*vdd} 949.9n {1*vdd} 950.1n {0*vdd} 999.9n {0*vdd} 1000.1n {1*vdd} 1049.9n {1*vdd} 1050.1n {0*vdd} 1099.9n {0*vdd} 1100.1n {1*vdd} 1149.9n {1*vdd} 1150.1n {0*vdd} 1199.9n {0*vdd} 1200.1n {1*vdd} 1249.9n {1*vdd} 1250.1n {0*vdd} 1299.9n {0*vdd} 1300.1n {1*vdd} 1349.9n {1*vdd} 1350.1n {0*vdd} 1399.9n {0*vdd} 1400.1n {1*vdd} 1449.9n {1*vdd} 1450.1n {0*vdd} 1499.9n {0*vdd} 1500.1n {1*vdd} 1549.9n {1*vdd} 1550.1n {0*vdd} 1599.9n {0*vdd} 1600.1n {1*vdd} 1649.9n {1*vdd} 1650.1n {0*vdd} 1699.9n {0*vdd} 1700.1n {1*vdd} 1749.9n {1*vdd} 1750.1n {0*vdd} 1799.9n {0*vdd} 1800.1n {1*vdd} 1849.9n {1*vdd} 1850.1n {0*vdd} 1899.9n {0*vdd} 1900.1n {1*vdd} 1949.9n {1*vdd} 1950.1n {0*vdd})
@@ -82,6 +82,7 @@ Cdout13 dout13 0 20f
 Cdout14 dout14 0 20f
 Cdout15 dout15 0 20f
 Cready ready 0 20f
+Cin_ok in_ok 0 20f
 
 * stored pattern
 .ic v(xdut.xcol0.q0)={1*vdd} v(xdut.xcol0.qb0)={0*vdd}

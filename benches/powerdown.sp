@@ -6,7 +6,7 @@ Hoiram power-down and wake
 Vvdd vdd 0 {vdd}
 
 * macro
-Xdut clk en we a0 a1 a2 a3 be0 be1 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 sleep rst_n ready vdd 0 hoiram
+Xdut clk en we a0 a1 a2 a3 be0 be1 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 sleep rst_n ready in_ok vdd 0 hoiram
 
 * inputs through 1 kOhm with 200 ps edges
 Vclk clk_s 0 PWL(0n {0*vdd} 99.9n {0*vdd} 100.1n {1*vdd} 149.9n {1*vdd} 150.1n {0*vdd} 199.9n {0*vdd} 200.1n {1*vdd} 249.9n {1*vdd} 250.1n {0*vdd} 299.9n {0*vdd} 300.1n {1*vdd} 349.9n {1*vdd} 350.1n {0*vdd} 399.9n {0*vdd} 400.1n {1*vdd} 449.9n {1*vdd} 450.1n {0*vdd} 10489.9n {0*vdd} 10490.1n {1*vdd} 10539.9n {1*vdd} 10540.1n {0*vdd} 10589.9n {0*vdd} 10590.1n {1*vdd} 10639.9n {1*vdd} 10640.1n {0*vdd} 10689.9n {0*vdd} 10690.1n {1*vdd} 10739.9n {1*vdd} 10740.1n {0*vdd} 10789.9n {0*vdd} 10790.1n {1*vdd} 10839.9n {1*vdd} 10840.1n {0*vdd} 10889.9n {0*vdd} 10890.1n {1*vdd} 10939.9n {1*vdd} 10940.1n {0*vdd} 10989.9n {0*vdd} 10990.1n {1*vdd} 11039.9n {1*vdd} 11040.1n {0*vdd} 11089.9n {0*vdd} 11090.1n {1*vdd} 11139.9n {1*vdd} 11140.1n {0*vdd} 11189.9n {0*vdd} 11190.1n {1*vdd} 11239.9n {1*vdd} 11240.1n {0*vdd} 11289.9n {0*vdd} 11290.1n {1*vdd} 11339.9n {1*vdd} 11340.1n {0*vdd} 11389.9n {0*vdd} 11390.1n {1*vdd} 11439.9n {1*vdd} 11440.1n {0*vdd} 11489.9n {0*vdd} 11490.1n {1*vdd} 11539.9n {1*vdd} 11540.1n {0*vdd} 11589.9n {0*vdd} 11590.1n {1*vdd} 11639.9n {1*vdd} 11640.1n {0*vdd} 11689.9n {0*vdd} 11690.1n {1*vdd} 11739.9n {1*vdd} 11740.1n {0*vdd} 11789.9n {0*vdd} 11790.1n {1*vdd} 11839.9n {1*vdd} 11840.1n {0*vdd} 11889.9n {0*vdd} 11890.1n {1*vdd} 11939.9n {1*vdd} 11940.1n {0*vdd} 11989.9n {0*vdd} 11990.1n {1*vdd} 12039.9n {1*vdd} 12040.1n {0*vdd})
@@ -82,6 +82,7 @@ Cdout13 dout13 0 20f
 Cdout14 dout14 0 20f
 Cdout15 dout15 0 20f
 Cready ready 0 20f
+Cin_ok in_ok 0 20f
 
 * stored pattern
 .ic v(xdut.xcol0.q0)={1*vdd} v(xdut.xcol0.qb0)={0*vdd}

@@ -279,21 +279,6 @@ def wordline_times(table, schedule, vdd):
     return times
 
 
-def output_hold(table, reads, vdd):
-    """Earliest change of any DOUT bit after a read's clock edge: the old word is held at least this long."""
-    first = []
-    for read in reads:
-        edge = macro_measure.clock_edge(table, read["edge"], vdd)
-        for bit in range(model.BITS):
-            found = macro_measure.crossings(table["time"], macro_measure.trace(table, f"v(dout{bit})"), vdd / 2, edge,
-                                            read["until"])
-            if found:
-                first.append(found[0] - edge)
-    if not first:
-        raise BenchError("no output changed in the reads")
-    return model.worst(first, larger_is_worse=False)
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--blocks-only", action="store_true", help="skip the whole-macro read")
@@ -332,7 +317,7 @@ def main():
             raise BenchError(f"the transistor read returned {sum(wrong for wrong, _ in results)} wrong bits")
         transistor = model.worst(access for _, access in results)
         figures |= {"transistor_access_ns": transistor * 1e9, "access_error_pct": model.error_pct(access, transistor),
-                    "output_hold_ns": output_hold(table, schedule["reads"], vdd) * 1e9}
+                    "output_hold_ns": macro_measure.output_hold(table, schedule["reads"], vdd) * 1e9}
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -25,15 +25,16 @@ CHECKERBOARD = [0x5555 if word % 2 == 0 else 0xAAAA for word in range(WORDS)]
 INVERSE = [data ^ 0xFFFF for data in CHECKERBOARD]
 
 PINS = ["clk", "en", "we", "a0", "a1", "a2", "a3", "be0", "be1", *[f"din{k}" for k in range(BITS)],
-        *[f"dout{k}" for k in range(BITS)], "sleep", "rst_n", "ready", "vdd", "0"]
+        *[f"dout{k}" for k in range(BITS)], "sleep", "rst_n", "ready", "in_ok", "vdd", "0"]
 DRIVEN = ["clk", "en", "we", "a0", "a1", "a2", "a3", "be0", "be1", *[f"din{k}" for k in range(BITS)], "sleep", "rst_n"]
 
 
 class Stimulus:
     """Piecewise-linear pin levels (0 or 1), each changed with a 200 ps edge."""
 
-    def __init__(self, start):
+    def __init__(self, start, address_bits=4):
         self.points = {pin: [(0.0, level)] for pin, level in start.items()}
+        self.address_bits = address_bits
 
     def set(self, time, **levels):
         for pin, level in levels.items():
@@ -44,9 +45,11 @@ class Stimulus:
     def cycle(self, time, access):
         """Inputs of one cycle, centred on time (the previous falling edge), so that their edges share the
         clock's break points"""
-        levels = {"en": access.get("en", 0), "we": access.get("we", 0), "sleep": access.get("sleep", 0)}
+        levels = {"en": access.get("en", 0), "we": access.get("we", 0)}
+        if "sleep" in self.points:
+            levels["sleep"] = access.get("sleep", 0)
         address, data, bytes_ = access.get("a", 0), access.get("din", 0), access.get("be", 3)
-        levels |= {f"a{bit}": address >> bit & 1 for bit in range(4)}
+        levels |= {f"a{bit}": address >> bit & 1 for bit in range(self.address_bits)}
         levels |= {f"din{bit}": data >> bit & 1 for bit in range(BITS)}
         levels |= {"be0": bytes_ & 1, "be1": bytes_ >> 1 & 1}
         self.set(time - EDGE / 2, **levels)
@@ -56,21 +59,23 @@ class Stimulus:
             self.set(edge - EDGE / 2, clk=1)
             self.set(edge + HIGH - EDGE / 2, clk=0)
 
-    def sources(self):
+    def sources(self, resistors=True):
         lines = []
-        for pin in DRIVEN:
-            text = " ".join(f"{time * 1e9:.7g}n {{{level}*vdd}}" for time, level in self.points[pin])
-            lines += [f"V{pin} {pin}_s 0 PWL({text})", f"R{pin} {pin}_s {pin} 1k"]
+        for pin, points in self.points.items():
+            text = " ".join(f"{time * 1e9:.7g}n {{{level}*vdd}}" for time, level in points)
+            lines.append(f"V{pin} {pin}_s 0 PWL({text})")
+            if resistors:
+                lines.append(f"R{pin} {pin}_s {pin} 1k")
         return lines
 
 
-def initial_array(words):
-    """.ic lines that store a pattern in the array."""
+def initial_array(words, macro="xdut"):
+    """.ic lines that store a pattern in the array of the macro instance macro."""
     lines = []
     for word, data in enumerate(words):
         for bit in range(BITS):
             one = data >> bit & 1
-            lines.append(f".ic v(xdut.xcol{bit}.q{word})={{{one}*vdd}} v(xdut.xcol{bit}.qb{word})={{{1 - one}*vdd}}")
+            lines.append(f".ic v({macro}.xcol{bit}.q{word})={{{one}*vdd}} v({macro}.xcol{bit}.qb{word})={{{1 - one}*vdd}}")
     return lines
 
 
@@ -79,7 +84,7 @@ def deck(title, stimulus, stop, stored, step=MAX_STEP, extra=(), initial=(), trt
     lines = [title, "", ".include ../cells/hoiram.spice", "", "* supply", "Vvdd vdd 0 {vdd}", "",
              "* macro", f"Xdut {' '.join(PINS)} hoiram", "", "* inputs through 1 kOhm with 200 ps edges"]
     lines += stimulus.sources()
-    lines += ["", "* output loads"] + [f"Cdout{k} dout{k} 0 20f" for k in range(BITS)] + ["Cready ready 0 20f"]
+    lines += ["", "* output loads"] + [f"Cdout{k} dout{k} 0 20f" for k in range(BITS)] + ["Cready ready 0 20f", "Cin_ok in_ok 0 20f"]
     lines += ["", "* stored pattern"] + initial_array(stored) + list(initial)
     # Start from the stored pattern without an operating point: with 512 held nodes it took minutes and never closed
     # Gear integration, because trapezoidal rang on the latch and sense nodes. With trtol = 4 the access
@@ -196,8 +201,9 @@ def held_output(word):
     return lines
 
 
-def asleep_state():
-    """.ic lines for the OFF state: the sequencer's flip-flops, the header gate and the always-on clamps.
+def asleep_state(macro="xdut"):
+    """.ic lines for the OFF state of the macro instance macro: the sequencer's flip-flops, the header gate and
+    the always-on clamps.
 
     The flip-flop nets are those of the synthesised netlist and the kit's cells. A net that is not there
     only draws a warning, so the power-down measure also checks that VDDP starts near 0 V.
@@ -208,14 +214,13 @@ def asleep_state():
              "x3_dfrtn_1": {"a_448_47#": 0, "a_543_47#": 0, "a_761_289#": 1, "a_1108_47#": 1, "a_1283_21#": 0}}
     lines = []
     for flop, nets in flops.items():
-        lines.append(".ic " + " ".join(f"v(xdut.xsequencer.{flop}.{net})={{{level}*vdd}}" for net, level in nets.items()))
+        lines.append(".ic " + " ".join(f"v({macro}.xsequencer.{flop}.{net})={{{level}*vdd}}" for net, level in nets.items()))
     # The supply and the rail too: uic takes junction charges from these, and left at 0 V the header's
     # well junctions kicked VDDP to 0.8 V at the first step
-    levels = {"vdd": 1, "xdut.vddp": 0, "xdut.iso": 1, "xdut.hdr_off": 1, "xdut.xheader.hdr_on": 0,
-              "xdut.xheader.hdr_gate": 1, "xdut.xheader.det_off": 1, "xdut.xheader.good": 0,
-              "xdut.xheader.good_b": 1, "xdut.xheader.iso_delayed": 1, "xdut.iso_row": 1, "xdut.run_col": 0,
-              "xdut.dq_open": 0, "xdut.dq_open_b": 1, "xdut.rail_good": 0, "xdut.in_iso": 1}
-    lines.append(".ic " + " ".join(f"v({net})={{{level}*vdd}}" for net, level in levels.items()))
+    levels = {"vddp": 0, "iso": 1, "hdr_off": 1, "xheader.hdr_on": 0, "xheader.hdr_gate": 1, "xheader.det_off": 1,
+              "xheader.good": 0, "xheader.good_b": 1, "xheader.iso_delayed": 1, "iso_row": 1, "run_col": 0,
+              "dq_open": 0, "dq_open_b": 1, "rail_good": 0, "in_iso": 1}
+    lines.append(".ic v(vdd)={vdd} " + " ".join(f"v({macro}.{net})={{{level}*vdd}}" for net, level in levels.items()))
     return lines
 
 
@@ -252,11 +257,12 @@ def powerdown():
     return deck("Hoiram power-down and wake", stimulus, stop, stored, extra=extra, trtol=7), schedule
 
 
-def powerdown_early(lead=10e-9, probes=()):
+def powerdown_early(lead=10e-9, probes=(), trtol=7):
     """From OFF with the periphery at 0 V and the clock running, SLEEP starts to fall lead before the middle
     of an edge that carries a write: the rail-good backstop must make it idle or let it write whole. The next
     edge writes, then every word is read, and DOUT starts latched at the inverse of the first word read.
-    probes are further nodes to save, such as v(xdut.in_ok)."""
+    probes are further nodes to save, such as v(in_ok). The sign-off deck runs at trtol = 7, as the
+    power-down deck does, because its figure is an error count (doc/notes/integration.rst)."""
     stored = list(CHECKERBOARD)
     stimulus = Stimulus({pin: 0 for pin in DRIVEN} | {"be0": 1, "be1": 1, "sleep": 1, "rst_n": 1})
     edges = [FIRST_EDGE + PERIOD * n for n in range(2 + WORDS)]
@@ -276,7 +282,8 @@ def powerdown_early(lead=10e-9, probes=()):
     title = "Hoiram early wake edge from a discharged rail"
     initial = ["", "* OFF, periphery at 0 V, DOUT holding the inverse of the first word read"]
     initial += asleep_state() + held_output(held)
-    return deck(title, stimulus, stop, CHECKERBOARD, extra=["v(xdut.vddp)", *probes], initial=initial), schedule
+    return deck(title, stimulus, stop, CHECKERBOARD, extra=["v(xdut.vddp)", *probes], initial=initial,
+                trtol=trtol), schedule
 
 
 def coverage():
@@ -292,7 +299,8 @@ def coverage():
     accesses.append(read(5, contents[5]))
     stimulus, edges, reads = program(accesses)
     stop = edges[-1] + PERIOD
-    return deck("Hoiram address, mask and keeper coverage at 10 MHz", stimulus, stop, stored), {"reads": reads}
+    # trtol = 7, as in the power-down deck: the figure is an error count (doc/notes/integration.rst)
+    return deck("Hoiram address, mask and keeper coverage at 10 MHz", stimulus, stop, stored, trtol=7), {"reads": reads}
 
 
 def model_read():
@@ -310,10 +318,138 @@ def model_read():
     return deck("Hoiram error model short read", stimulus, stop, stored, extra=rows, initial=initial), schedule
 
 
+# 1-kbit version
+BANKS = 4
+BANK_PINS = ["clk", "en", "we", *[f"a{k}" for k in range(6)], "be0", "be1", *[f"din{k}" for k in range(BITS)],
+             *[f"dout{k}" for k in range(BITS)], *[f"sleep{b}" for b in range(BANKS)], "rst_n",
+             *[f"ready{b}" for b in range(BANKS)], "vdd", "0"]
+BANK_DRIVEN = ["en", "we", *[f"a{k}" for k in range(6)], "be0", "be1", *[f"din{k}" for k in range(BITS)],
+               *[f"sleep{b}" for b in range(BANKS)], "rst_n"]
+BANK_SHARED = "hoiram1k_macro.sp"
+BANK_WORD = 9
+BANK_WORDS = [0x00FF, 0xFF00, 0x0F0F, 0x3C3C]
+
+
+def banks_shared():
+    """The include of every 1-kbit deck: macro, supply, pin resistors and loads, and every bank asleep with its
+    rail at 0 V, holding the checkerboard and, in bank 3, its own word at BANK_WORD."""
+    lines = ["* Hoiram 1-kbit macro, its supply, loads and stored pattern", "* Generated by scripts/benches.py.", "",
+             ".include ../cells/hoiram.spice", ".include ../cells/hoiram1k.spice", "",
+             "* supply through 5 Ohm of package and grid", "Vvdd vdd_s 0 {vdd}", "Rvdd vdd_s vdd 5", "",
+             "* macro", f"Xdut {' '.join(BANK_PINS)} hoiram1k", "", "* inputs through 1 kOhm"]
+    lines += [f"R{pin} {pin}_s {pin} 1k" for pin in ["clk", *BANK_DRIVEN]]
+    lines += ["", "* output loads"] + [f"Cdout{k} dout{k} 0 20f" for k in range(BITS)]
+    lines += [f"Cready{b} ready{b} 0 20f" for b in range(BANKS)]
+
+    # A bank whose SLEEP starts low wakes at once through the header's pin term
+    lines += ["", "* every bank OFF with its rail at 0 V"]
+    for b in range(BANKS):
+        lines += asleep_state(f"xdut.xbank{b}")
+    lines += ["", "* stored pattern"]
+    for b in range(BANKS):
+        words = list(CHECKERBOARD)
+        if b == 3:
+            words[BANK_WORD] = BANK_WORDS[3]
+        lines += initial_array(words, f"xdut.xbank{b}")
+    return "\n".join(lines) + "\n"
+
+
+def bank_deck(title, stimulus, clock, stop, saved, step=MAX_STEP, trtol=4):
+    """A 1-kbit deck: the shared include, the clock and pin sources, and the run."""
+    saved = " ".join(saved)
+    lines = [title, "", f".include {BANK_SHARED}", "", "* clock", clock, "", "* inputs with 200 ps edges"]
+    lines += stimulus.sources(resistors=False)
+    lines += ["", f".option klu method=gear trtol={trtol}", f".save {saved}",
+              f".tran {step} {stop * 1e9:.6g}n 0 {step} uic", "", ".control", "set wr_singlescale", "set wr_vecnames",
+              "run", f"wrdata macro.txt {saved}", "rusage all", ".endc", "", ".end", ""]
+    return "\n".join(lines)
+
+
+def free_clock(first):
+    """CLK as a PULSE source whose rising edges cross half swing at first, first + PERIOD and so on."""
+    return f"Vclk clk_s 0 PULSE(0 {{vdd}} {(first - EDGE / 2) * 1e9:g}n {EDGE * 1e12:g}p {EDGE * 1e12:g}p " \
+           f"{(HIGH - EDGE) * 1e9:g}n {PERIOD * 1e9:g}n)"
+
+
+def bank_access(bank, access):
+    return access | {"a": bank << 4 | BANK_WORD}
+
+
+def banks():
+    """Banks 0 to 2 written and read back in another order, bank 3 woken from a rail at 0 V by the read after
+    SLEEP3 falls, bank 1 put to sleep, written and read while asleep, then woken and read; last, writes and
+    reads alternate with every bank awake."""
+    first = 60e-9
+    words = list(BANK_WORDS)
+    steps = [(0, "write", words[0]), (1, "write", words[1]), (2, "write", words[2]), (1, "read", None),
+             (0, "read", None), (3, "first", None), (2, "read", None), (1, "write", words[1] ^ 0xFFFF),
+             (1, "held", None), (1, "first", None), (3, "write", words[3] ^ 0xFFFF), (2, "read", None),
+             (0, "write", words[0] ^ 0xFFFF), (3, "read", None)]
+    edges = [first + PERIOD * n for n in range(len(steps))]
+    start = {pin: 0 for pin in BANK_DRIVEN} | {"be0": 1, "be1": 1, "sleep3": 1, "rst_n": 1}
+    stimulus = Stimulus(start, address_bits=6)
+
+    # SLEEP3 falls at the falling edge of bank 0's read; bank 1 sleeps over the edges of its write and read
+    sleep3_falls = edges[4] + HIGH
+    sleep1_rises, sleep1_falls = edges[5] + HIGH, edges[8] + HIGH
+    contents, asleep, last, reads = {}, set(), None, []
+    for edge, (bank, kind, data) in zip(edges, steps):
+        changed = edge - PERIOD + HIGH
+        if changed == sleep1_rises:
+            asleep.add(1)
+        if changed == sleep1_falls:
+            asleep.discard(1)
+        if kind == "write":
+            stimulus.cycle(changed, bank_access(bank, write(0, data)))
+            if bank not in asleep:
+                contents[bank] = data
+            continue
+        stimulus.cycle(changed, bank_access(bank, read(0, None)))
+        word = last if kind == "held" else contents.get(bank, words[bank])
+        reads.append({"edge": edge, "until": edge + PERIOD, "word": word, "kind": kind})
+        last = word
+    stimulus.set(sleep3_falls - EDGE / 2, sleep3=0)
+    stimulus.set(sleep1_rises - EDGE / 2, sleep1=1)
+    stimulus.set(sleep1_falls - EDGE / 2, sleep1=0)
+    stop = edges[-1] + PERIOD
+
+    wake = {"pin": "sleep3", "time": sleep3_falls, "read": next(k for k, read in enumerate(reads)
+                                                                 if read["kind"] == "first"),
+            "rail": "v(xdut.xbank3.vddp)", "rail_below": 0.1}
+    schedule = {"reads": reads, "wake": wake, "power": [edges[-4], stop], "output_hold_from": 1}
+    saved = ["v(clk)", *[f"v(sleep{b})" for b in range(BANKS)], *[f"v(dout{k})" for k in range(BITS)], "i(vvdd)",
+             *[f"v(ready{b})" for b in range(BANKS)], *[f"v(xdut.in_ok{b})" for b in range(BANKS)],
+             *[f"v(xdut.b{b}_clk)" for b in range(BANKS)], "v(xdut.xbank3.vddp)", "v(xdut.xbank1.vddp)"]
+    # trtol = 7: one 1-kbit run costs as much as four macro runs, and its access figure at ss_cold lies
+    # well inside its limit (doc/notes/integration.rst)
+    return bank_deck("Hoiram 1-kbit banks at 10 MHz", stimulus, free_clock(first), stop, saved, trtol=7), schedule
+
+
+def banks_sleep():
+    """Every bank asleep and the clock stopped, from rails at 0 V: every pin high, then every pin low."""
+    start = {pin: 0 for pin in BANK_DRIVEN} | {f"sleep{b}": 1 for b in range(BANKS)} | {"rst_n": 1}
+    stimulus = Stimulus(start, address_bits=6)
+    pins = [pin for pin in BANK_DRIVEN if not pin.startswith("sleep") and pin != "rst_n"]
+    middle, stop = 1.5e-6, 3e-6
+    stimulus.set(100e-9, **{pin: 1 for pin in pins})
+    stimulus.set(middle, **{pin: 0 for pin in pins})
+    held = [f"sleep{b}" for b in range(BANKS)] + ["rst_n"]
+    windows = [{"name": "high", "from": middle - 0.5e-6, "to": middle, "high": [*pins, *held]},
+               {"name": "low", "from": stop - 0.5e-6, "to": stop, "high": held}]
+    rails = [f"v(xdut.xbank{b}.vddp)" for b in range(BANKS)]
+    schedule = {"reads": [], "sleep_current": windows, "rails": rails}
+    saved = ["i(vvdd)", *(f"i(v{pin})" for pin in BANK_DRIVEN), *rails]
+    return bank_deck("Hoiram 1-kbit power-down with every bank asleep", stimulus, "Vclk clk_s 0 0", stop, saved,
+                     step="10n"), schedule
+
+
 def main():
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else "benches")
     benches = (("march", march()), ("pattern", pattern()), ("powerdown", powerdown()), ("coverage", coverage()),
                ("powerdown_early", powerdown_early()), ("model_read", model_read()))
+    (folder / BANK_SHARED).write_text(banks_shared())
+    print(f"wrote {folder / BANK_SHARED}")
+    benches += (("banks", banks()), ("banks_sleep", banks_sleep()))
     for name, (text, schedule) in benches:
         (folder / f"{name}.sp").write_text(text)
         (folder / f"{name}.json").write_text(json.dumps(schedule, indent=1) + "\n")

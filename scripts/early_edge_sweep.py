@@ -46,7 +46,7 @@ GRID = 10e-12
 # Nodes saved beside the read-back: the release and its latched copy, the early word's row and its
 # enable, READY and iso, then in_iso and rail-good
 EARLY_WORD = 5
-PROBES = ("v(xdut.in_ok)", "v(xdut.wwl5)", "v(ready)", "v(xdut.rail_good)", "v(xdut.in_iso)", "v(xdut.iso)",
+PROBES = ("v(in_ok)", "v(xdut.wwl5)", "v(ready)", "v(xdut.rail_good)", "v(xdut.in_iso)", "v(xdut.iso)",
           "v(xdut.wwl_en)", "v(xdut.xcontrol.in_ok_l)")
 FIGURES = ("errors", "access_ns", "vddp_start_mv", "wake_ns")
 INCLUDE = ".include ../cells/hoiram.spice"
@@ -141,7 +141,7 @@ def early_edge_facts(schedule, table, lead, vdd):
     """Timing of the early edge against the in_ok release, and what it did to its word."""
     fall = sleep_fall(table, schedule["wake"], vdd)
     edge = macro_measure.clock_edge(table, schedule["wake"] + lead, vdd)
-    release = first_rise(table, "v(xdut.in_ok)", fall, vdd)
+    release = first_rise(table, "v(in_ok)", fall, vdd)
     ready = first_rise(table, "v(ready)", fall, vdd)
     read = schedule["reads"][EARLY_WORD]
     kept = read["word"]
@@ -164,7 +164,7 @@ def bench_name(lead):
 
 
 def write_bench(lead):
-    text, schedule = benches.powerdown_early(lead, PROBES)
+    text, schedule = benches.powerdown_early(lead, PROBES, trtol=4)
     if text.count(INCLUDE + "\n") != 1:
         raise SweepError(f"the early-edge deck no longer holds the line '{INCLUDE}'")
 

@@ -79,6 +79,7 @@ def check_read(table, read, vdd):
 
     A read may list "either" words, when an early access may or may not have written: the sampled word
     is then judged against the nearest of them, so a word written in part still counts its wrong bits.
+    A read of kind "held" is no access: DOUT must keep its word, and every bit that crosses counts as wrong.
     """
     time = table["time"]
     edge = clock_edge(table, read["edge"], vdd)
@@ -88,12 +89,47 @@ def check_read(table, read, vdd):
     nearest = min(read.get("either", [read["word"]]),
                   key=lambda word: sum(level != bool(word >> bit & 1) for bit, level in enumerate(levels)))
     right = [level == bool(nearest >> bit & 1) for bit, level in enumerate(levels)]
+    if read.get("kind") == "held":
+        moved = [bool(crossings(time, volts[bit], vdd / 2, edge, sample)) for bit in range(BITS)]
+        return sum(not ok or change for ok, change in zip(right, moved)), 0.0
     wrong, access = right.count(False), 0.0
     for bit in (bit for bit in range(BITS) if right[bit]):
         last = crossings(time, volts[bit], vdd / 2, edge, sample)
         if last:
             access = max(access, last[-1] - edge)
     return wrong, access
+
+
+def output_hold(table, reads, vdd):
+    """Earliest change of any DOUT bit after a read's clock edge: the old word is held at least this long."""
+    first = []
+    for read in reads:
+        edge = clock_edge(table, read["edge"], vdd)
+        for bit in range(BITS):
+            found = crossings(table["time"], trace(table, f"v(dout{bit})"), vdd / 2, edge, read["until"])
+            if found:
+                first.append(found[0] - edge)
+    if not first:
+        raise MeasureError("no output changed in the reads")
+    return min(first)
+
+
+def wake_time(table, wake, reads, results, vdd):
+    """SLEEP's fall at the wake request to the end of the first correct read after it (1e6 ns if none).
+
+    wake is the request's nominal time, for a bench with one SLEEP pin, or names the pin, the time and the
+    index of the read that must complete it."""
+    if not isinstance(wake, dict):
+        wake = {"pin": "sleep", "time": wake}
+    falls = crossings(table["time"], trace(table, f"v({wake['pin']})"), vdd / 2, wake["time"] - 2e-9,
+                      wake["time"] + 2e-9, "fall")
+    if not falls:
+        raise MeasureError(f"no falling {wake['pin']} edge at the wake request")
+    done = [(clock_edge(table, read["edge"], vdd) + access, wrong) for read, (wrong, access) in zip(reads, results)]
+    if "read" in wake:
+        done = done[wake["read"]:wake["read"] + 1]
+    done = [when for when, wrong in done if not wrong]
+    return (done[0] - falls[0]) * 1e9 if done else 1e6
 
 
 def average(table, name, start, stop):
@@ -119,13 +155,24 @@ def check_held(table, held, vdd):
 
 
 def measure(schedule, table, vdd):
-    figures, results = {}, [check_read(table, read, vdd) for read in schedule["reads"]]
+    reads = schedule["reads"]
+    figures, results = {}, [check_read(table, read, vdd) for read in reads]
     held = [check_held(table, one, vdd) for one in schedule.get("held", [])]
-    if not results and not held:
+    if not results and not held and "sleep_current" not in schedule:
         raise MeasureError("the schedule has no reads")
-    figures["errors"] = sum(wrong for wrong, _ in results) + sum(held)
-    if results:
-        figures["access_ns"] = max(access for _, access in results) * 1e9
+    if results or held:
+        figures["errors"] = sum(wrong for wrong, _ in results) + sum(held)
+
+    # A wake's first read is judged apart from the access of the others
+    accesses = [access for read, (_, access) in zip(reads, results) if read.get("kind", "read") == "read"]
+    firsts = [access for read, (_, access) in zip(reads, results) if read.get("kind") == "first"]
+    if accesses:
+        figures["access_ns"] = max(accesses) * 1e9
+    if firsts:
+        figures["first_read_ns"] = max(firsts) * 1e9
+    if "output_hold_from" in schedule:
+        changing = [read for read in reads[schedule["output_hold_from"]:] if read.get("kind") != "held"]
+        figures["t_oh_ns"] = output_hold(table, changing, vdd) * 1e9
     if "power" in schedule:
         figures["power_uw"] = -vdd * average(table, "i(vvdd)", *schedule["power"]) * 1e6
     if "sleep_current" in schedule:
@@ -134,18 +181,21 @@ def measure(schedule, table, vdd):
             raise MeasureError("the schedule has no power-down window")
         figures["idd_ua"] = max(windows.values())
         figures |= {f"idd_{name}_ua": current for name, current in windows.items()}
-    if "rail_start" in schedule:
-        when, limit = schedule["rail_start"]
-        start = level_at(table["time"], trace(table, "v(xdut.vddp)"), when)
+    rail_start = schedule.get("rail_start")
+    wake = schedule.get("wake")
+    if isinstance(wake, dict) and "rail" in wake:
+        rail_start = [wake["time"], wake["rail_below"], wake["rail"]]
+    if rail_start:
+        when, limit, rail = (rail_start + ["v(xdut.vddp)"])[:3]
+        start = level_at(table["time"], trace(table, rail), when)
         if start > limit:
             raise MeasureError(f"VDDP is at {start:.3f} V at {when * 1e9:.1f} ns, not discharged below {limit} V")
         figures["vddp_start_mv"] = start * 1e3
-    if "wake" in schedule:
-        falls = crossings(table["time"], trace(table, "v(sleep)"), vdd / 2, schedule["wake"] - 2e-9, schedule["wake"] + 2e-9, "fall")
-        if not falls:
-            raise MeasureError("no falling SLEEP edge at the wake request")
-        done = [clock_edge(table, read["edge"], vdd) + access for read, (wrong, access) in zip(schedule["reads"], results) if not wrong]
-        figures["wake_ns"] = (done[0] - falls[0]) * 1e9 if done else 1e6
+    if wake is not None:
+        figures["wake_ns"] = wake_time(table, wake, reads, results, vdd)
+    if "rails" in schedule:
+        figures["rail_mv"] = max(level_at(table["time"], trace(table, rail), table["time"][-1])
+                                 for rail in schedule["rails"]) * 1e3
     return figures
 
 

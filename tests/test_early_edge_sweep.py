@@ -33,7 +33,7 @@ def early_table(release, word=KEPT, row=0.0, ready=205e-9, enable=1.08):
                                             [0, VDD, VDD, 0], left=0, right=0))
     early = benches.FIRST_EDGE
     data = {"time": time, "v(clk)": clock, "v(sleep)": step(time, schedule["wake"] + 0.1e-9, False),
-            "v(xdut.in_ok)": step(time, release, True), "v(ready)": step(time, ready, True)}
+            "v(in_ok)": step(time, release, True), "v(ready)": step(time, ready, True)}
     data["v(xdut.wwl5)"] = np.where((time > early + 5e-9) & (time < early + 50e-9), row, 0.0)
     data["v(xdut.wwl_en)"] = np.where((time > early + 6e-9) & (time < early + 53e-9), enable, 0.0)
     data["v(xdut.wwl_en)"] += np.where((time > early + 106e-9) & (time < early + 153e-9), 0.9, 0.0)
@@ -107,17 +107,17 @@ def test_word_state_row_and_ready():
 def test_missing_or_wrong_waveforms_fail():
     print("no in_ok trace, in_ok high from the start, in_ok that never rises, no SLEEP fall")
     schedule, data = early_table(99e-9)
-    del data["v(xdut.in_ok)"]
+    del data["v(in_ok)"]
     with pytest.raises(MeasureError):
         sweep.early_edge_facts(schedule, data, LEAD, VDD)
 
     schedule, data = early_table(99e-9)
-    data["v(xdut.in_ok)"] = np.full_like(data["time"], VDD)
+    data["v(in_ok)"] = np.full_like(data["time"], VDD)
     with pytest.raises(MeasureError):
         sweep.early_edge_facts(schedule, data, LEAD, VDD)
 
     schedule, data = early_table(99e-9)
-    data["v(xdut.in_ok)"] = np.full_like(data["time"], 0.3)
+    data["v(in_ok)"] = np.full_like(data["time"], 0.3)
     with pytest.raises(MeasureError):
         sweep.early_edge_facts(schedule, data, LEAD, VDD)
 

@@ -189,19 +189,3 @@ def test_output_time_needs_both_traces():
     del table["v(dout)"]
     with pytest.raises(model_bench.macro_measure.MeasureError):
         model_bench.output_time(table, 0.3, 1.2)
-
-
-def test_output_hold_is_the_earliest_change():
-    time = np.linspace(0, 400e-9, 40001)
-    table = {"time": time, "v(clk)": np.where((time > 100e-9) & ((time - 100e-9) % 100e-9 < 50e-9), 1.2, 0.0)}
-    reads = [{"edge": 200e-9, "until": 300e-9}, {"edge": 300e-9, "until": 400e-9}]
-    for bit in range(16):
-        # Bit 3 changes 0.8 ns after the second edge, every other bit 2 ns after the first
-        change = 300.8e-9 if bit == 3 else 202e-9
-        table[f"v(dout{bit})"] = np.where(time > change, 1.2, 0.0)
-    assert model_bench.output_hold(table, reads, 1.2) == pytest.approx(0.8e-9, abs=2e-11)
-    assert model_bench.output_hold(table, reads[::-1], 1.2) == pytest.approx(0.8e-9, abs=2e-11)
-    for bit in range(16):
-        table[f"v(dout{bit})"] = np.zeros_like(time)
-    with pytest.raises(model_bench.BenchError):
-        model_bench.output_hold(table, reads, 1.2)

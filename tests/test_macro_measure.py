@@ -210,3 +210,112 @@ def test_script_reads_files_and_fails_on_bad_input(tmp_path):
 
     novdd = subprocess.run([sys.executable, SCRIPT, schedule, waves], capture_output=True, text=True, env={"PATH": "/usr/bin:/bin"})
     assert novdd.returncode != 0
+
+
+def test_output_hold_is_the_earliest_change():
+    time = np.linspace(0, 400e-9, 40001)
+    table = {"time": time, "v(clk)": np.where((time > 100e-9) & ((time - 100e-9) % 100e-9 < 50e-9), 1.2, 0.0)}
+    reads = [{"edge": 200e-9, "until": 300e-9}, {"edge": 300e-9, "until": 400e-9}]
+    for bit in range(16):
+        # Bit 3 changes 0.8 ns after the second edge, every other bit 2 ns after the first
+        change = 300.8e-9 if bit == 3 else 202e-9
+        table[f"v(dout{bit})"] = np.where(time > change, 1.2, 0.0)
+    assert macro_measure.output_hold(table, reads, 1.2) == pytest.approx(0.8e-9, abs=2e-11)
+    assert macro_measure.output_hold(table, reads[::-1], 1.2) == pytest.approx(0.8e-9, abs=2e-11)
+    for bit in range(16):
+        table[f"v(dout{bit})"] = np.zeros_like(time)
+    with pytest.raises(macro_measure.MeasureError):
+        macro_measure.output_hold(table, reads, 1.2)
+
+
+def bank_table(delays, sleep_fall=None):
+    """Reads at 100 and 300 ns: the first ends at 0xFFFF after delays[0], the second at 0x0000 after delays[1]."""
+    def dout(bit, time):
+        first = ramp(time, 100e-9 + delays[0], 1, False, True)
+        second = ramp(time, 300e-9 + delays[1], 1, True, False)
+        return np.where(time < 250e-9, first, second)
+
+    data = table(dout, [100e-9, 300e-9])
+    data["v(sleep3)"] = np.where(data["time"] < sleep_fall, VDD, 0.0) if sleep_fall else np.zeros_like(data["time"])
+    return data
+
+
+def test_first_read_after_a_wake_is_kept_out_of_access():
+    for kinds in (("first", "read"), ("read", "first")):
+        print(f"reads of kinds {kinds}, 7 ns then 3 ns")
+        schedule = {"reads": [{"edge": 100e-9, "until": 200e-9, "word": 0xFFFF, "kind": kinds[0]},
+                              {"edge": 300e-9, "until": 399e-9, "word": 0x0000, "kind": kinds[1]}]}
+        figures = macro_measure.measure(schedule, bank_table((7e-9, 3e-9)), VDD)
+        slow, fast = (figures["first_read_ns"], figures["access_ns"]) if kinds[0] == "first" else \
+            (figures["access_ns"], figures["first_read_ns"])
+        assert slow == pytest.approx(7.1, abs=0.05) and fast == pytest.approx(3.1, abs=0.05)
+
+
+def test_held_read_fails_on_any_crossing():
+    print("a read of a sleeping bank: DOUT must keep 0xFFFF; a word that falls in the cycle counts every bit")
+    held = {"edge": 300e-9, "until": 399e-9, "word": 0xFFFF, "kind": "held"}
+    data = bank_table((2e-9, 3e-9))
+    figures = macro_measure.measure({"reads": [held]}, data, VDD)
+    assert figures["errors"] == 16 and "access_ns" not in figures
+
+    def dip(bit, time):
+        return np.where((time > 305e-9) & (time < 310e-9) & (bit == 4), 0.0, VDD)
+
+    data = table(dip, [100e-9, 300e-9])
+    assert macro_measure.measure({"reads": [held]}, data, VDD)["errors"] == 1
+    data = table(lambda bit, time: np.full_like(time, VDD), [100e-9, 300e-9])
+    assert macro_measure.measure({"reads": [held]}, data, VDD)["errors"] == 0
+
+
+def test_output_hold_skips_the_first_read():
+    print("the first read's change crosses 2.1 ns after its edge, the second's 5.1 ns")
+    schedule = {"reads": [{"edge": 100e-9, "until": 200e-9, "word": 0xFFFF},
+                          {"edge": 300e-9, "until": 399e-9, "word": 0x0000}], "output_hold_from": 1}
+    figures = macro_measure.measure(schedule, bank_table((2e-9, 5e-9)), VDD)
+    assert figures["t_oh_ns"] == pytest.approx(5.1, abs=0.05)
+    schedule["output_hold_from"] = 0
+    assert macro_measure.measure(schedule, bank_table((2e-9, 5e-9)), VDD)["t_oh_ns"] == pytest.approx(2.1, abs=0.05)
+
+
+def test_wake_of_a_named_bank_ends_at_its_read():
+    print("SLEEP3 falls at 250 ns; the read at 300 ns completes 4 ns later, so wake is 54 ns")
+    schedule = {"reads": [{"edge": 100e-9, "until": 200e-9, "word": 0xFFFF},
+                          {"edge": 300e-9, "until": 399e-9, "word": 0x0000, "kind": "first"}],
+                "wake": {"pin": "sleep3", "time": 250e-9, "read": 1}}
+    figures = macro_measure.measure(schedule, bank_table((2e-9, 4e-9), sleep_fall=250e-9), VDD)
+    assert figures["wake_ns"] == pytest.approx(54.1, abs=0.1)
+    print("a wake read that is wrong fails the wake")
+    schedule["reads"][1]["word"] = 0xFFFF
+    assert macro_measure.measure(schedule, bank_table((2e-9, 4e-9), sleep_fall=250e-9), VDD)["wake_ns"] > 1e3
+    print("no fall of SLEEP3 at the request is refused")
+    with pytest.raises(macro_measure.MeasureError):
+        macro_measure.measure(schedule, bank_table((2e-9, 4e-9)), VDD)
+
+
+def test_wake_rail_must_start_discharged():
+    schedule = {"reads": [{"edge": 300e-9, "until": 399e-9, "word": 0x0000, "kind": "first"}],
+                "wake": {"pin": "sleep3", "time": 250e-9, "read": 0, "rail": "v(xdut.xbank3.vddp)", "rail_below": 0.1}}
+    data = bank_table((2e-9, 4e-9), sleep_fall=250e-9)
+    data["v(xdut.xbank3.vddp)"] = np.where(data["time"] < 260e-9, 0.02, VDD)
+    assert macro_measure.measure(schedule, data, VDD)["vddp_start_mv"] == pytest.approx(20, rel=0.01)
+    data["v(xdut.xbank3.vddp)"] = np.full_like(data["time"], 0.5)
+    with pytest.raises(macro_measure.MeasureError):
+        macro_measure.measure(schedule, data, VDD)
+    del data["v(xdut.xbank3.vddp)"]
+    with pytest.raises(macro_measure.MeasureError):
+        macro_measure.measure(schedule, data, VDD)
+
+
+def test_sleep_current_alone_and_the_highest_rail():
+    print("no reads: the sleep current and the highest rail at the end, 30 mV")
+    data = table(lambda bit, time: np.zeros_like(time), [], current=-0.5e-6)
+    data["v(r0)"] = np.full_like(data["time"], 0.01)
+    data["v(r1)"] = np.full_like(data["time"], 0.03)
+    schedule = {"reads": [], "sleep_current": [{"name": "low", "from": 10e-9, "to": 50e-9, "high": []}]}
+    for rails in (["v(r0)", "v(r1)"], ["v(r1)", "v(r0)"]):
+        figures = macro_measure.measure(schedule | {"rails": rails}, data, VDD)
+        assert figures["idd_ua"] == pytest.approx(0.5, rel=0.01)
+        assert figures["rail_mv"] == pytest.approx(30, rel=0.01)
+        assert "errors" not in figures
+    with pytest.raises(macro_measure.MeasureError):
+        macro_measure.measure({"reads": []}, data, VDD)

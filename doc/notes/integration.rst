@@ -152,3 +152,29 @@ fewer time points a run). Unlike the longer step limit, the
 looser tolerance ran normally at ff_hot. The power-down deck now uses
 trtol = 7, and the other macro decks keep 4, because their access and power
 figures lie closer to their limits.
+
+A looser error tolerance for the coverage and early-edge decks
+--------------------------------------------------------------
+
+The coverage deck and the early wake edge deck were then set to trtol = 7
+too, because each judges only an error count. They were run with
+``signoff sim signoff/hoiram.toml coverage --corner ff_hot`` and
+``signoff sim signoff/hoiram.toml powerdown_early --corner sf_cold``, one at a
+time beside other runs on the same machine, on the tree of the 1-kbit version:
+
+===================  ======  ===========================================  ====================
+Deck, corner         trtol   Figures                                      Analysis, s
+===================  ======  ===========================================  ====================
+coverage, ff_hot     4       errors 0, access 2.21 ns                     826 (CI run, fbcabe8)
+coverage, ff_hot     7       errors 0, access 2.2147 ns                   546
+early edge, sf_cold  4       errors 0, first read 222.4 ns after SLEEP    about 280 (CI run,
+                                                                          fbcabe8, 559 for
+                                                                          two corners)
+early edge, sf_cold  7       errors 0, first read 222.71 ns after SLEEP   204
+===================  ======  ===========================================  ====================
+
+The error counts stay at 0 and the other figures, which no row judges, move
+by 0.2 % or less. The times of the two settings come from different runs and
+machine loads, so the saving is only roughly a third; the CI run of the
+1-kbit version gives the figure that counts (README, run time). The early-edge
+sweep outside CI keeps trtol = 4, so that its recorded page stays comparable.

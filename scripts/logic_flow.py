@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Sequencer flow and timing"""
+"""Logic block flow and timing"""
 
 import math
 import os
@@ -9,10 +9,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-DESIGN = "hoiram_sequencer"
 PLATFORM = "sky130hd"
-CONFIG = Path("flow/config.mk")
-SDC = Path("flow/constraint.sdc")
+FLOW = Path("flow")
 CORNERS = ("slow", "fast")
 
 # One corner a session. The SDC switches to propagated clocks once the tree is built.
@@ -48,6 +46,23 @@ SLACK = re.compile(r"^worst slack (max|min) (\S+)\s*$", re.MULTILINE)
 
 class FlowError(Exception):
     pass
+
+
+def design_files(design):
+    """The flow configuration and SDC of one design, from its folder under flow/."""
+    folder = FLOW / design
+    config, sdc = folder / "config.mk", folder / "constraint.sdc"
+    for path in (config, sdc):
+        if not path.is_file():
+            raise FlowError(f"{path} is missing: is {design} a design under {FLOW}/?")
+    return config.resolve(), sdc.resolve()
+
+
+def work_folder(design):
+    """$SIGNOFF_DIR under sign-off, otherwise build/flow/DESIGN."""
+    if os.environ.get("SIGNOFF_DIR"):
+        return Path(os.environ["SIGNOFF_DIR"]).resolve()
+    return (Path("build/flow") / design).resolve()
 
 
 def read(path):
@@ -147,11 +162,18 @@ def violations(drc_report, route_log):
     return markers, antennas
 
 
-def corner_libraries(work):
+def corner_libraries(design, config, work):
     """Each corner's Liberty file, as the flow's make reads the design configuration."""
     names = {corner: f"{corner.upper()}_LIB_FILES" for corner in CORNERS}
-    result = subprocess.run(make_command(work) + [f"print-{name}" for name in names.values()],
-                            cwd=work, capture_output=True, text=True)
+    result = subprocess.run(make_command(config, work) + [f"print-{name}" for name in names.values()]
+                            + ["print-DESIGN_NAME"], cwd=work, capture_output=True, text=True)
+
+    # The flow files its results under DESIGN_NAME, so it must be the folder's name
+    match = re.search(r"^DESIGN_NAME: (\S*)$", result.stdout, re.MULTILINE)
+    if result.returncode or not match or match.group(1) != design:
+        named = match.group(1) if match else "nothing"
+        raise FlowError(f"{config} names the design {named}, not {design}")
+
     libraries = {}
     for corner, name in names.items():
         match = re.search(rf"^{name}: (.*)$", result.stdout, re.MULTILINE)
@@ -162,22 +184,22 @@ def corner_libraries(work):
     return libraries
 
 
-def make_command(work):
+def make_command(config, work):
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not Path(flow_home, "Makefile").is_file():
         raise FlowError("FLOW_HOME does not point at the ORFS flow folder")
 
     # Leave KLayout out, because no GDS is streamed and every sub-make would start it to read its version
-    return ["make", "-f", str(Path(flow_home, "Makefile")), f"DESIGN_CONFIG={CONFIG.resolve()}",
+    return ["make", "-f", str(Path(flow_home, "Makefile")), f"DESIGN_CONFIG={config}",
             f"WORK_HOME={work}", "KLAYOUT_CMD="]
 
 
-def run_flow(work):
-    logs = work / "logs" / PLATFORM / DESIGN / "base"
+def run_flow(design, config, work):
+    logs = work / "logs" / PLATFORM / design / "base"
     target = logs / "6_report.log"
-    print(f"seqflow: ORFS flow in {work}, log in {work / 'flow.log'}", flush=True)
+    print(f"logic_flow: ORFS flow of {design} in {work}, log in {work / 'flow.log'}", flush=True)
     with open(work / "flow.log", "w") as log:
-        process = subprocess.Popen(make_command(work) + [str(target)], cwd=work, text=True,
+        process = subprocess.Popen(make_command(config, work) + [str(target)], cwd=work, text=True,
                                    stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
         for line in process.stdout:
             log.write(line)
@@ -185,27 +207,60 @@ def run_flow(work):
                 re.match(r"\S*/synth\.sh \S*/(\S+)\.tcl \S*/(\S+)\.log", line)
             elapsed = re.match(r"(\d_\w+)\s+(\d+)\s+\d+\s+\S+$", line)
             if stage:
-                print(f"seqflow: stage {stage.group(2)} ({stage.group(1)})", flush=True)
+                print(f"logic_flow: stage {stage.group(2)} ({stage.group(1)})", flush=True)
             elif elapsed:
-                print(f"seqflow:   {elapsed.group(1)} took {elapsed.group(2)} s", flush=True)
+                print(f"logic_flow:   {elapsed.group(1)} took {elapsed.group(2)} s", flush=True)
         process.wait()
     if process.returncode:
         raise FlowError(f"the flow stopped with status {process.returncode}; see {work / 'flow.log'}")
     return logs
 
 
-def run_sta(corner, liberty, results, work):
+# The flow's 6_final.v leaves out the antenna diodes with the fill and taps,
+# while 6_final.spef names their pins, so time a netlist that keeps them.
+NETLIST_SCRIPT = """\
+read_db {database}
+set removed {{}}
+foreach lib [[::ord::get_db] getLibs] {{
+    foreach master [$lib getMasters] {{
+        set type [$master getType]
+        if {{$type ne "CORE" && $type ne "CORE_ANTENNACELL"}} {{ lappend removed [$master getName] }}
+    }}
+}}
+write_verilog -remove_cells $removed {netlist}
+"""
+
+
+def timing_netlist(results, work):
+    """Write the routed design's netlist with every cell but the fill, taps and other spacers."""
+    openroad = shutil.which("openroad")
+    if not openroad:
+        raise FlowError("OpenROAD (openroad) is not on the PATH")
+    database, netlist = results / "6_final.odb", work / "6_final_timing.v"
+    if not database.is_file():
+        raise FlowError(f"{database} is missing")
+    script = work / "timing_netlist.tcl"
+    script.write_text(NETLIST_SCRIPT.format(database=database, netlist=netlist))
+    netlist.unlink(missing_ok=True)
+    with open(work / "timing_netlist.log", "w") as handle:
+        result = subprocess.run([openroad, "-no_init", "-no_splash", "-exit", str(script)], cwd=work,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    if result.returncode or not netlist.is_file():
+        raise FlowError(f"OpenROAD did not write {netlist}; see {work / 'timing_netlist.log'}")
+    return netlist
+
+
+def run_sta(design, sdc, corner, liberty, netlist, results, work):
     sta = shutil.which("sta")
     if not sta:
         raise FlowError("OpenSTA (sta) is not on the PATH")
-    netlist, spef = results / "6_final.v", results / "6_final.spef"
+    spef = results / "6_final.spef"
     for path in (liberty, netlist, spef):
         if not Path(path).is_file():
             raise FlowError(f"{path} is missing")
 
     script = work / f"sta_{corner}.tcl"
-    script.write_text(STA_SCRIPT.format(liberty=liberty, netlist=netlist, design=DESIGN,
-                                        sdc=SDC.resolve(), spef=spef))
+    script.write_text(STA_SCRIPT.format(liberty=liberty, netlist=netlist, design=design, sdc=sdc, spef=spef))
     report = work / f"sta_{corner}.log"
     with open(report, "w") as handle:
         result = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)], cwd=work,
@@ -215,47 +270,52 @@ def run_sta(corner, liberty, results, work):
     return read(report)
 
 
-def main():
-    work = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else Path("build/seqflow")
-    work = work.resolve()
+def main(arguments):
+    if len(arguments) != 1:
+        raise FlowError("usage: logic_flow.py DESIGN, with DESIGN a folder under flow/")
+    design = arguments[0]
+    config, sdc = design_files(design)
+    work = work_folder(design)
 
     # Start from empty flow folders so that make rebuilds every stage
     for folder in ("logs", "objects", "reports", "results"):
         shutil.rmtree(work / folder, ignore_errors=True)
     work.mkdir(parents=True, exist_ok=True)
 
-    libraries = corner_libraries(work)
+    libraries = corner_libraries(design, config, work)
     for corner, liberty in libraries.items():
-        print(f"seqflow: {corner} corner {Path(liberty).name}", flush=True)
+        print(f"logic_flow: {corner} corner {Path(liberty).name}", flush=True)
 
-    logs = run_flow(work)
-    results = work / "results" / PLATFORM / DESIGN / "base"
-    reports = work / "reports" / PLATFORM / DESIGN / "base"
+    logs = run_flow(design, config, work)
+    results = work / "results" / PLATFORM / design / "base"
+    reports = work / "reports" / PLATFORM / design / "base"
 
     # Count routing violations
     markers, antennas = violations(read(reports / "5_route_drc.rpt"), read(logs / "5_2_route.log"))
-    print(f"seqflow: {markers} DRC markers after detailed routing, {antennas} antenna nets", flush=True)
+    print(f"logic_flow: {markers} DRC markers after detailed routing, {antennas} antenna nets", flush=True)
 
     # Time each corner on its own
     slacks = {}
+    netlist = timing_netlist(results, work)
     for corner in CORNERS:
-        print(f"seqflow: OpenSTA at {corner}, 6_final.v with 6_final.spef (OpenRCX), 5 % derate", flush=True)
-        text = run_sta(corner, libraries[corner], results, work)
+        print(f"logic_flow: OpenSTA at {corner}, {netlist.name} with 6_final.spef (OpenRCX), 5 % derate",
+              flush=True)
+        text = run_sta(design, sdc, corner, libraries[corner], netlist, results, work)
         slacks[corner] = parse_timing(text)
-        print(f"seqflow:   setup {slacks[corner][0]:.3f} ns, hold {slacks[corner][1]:.3f} ns", flush=True)
+        print(f"logic_flow:   setup {slacks[corner][0]:.3f} ns, hold {slacks[corner][1]:.3f} ns", flush=True)
         electrical = section(text, "electrical")
-        print(f"seqflow:   slew, capacitance and fanout violators: {'none' if not electrical else ''}", flush=True)
+        print(f"logic_flow:   slew, capacitance and fanout violators: {'none' if not electrical else ''}", flush=True)
         for line in electrical:
-            print(f"seqflow:     {line}", flush=True)
+            print(f"logic_flow:     {line}", flush=True)
     (_, setup_corner), (_, hold_corner) = worst(slacks)
-    print(f"seqflow: worst setup at {setup_corner}, worst hold at {hold_corner}", flush=True)
+    print(f"logic_flow: worst setup at {setup_corner}, worst hold at {hold_corner}", flush=True)
     for line in figure_lines(slacks, markers, antennas):
         print(line, flush=True)
 
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except FlowError as error:
-        print(f"seqflow: error: {error}", file=sys.stderr)
+        print(f"logic_flow: error: {error}", file=sys.stderr)
         sys.exit(1)
