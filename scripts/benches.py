@@ -354,13 +354,15 @@ def banks_shared():
     return "\n".join(lines) + "\n"
 
 
-def bank_deck(title, stimulus, clock, stop, saved, step=MAX_STEP, trtol=4):
-    """A 1-kbit deck: the shared include, the clock and pin sources, and the run."""
+def bank_deck(title, stimulus, clock, stop, saved, step=MAX_STEP, trtol=4, longest=None):
+    """A 1-kbit deck: the shared include, the clock and pin sources, and the run. step is the print
+    step and, unless longest is given, the longest time step too."""
     saved = " ".join(saved)
     lines = [title, "", f".include {BANK_SHARED}", "", "* clock", clock, "", "* inputs with 200 ps edges"]
     lines += stimulus.sources(resistors=False)
     lines += ["", f".option klu method=gear trtol={trtol}", f".save {saved}",
-              f".tran {step} {stop * 1e9:.6g}n 0 {step} uic", "", ".control", "set wr_singlescale", "set wr_vecnames",
+              f".tran {step} {stop * 1e9:.6g}n 0 {longest or step} uic", "", ".control", "set wr_singlescale",
+              "set wr_vecnames",
               "run", f"wrdata macro.txt {saved}", "rusage all", ".endc", "", ".end", ""]
     return "\n".join(lines)
 
@@ -426,21 +428,26 @@ def banks():
 
 
 def banks_sleep():
-    """Every bank asleep and the clock stopped, from rails at 0 V: every pin high, then every pin low."""
+    """Every bank asleep and the clock stopped, from rails at 0 V: every pin high, then every pin low.
+    The gated rails rise slowly through the headers' leakage, so each half lasts 200 us, and the current is
+    taken over the last 20 us of each. At ff_hot the rails settle at about 0.51 V, within 7 mV by the first
+    window and within 0.1 mV by the second (doc/notes/bank_sleep_current.rst)."""
     start = {pin: 0 for pin in BANK_DRIVEN} | {f"sleep{b}": 1 for b in range(BANKS)} | {"rst_n": 1}
     stimulus = Stimulus(start, address_bits=6)
     pins = [pin for pin in BANK_DRIVEN if not pin.startswith("sleep") and pin != "rst_n"]
-    middle, stop = 1.5e-6, 3e-6
+    middle, stop, window = 200e-6, 400e-6, 20e-6
     stimulus.set(100e-9, **{pin: 1 for pin in pins})
     stimulus.set(middle, **{pin: 0 for pin in pins})
     held = [f"sleep{b}" for b in range(BANKS)] + ["rst_n"]
-    windows = [{"name": "high", "from": middle - 0.5e-6, "to": middle, "high": [*pins, *held]},
-               {"name": "low", "from": stop - 0.5e-6, "to": stop, "high": held}]
+    windows = [{"name": "high", "from": middle - window, "to": middle, "high": [*pins, *held]},
+               {"name": "low", "from": stop - window, "to": stop, "high": held}]
     rails = [f"v(xdut.xbank{b}.vddp)" for b in range(BANKS)]
     schedule = {"reads": [], "sleep_current": windows, "rails": rails}
     saved = ["i(vvdd)", *(f"i(v{pin})" for pin in BANK_DRIVEN), *rails]
+    # A 1 ns print step starts the run with short time steps through the first charging of the rails and
+    # latches; a longest step of 10 ns or less costs 0.2 s a step over 400 us (doc/notes/bank_sleep_current.rst)
     return bank_deck("Hoiram 1-kbit power-down with every bank asleep", stimulus, "Vclk clk_s 0 0", stop, saved,
-                     step="10n"), schedule
+                     step="1n", longest="1u"), schedule
 
 
 def main():

@@ -349,6 +349,8 @@ def hoiram1k():
         bank_lines = [f"b{b}_clk", f"b{b}_en", f"b{b}_we", *[f"b{b}_a{k}" for k in range(WORD_BITS)],
                       f"b{b}_be0", f"b{b}_be1", *[f"b{b}_din{k}" for k in range(COLUMNS)], f"sleep{b}", f"in_ok{b}"]
         lines += [f"C{net} {net} vss 20f" for net in bank_lines]
+    lines += ["", "* read-bank selects across the multiplexer's sixteen bits"]
+    lines += [f"Cselect{b} select{b} vss 20f" for b in range(BANKS)]
     lines += ["", "* bank outputs to the multiplexer"]
     lines += [f"Cb{b}_dout{k} b{b}_dout{k} vss 15f" for b in range(BANKS) for k in range(COLUMNS)]
     lines += ["", ".ends", ""]

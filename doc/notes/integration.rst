@@ -178,3 +178,25 @@ by 0.2 % or less. The times of the two settings come from different runs and
 machine loads, so the saving is only roughly a third; the CI run of the
 1-kbit version gives the figure that counts (README, run time). The early-edge
 sweep outside CI keeps trtol = 4, so that its recorded page stays comparable.
+
+The same tolerance for the 1-kbit banks deck
+--------------------------------------------
+
+One 1-kbit run costs about as much as four macro runs, so the banks deck was
+run at tt with both tolerances, with ``signoff sim signoff/hoiram1k.toml banks
+--corner tt`` (trtol = 4, alone on the machine) and ``--corner tt,ss_cold -j
+2`` (trtol = 7, beside the ss_cold run), on the tree of the 1-kbit version:
+
+======  ======  ===========  ============  =======  =========  =======  ===========
+trtol   errors  access, ns   first read,   t_OH,    power,     wake,    Analysis, s
+                             ns            ns       uW         ns
+======  ======  ===========  ============  =======  =========  =======  ===========
+4       0       5.266        7.547         1.764    37.78      57.566   1,063
+7       0       5.344        7.628         1.791    37.68      57.647   896
+======  ======  ===========  ============  =======  =========  =======  ===========
+
+The looser tolerance reads access and t_OH 1.5 % longer, wake 0.14 % longer
+and power 0.3 % lower, for about a sixth less analysis time (2,145 accepted
+time points). The access row's limit is 20 ns at ss_cold, where the deck at
+trtol = 7 gave 18.77 ns, so the banks deck runs at trtol = 7 and its access
+figures carry about 1.5 % of pessimism against trtol = 4.
