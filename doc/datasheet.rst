@@ -41,6 +41,10 @@ SLEEP         in        VDD    1 requests power-down, sampled on the rising    H
                                once
 RST_N         in        VDD    Asynchronous reset of the sequencer, active low Held at 1
 READY         out       VDD    1 while the periphery is powered and released   0
+IN_OK         out       VDD    Input release: 1 once the gated rail is good    0
+                               and the inputs are let through, without regard
+                               to the clock. For the 1-kbit version's bank
+                               block; may be left open
 VDD, VSS      supply           Always-on supply and ground
 ============= ========= ====== =============================================== =====================
 
@@ -133,7 +137,7 @@ t_IH      Hold of the same inputs after CLK rise            t_CH                
 t_ACC     CLK rise to DOUT valid                                      12.70 ns  pattern bench, sf_cold
 t_OH      DOUT held after the next read's CLK rise          0.79 ns             model bench, ff_hot
 t_WS      SLEEP fall to the first access edge, CLK low      40 ns               powerdown benches
-t_WAKE    SLEEP fall to the first read's DOUT valid                   55.3 ns   powerdown bench, ss_cold
+t_WAKE    SLEEP fall to the first read's DOUT valid                   55.2 ns   powerdown bench, ss_cold
 ========= ================================================ ========= ========= =====================================
 
 The sequencer's own timing was found with the kit's standard-cell Liberty,
@@ -149,7 +153,7 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from the clean-clone run of ``.ci/run`` named in the
-README (commit fbcabe8, 2026-12-25). "Macro" means the whole macro on
+README (commit 82e226c, 2026-12-26). "Macro" means the whole macro on
 transistors with the drawn column extracted from its layout, the other
 fifteen columns as schematics with the extracted wire loads, and the
 periphery as schematics. "Cell" means the bitcell's schematic with mismatch,
@@ -227,7 +231,7 @@ block simulations.
    * - Wake after 10 us power-down, ns
      - 100
      - 46.3
-     - 55.3
+     - 55.2
      - 43.8
      - 50.2
      - 54.2
@@ -388,6 +392,171 @@ figure), from its GDS:
 The plots are drawn by ``scripts/datasheet_plots.py`` (``make
 datasheet-plots``) from the sweep table and from the sign-off folders of the
 CI run, and the column by ``scripts/layout_png.py``.
+
+The 1-kbit version, hoiram1k
+----------------------------
+
+hoiram1k holds 1,024 bits as 64 words of 16 bits in four banks. Each bank is
+a whole Hoiram macro with its own header, sequencer and clamps, so a bank that
+is not needed is powered down with its own SLEEP pin while the others work.
+The banks share CLK, EN, WE, A[3:0], BE, DIN and RST_N, and A[5:4] picks the
+bank. The bank block, always on, sits between the pins and the banks; it is
+three parts synthesised to sky130_fd_sc_hd cells and simulated as their
+transistors: the bank control (bank enables, four sky130_fd_sc_hd__dlclkp_4
+clock gates with their parked flags, and the read-bank register), one input
+isolation a bank, and the DOUT multiplexer (two a22oi_2 into a nand2_2 a
+bit). Supply and operating conditions are those of Hoiram.
+
+============= ========= ====== ===============================================
+Pin           Direction Domain Function
+============= ========= ====== ===============================================
+CLK           in        VDD    As for Hoiram, shared by the four banks; a bank
+                               gets an edge only when it is accessed, samples
+                               a sleep request or wakes
+EN, WE        in        VDD    As for Hoiram; EN reaches only the addressed
+                               bank
+A[5:0]        in        VDD    A[5:4] picks the bank, A[3:0] the word in it
+BE[1:0]       in        VDD    Byte write enables, as for Hoiram
+DIN[15:0]     in        VDD    Write data; an idle bank sees 0
+DOUT[15:0]    out       VDD    The word of the last read, from whichever bank
+                               it came; held while every bank sleeps
+SLEEP[3:0]    in        VDD    One power-down request a bank, with the setup
+                               and hold of every other input
+RST_N         in        VDD    Asynchronous reset of every sequencer, the
+                               read-bank register and the parked flags
+READY[3:0]    out       VDD    One a bank, as for Hoiram
+VDD, VSS      supply           Always on, shared by the banks
+============= ========= ====== ===============================================
+
+What an access does:
+
+============================================= =================================================
+Case                                          Result
+============================================= =================================================
+Read of an awake bank                         DOUT takes the word t_ACC after the edge. Between
+                                              t_OH and t_ACC DOUT may show the bank's last word
+Write to an awake bank                        Stored. DOUT is unchanged
+Read of a sleeping bank                       No access. DOUT keeps the last word read
+Write to a sleeping bank                      Ignored. The bank keeps its data
+Access in the cycle that samples SLEEP[b] = 1 Dropped, as in Hoiram
+Access on an early edge, before the bank's    Idle. DOUT keeps the last word read
+rail is good
+RST_N low                                     Every sequencer to ISOLATE, the read-bank
+                                              register to bank 0 and every parked flag to 0
+============================================= =================================================
+
+SLEEP[b] timing. SLEEP[b] falls in the low phase of CLK, at least t_WS before
+the rising edge of the bank's first access; the bank's header turns on at
+once, and that edge reads or writes the bank while the other banks go on
+working. A fall in the high phase is allowed, but the bank's clock gate opens
+only in the next low phase, so the wake then takes up to one clock period
+longer. After RST_N rises, the first access of a bank that was asleep also
+comes at least t_WS later. SLEEP[b] rises with the setup and hold of any
+other input; the edge that samples it drops its access and isolates the bank,
+and the bank's clock then stops low.
+
+Timing of the 1-kbit version, from the CI run named under Electrical
+characteristics (banks bench, tt, ss_cold and ff_hot; access is from the CLK
+pin's rise to the last DOUT bit at half swing):
+
+========= ================================================ ========= ========= =====================================
+Symbol    Parameter                                        Min       Max       Source
+========= ================================================ ========= ========= =====================================
+t_CYC     Clock period, high and low times, input setup    as Hoiram           banks bench at 10 MHz, inputs
+          and hold                                                             changing at the falling edge
+t_ACC     CLK rise to DOUT valid, every read but the first           17.17 ns  banks bench, ss_cold
+          after a wake
+t_ACC1    CLK rise to DOUT valid, first read after a wake            20.81 ns  banks bench, ss_cold
+t_OH      DOUT held after a read's CLK rise                1.00 ns             banks bench, ff_hot
+t_WS      SLEEP[b] fall to the bank's first access edge,   t_CL                banks bench: SLEEP[3] and SLEEP[1]
+          CLK low                                                              fall at a falling edge
+t_WAKE    SLEEP[b] fall to the first read's DOUT valid,              70.8 ns   banks bench, ss_cold
+          the bank's rail from 0 V, the others working
+========= ================================================ ========= ========= =====================================
+
+t_OH of the 1-kbit version is shorter than Hoiram's when a read changes the
+bank: the read-bank register moves at the edge and the multiplexer switches
+to the new bank's output, which may still show that bank's last word until
+its own read completes.
+
+Electrical characteristics of the 1-kbit version, same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - Function: writes, reads, sleep and wake of banks, errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - banks
+   * - Read access, every read but the first after a wake, ns
+     - 20 at ss_cold (stretch 12)
+     - 5.32
+     - 17.17
+     - 2.85
+     - banks
+   * - First read after a wake, CLK rise to DOUT valid, ns
+     - inside wake
+     - 7.61
+     - 20.81
+     - 4.46
+     - banks
+   * - Wake of a bank, rail from 0 V, others working, ns
+     - 100
+     - 57.6
+     - 70.8
+     - 54.5
+     - banks
+   * - Output hold t_OH, ns
+     - 
+     - 1.93
+     - 7.27
+     - 1.00
+     - banks
+   * - Active power, writes and reads alternating at 10 MHz, every bank awake, uW
+     - reported
+     - 38.03
+     - 29.63
+     - 60.76
+     - banks
+   * - Power-down current, every bank asleep, rails settled, pins high, uA
+     - 3 at ff_hot
+     - 
+     - 
+     - 0.180
+     - banks_sleep
+   * - Power-down current, every bank asleep, rails settled, pins low, uA
+     - 3 at ff_hot
+     - 
+     - 
+     - 0.180
+     - banks_sleep
+   * - Gated rails after 400 us of power-down, mV
+     - 
+     - 
+     - 
+     - 509
+     - banks_sleep
+
+The banks bench runs the whole 1-kbit macro on transistors, about 14 cycles
+at 10 MHz with VDD through 5 Ohm: a different word written into banks 0, 1 and
+2 at word 9 and read back in another order; bank 3 asleep from the start with
+its rail at 0 V and a stored word, woken by SLEEP[3] falling at the falling
+edge of another bank's read and read at the next edge; bank 1 put to sleep
+while the others work, written and read while asleep (the write is ignored,
+the read leaves DOUT on the last word), woken and read back; then four cycles
+of alternating writes and reads with every bank awake, over which the active
+power is taken at tt. The banks_sleep bench holds every bank asleep with the
+clock stopped for 400 us from rails at 0 V, every pin high for the first half
+and low for the second, and takes the current of VDD and every input source
+over the last 20 us of each half, once the rails have settled.
 
 Stability and start-up
 ----------------------

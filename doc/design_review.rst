@@ -14,7 +14,14 @@ the drawn column, the model and the flow was reviewed, which gave N1 to N5.
 The input isolation that fixes L1 changes the architecture, so it was given
 to one more reviewer with only the specification, the lock and the changed
 plan, before it was built into the control block, the row decoder and the
-header. That review gave D1 to D4. Each entry names
+header. That review gave D1 to D4. The second landing was read and partly
+rerun, which gave S1 to S5, and the plan for the 1-kbit version was reviewed
+by one fresh reviewer with the specification, the plan, the lock, the built
+macro and the kit's Liberty, before the 1-kbit version was built, which gave
+K1 to K4. This file carries S1, S4 and K1 to K4, the findings that the 1-kbit
+version answers; S2, S3 and S5, on the 256-bit macro's margin and records,
+are not answered here (S5's settled power-down current is measured for the
+1-kbit version by its banks_sleep bench). Each entry names
 the test or run that covers it, or says that it is pending. Figures name their
 run.
 
@@ -404,3 +411,112 @@ Findings on the input isolation
        either be dropped or written whole. DOUT starts latched at the
        inverse of the first word read.
      - The early-edge bench at sf_cold and ff_hot.
+
+Findings on the second landing that the 1-kbit version answers
+--------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - S1
+     - signoff/pending was empty and the README said that no part was left
+       unbuilt, while the specification's 1-kbit version of four banks was
+       not built.
+     - blocks a binding row
+     - The 1-kbit version is built (signoff/hoiram1k.toml), and
+       signoff/pending holds every row, part and finding not met or not
+       built yet, with its reason; CI prints it.
+     - signoff/pending as CI prints it; the README's results, which name
+       every row of both configurations.
+   * - S4
+     - One CI budget was written three ways (7,200 CPU seconds in the plan
+       and the notes, a 7,482 s miss in the README, 6,531 s in the review's
+       own run), and the 1-kbit version adds about 3,000 s.
+     - degrades margin
+     - One budget: 10,500 CPU seconds for a whole CI run with the 1-kbit
+       version. .ci/run sets the parallel runs from the cores and the memory
+       (2,660 MB a 256-bit run, 10,750 MB a 1-kbit run). The coverage and
+       early-edge decks run at trtol = 7 (doc/notes/integration.rst); the
+       short read keeps its idle edge.
+     - The README's run-time table, from the clean-clone CI run at commit
+       82e226c: 10,562 CPU seconds (10,340 s user, 222 s system), 62 s over
+       the budget, which stands in signoff/pending; 3,372 s wall on eight
+       cores, two 1-kbit runs side by side.
+
+Findings on the plan for the 1-kbit version
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - K1
+     - At ss_cold SLEEP[2] falls 5 ns after the rising edge of a read of
+       bank 0. Bank 2's gate latched 0 at that edge and stays closed while
+       CLK is high, so its first gated edge comes 95 ns after the request
+       and DOUT is valid about 108 ns after it, over the 100 ns wake row.
+     - blocks a binding row
+     - The datasheet's rule: SLEEP[b] falls in the low phase of CLK, at least
+       t_WS before the edge of the bank's first access; a fall in the high
+       phase is allowed and costs up to one period more. The banks bench
+       drops SLEEP[3] and SLEEP[1] at falling edges.
+     - banks.wake_ns at tt, ss_cold and ff_hot (row wake): 57.6, 70.8 and
+       54.5 ns in the CI run at commit 82e226c; bank_logic's cases of SLEEP
+       falling in the high phase (478 of them in its random cycles).
+   * - K2
+     - Bank 1 asleep, DOUT holds bank 0's word. SLEEP[1] falls 10 ns before
+       an edge that reads bank 1. The bank's rail is not good, so the edge
+       is idle, but the read-bank register moves to bank 1 and DOUT shows
+       its stale word.
+     - data loss at a legal input
+     - Hoiram brings its input release in_ok out as an always-on output,
+       and the read-bank register moves only when the addressed bank's in_ok
+       is 1. in_ok is the last term before the register, and the flow
+       bounds its path to 5 ns at the kit's slowest Liberty. A residue
+       stays: the register samples in_ok at the CLK rise and the bank's
+       sequencer at its gated edge, about 2 ns later at ss_cold, so an
+       in_ok rise inside that window lets the bank read while DOUT keeps
+       the last word read. No stored data is lost.
+     - bank_logic (rows bank_logic_bench and bank_logic_reset), with early
+       wake edges (2,488 in its random cycles, 228 of them with reads),
+       reads and writes of sleeping banks and resets into sleep, 0 failures
+       in 67,513 checks on the RTL and on the netlists; the planted fault
+       rsel_without_in_ok, which it catches. The residue is not run by any
+       transistor bench.
+   * - K3
+     - At the kit's slowest Liberty dlclkp_1 takes 1.7 to 2.0 ns from CLK to
+       GCLK and mux4_1 falls in 4.7 ns, so a read through them takes about
+       18 ns at ss_cold and the first read after wake over 20 ns.
+     - blocks a binding row
+     - sky130_fd_sc_hd__dlclkp_4 gates, and a multiplexer of two a22oi_2
+       stages into a nand2_2 from one-hot selects, instantiated by name in
+       rtl/hoiram1k_dout_mux.sv.
+     - banks.access_ns at ss_cold (rows read_access and read_access_12ns):
+       17.17 ns, the 20 ns limit met and the 12 ns stretch target missed;
+       banks.first_read_ns 20.81 ns, inside the wake row. The select lines
+       first came straight from the register and settled after the bank's
+       data (18.77 ns); each now has a buf_8.
+   * - K4
+     - An awake bank whose clock rests low holds its input latches
+       transparent, so every change of the shared WE, A, BE and DIN reaches
+       its decoder and data latches, about 1.5 to 2 uW for each idle bank at
+       10 MHz, and no bench measured it.
+     - degrades margin
+     - rtl/hoiram1k_bank_iso.sv holds an idle bank's WE, A, BE and DIN at 0
+       (AND with its bank enable), one instance a bank.
+     - banks.power_uw at tt over the last four cycles, alternating writes
+       and reads with every bank awake (reported; no row): 38.03 uW in the CI
+       run at commit 82e226c. No run without the isolation was made to show
+       what it saves.
+

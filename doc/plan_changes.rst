@@ -127,3 +127,24 @@ the pattern stored in the array and DOUT, and the clock running. SLEEP falls
 10 ns before an idle edge, the first access comes one cycle later, and every
 word is read. It prints its errors (project row, 0 at every corner it runs)
 and its wake time.
+
+The bank block of the 1-kbit version in three parts
+---------------------------------------------------
+
+The plan has one always-on bank block, hoiram1k_banks. It is built as three
+parts, each synthesised to kit cells and netlisted on its own, and
+rtl/hoiram1k_banks.sv only wires them together: hoiram1k_bank_ctrl (bank
+enables, the four dlclkp_4 clock gates with the parked flags, and the
+read-bank register), hoiram1k_bank_iso (one bank's input isolation, one
+instance a bank) and hoiram1k_dout_mux (the multiplexer). One netlist of 222
+ports simulated as a dead block, because ngspice connects no more than 100
+ports of a subcircuit (doc/notes/bank_block_ports.rst). The function, the
+pins and the cells of the plan are unchanged; synthesis can no longer share
+logic across the parts (66 cells of control, 22 of isolation a bank and 52 of
+multiplexer, its four select buffers included).
+
+Each read-bank select line drives its sixteen a22oi_2 inputs through a buf_8,
+which the plan did not have: straight from the register the select rose after
+the bank's data at ss_cold (the comment beside the buffers gives the run).
+Neither change was given to a reviewer, because both keep the plan's
+function, pins, timing rules and cells.

@@ -1,7 +1,9 @@
 # Hoiram
 
 Hoiram is a 256-bit SRAM hard macro, 16 words of 16 bits, for the packet buffer
-of a duty-cycled sensor-node radio on SKY130. It runs from one supply of 1.08 to
+of a duty-cycled sensor-node radio on SKY130, and hoiram1k is its 1-kbit
+version, 64 words of 16 bits in four Hoiram banks, each with its own
+power-down, behind an always-on bank block. Both run from one supply of 1.08 to
 1.32 V at 0 to 70 C. The array uses the single-ended 8T cell with dynamic
 feedback control: during a write the column lines FCS1 and FCS2 cut the
 feedback of the written column's cells, so a single NMOS pass device writes
@@ -31,11 +33,38 @@ a pin sees only gates and can't back-power the gated rail.
              +----------------+          DIN[15:0] --^   DOUT[15:0] -->
 ```
 
+hoiram1k puts four of these macros behind the bank block, whose three parts
+are synthesised to sky130_fd_sc_hd cells and simulated as their transistors.
+A[5:4] picks the bank; a bank that is not accessed gets no clock edge and no
+input change, and a bank whose SLEEP pin is high keeps its data with its
+periphery off while the others work.
+
+```
+   CLK EN WE A[5:0] BE[1:0] DIN[15:0] RST_N SLEEP[3:0]        READY[3:0]
+        |                                                          ^
+        v                                                          |
+   +---------------------------------------------------------+     |
+   | hoiram1k_banks, always on                               |     |
+   |  hoiram1k_bank_ctrl: bank enables (EN, A[5:4], SLEEP),  |     |
+   |    four dlclkp_4 clock gates with parked flags, and the |     |
+   |    read-bank register, moved only when in_ok[b] is 1    |     |
+   |  hoiram1k_bank_iso, one a bank: WE, A[3:0], BE and DIN  |     |
+   |    of an idle bank held at 0                            |     |
+   |  hoiram1k_dout_mux: a22oi_2, a22oi_2 into nand2_2 a bit |---> DOUT[15:0]
+   +---------------------------------------------------------+     |
+      | gclk, en, we, A[3:0], BE, DIN    ^ DOUT, READY, in_ok      |
+      v of each bank                     | of each bank            |
+   +----------+  +----------+  +----------+  +----------+          |
+   |  bank 0  |  |  bank 1  |  |  bank 2  |  |  bank 3  |----------+
+   |  Hoiram  |  |  Hoiram  |  |  Hoiram  |  |  Hoiram  |  READY[b]
+   +----------+  +----------+  +----------+  +----------+
+```
+
 ## Results
 
 Every figure below comes from the clean-clone run of `.ci/run` at commit
-fbcabe8 on 2026-12-25 (SIGNOFF PASS for the column and for the macro, 1,568 s
-wall on 8 cores). The far column (bit 15) of every macro bench is the drawn
+82e226c on 2026-12-26 (SIGNOFF PASS for the column, for the macro and for the
+1-kbit version, 3,372 s wall on 8 cores). The far column (bit 15) of every macro bench is the drawn
 column, extracted by the sign-off from its layout; the other fifteen columns
 are its schematic with the extracted wire loads of the drawn column added
 (`cells/hoiram_column_load.spice`). The header, control block and row decoder
@@ -53,7 +82,7 @@ Source column says which. The worst value over the corners is shown.
 | Half-select, unselected rows, 40 samples (halfselect_column) | at least 0 mV | 1021.8 mV | ss_cold | bitcell schematic | met |
 | Half-select, masked columns, 40 samples (halfselect_row) | at least 0 mV | 891.3 mV | ss_cold | bitcell schematic | met |
 | Hold SNM, mean minus 3 sigma, 1.08 V, 0 and 70 C (hold_snm) | at least 200 mV (stretch 250 mV) | 255.8 mV | sf_cold, 0 C | bitcell schematic | met, stretch met |
-| Wake after 10 us power-down (wake) | at most 100 ns | 55.3 ns | ss_cold | macro | met |
+| Wake after 10 us power-down (wake) | at most 100 ns | 55.2 ns | ss_cold | macro | met |
 | Power-down current, VDD and every input source (sleep_current) | at most 3 uA | 0.0920 uA | ff_hot | macro | met |
 | Active power, reads and writes at 10 MHz (active_power) | at most 30 uW | 29.93 uW | tt | macro | met |
 | Model against transistors, read access (model_access) | at most 15 % | 7.4 % | ss_cold | model and macro | met |
@@ -71,6 +100,18 @@ Source column says which. The worst value over the corners is shown.
 | Column alone, rows 0 and 15 written and read (column_function) | 0 | 0 | all five | extracted column | met |
 | Column DRC and LVS | clean | clean, 174 devices and 47 ports match | | drawn column | met |
 | Planted faults | caught | all five caught: M7 drawn without its lvt implant, by LVS; the input isolation fed from the rail-good latch's inverted node, by header_states; the clock delay chain drawn with 0.7 um inverters, by model_read_access; iso released without rail-good and the header gate without its SLEEP pin term, by sequencer_bench | | | met |
+| 1-kbit: banks written, read, put to sleep and woken while the others work, errors, tt (hoiram1k function_tt) | 0 | 0 | tt | 1-kbit macro | met |
+| 1-kbit: the same at every corner (hoiram1k function) | 0 | 0 | tt, ss_cold, ff_hot | 1-kbit macro | met |
+| 1-kbit read access, 1.08 V, slow, 0 C (hoiram1k read_access) | at most 20 ns | 17.17 ns | ss_cold | 1-kbit macro | met |
+| 1-kbit read access, stretch (hoiram1k read_access_12ns) | at most 12 ns | 17.17 ns | ss_cold | 1-kbit macro | stretch missed, pending |
+| 1-kbit wake of a bank from its rail at 0 V while the others work (hoiram1k wake) | at most 100 ns | 70.8 ns | ss_cold | 1-kbit macro | met |
+| 1-kbit power-down current, every bank asleep, rails settled, VDD and every input source (hoiram1k sleep_current) | at most 3 uA | 0.180 uA | ff_hot | 1-kbit macro | met |
+| Bank block bench, failures (bank_logic_bench) | 0 | 0, in 67,513 checks on the RTL and 67,513 on the netlist | | Icarus, RTL and netlist | met |
+| Bank block reset test, unknowns (bank_logic_reset) | 0 | 0 | | Icarus, RTL and netlist | met |
+| Bank block setup slack, 5 % derate (bank_logic_setup) | at least 0 ns | 0.197 ns, a bank's DOUT bit through the multiplexer against its 4 ns bound | slow Liberty | ORFS and OpenSTA | met |
+| Bank block hold slack, 5 % derate (bank_logic_hold) | at least 0 ns | 0.194 ns, a parked flag into itself | fast Liberty | ORFS and OpenSTA | met |
+| Bank block routing violations (bank_logic_routing) | 0 | 0 | | ORFS | met |
+| 1-kbit planted fault | caught | the read-bank register loading without its in_ok term, caught by bank_logic_bench | | | met |
 
 "Macro" is the whole macro with the extracted far column, the fifteen
 schematic columns with extracted wire loads, and the header, control block,
@@ -78,9 +119,12 @@ row decoder and sequencer from their netlists. The march at tt also writes and
 reads address in data and a masked write, which its errors count; the inverse
 address-in-data pass and the lone 0 run at ff_hot only, in the coverage bench.
 
-No row is missed and no part is left unbuilt, so `signoff/pending`, which CI
-prints, is empty. The read wordline's last stage was widened to meet the
-12 ns stretch target; the attempts and their runs are in
+Every row of both configurations is built and every limit of a row is met.
+`signoff/pending`, which CI prints, holds the two figures not met: the 1-kbit
+version's read access stretch target of 12 ns (17.17 ns; its 20 ns limit is
+met), and the CPU time of one whole CI run, 10,562 s against the 10,500 s
+that it may spend (see Run time). The read wordline's last stage was widened
+to meet the 256-bit macro's 12 ns stretch target; the attempts and their runs are in
 `doc/notes/read_access_stretch.rst`. Active power meets its limit by only
 0.07 uW (`doc/notes/active_power.rst`, and the attempt 2 of the stretch note,
 which missed it).
@@ -90,10 +134,10 @@ The macro benches of the same run give these figures at each corner:
 | Corner | Pattern access, ns | Wake, ns | First read after wake, ns | Power-down current, pins high / low, uA | Early-edge bench: VDDP when SLEEP falls, mV; SLEEP's fall to first read, ns | Column alone, wordline to DOUT, ns |
 |---|---|---|---|---|---|---|
 | tt | 4.09 | 46.3 | 6.33 | 0.0123 / 0.0076 | | 1.18 |
-| ss_cold | 11.81 | 55.3 | 15.27 | 0.0058 / 0.0033 | | 2.91 |
-| ff_hot | 2.21 | 43.8 | 3.84 | 0.0920 / 0.0621 | 7.96; 212.1 | 0.66 |
+| ss_cold | 11.81 | 55.2 | 15.25 | 0.0058 / 0.0033 | | 2.91 |
+| ff_hot | 2.21 | 43.8 | 3.85 | 0.0920 / 0.0621 | 7.96; 212.1 | 0.66 |
 | fs_cold | 6.94 | 50.2 | 10.15 | 0.0098 / 0.0058 | | 2.03 |
-| sf_cold | 12.70 | 54.2 | 14.19 | 0.0069 / 0.0038 | 1.62; 222.4 | 2.63 |
+| sf_cold | 12.70 | 54.2 | 14.18 | 0.0069 / 0.0038 | 1.62; 222.7 | 2.63 |
 
 So sf_cold, with its slow PMOS, is slower than the ss_cold corner of the
 locked row (12.70 ns against 11.81 ns), and still inside 20 ns. The early-edge bench's wake figure runs
@@ -283,10 +327,12 @@ those of the CI run named under Results.
   simulates.
 - `benches/sequencer_reset_tb.sv` fails on any unknown output during and after
   reset, with the clock running and stopped and the inputs unknown.
-- `scripts/seqflow.py` takes the RTL through the stock ORFS flow for sky130hd
-  (`flow/config.mk`, `flow/constraint.sdc`) and times the routed netlist with
-  OpenSTA and the flow's parasitics at the kit's slowest (ss_n40C_1v28) and
-  fastest (ff_n40C_1v95) Liberty, one at a time, with a 5 % derate.
+- `scripts/logic_flow.py hoiram_sequencer` takes the RTL through the stock
+  ORFS flow for sky130hd (`flow/hoiram_sequencer/config.mk` and
+  `constraint.sdc`) and times the routed netlist, with its antenna diodes,
+  with OpenSTA and the flow's parasitics at the kit's slowest (ss_n40C_1v28)
+  and fastest (ff_n40C_1v95) Liberty, one at a time, with a 5 % derate. The
+  same script runs the bank block of the 1-kbit version.
 
 | Row | Limit | Result | Source |
 |---|---|---|---|
@@ -301,9 +347,70 @@ setup and 5 ns of hold, RST_N to 10 ns of recovery and 5 ns of removal, READY
 and iso to be valid 10 ns after the clock, and hdr_off to settle 5 ns before
 the next edge; in_ok, which rises without regard to the clock, is bounded to
 5 ns into its register with no hold check (the reasons are in
-`flow/constraint.sdc`). One run of the flow takes about 46 CPU seconds.
+`flow/hoiram_sequencer/constraint.sdc`). One run of the flow takes about 46 CPU seconds.
 Two planted slips in the RTL, iso released without rail-good and the header
 gate without its SLEEP pin term, are caught by the bench.
+
+## The 1-kbit version
+
+`signoff/hoiram1k.toml` signs off hoiram1k at tt, ss_cold and ff_hot (its
+banks are Hoiram, closed at all five corners above). Its decks,
+`benches/banks.sp` and `benches/banks_sleep.sp`, are written by
+`scripts/benches.py` and read the shared `benches/hoiram1k_macro.sp`: the
+macro of `cells/hoiram1k.spice` (four banks and the bank block, with the
+plan's estimated wire loads: 30 fF on every shared input line, 20 fF on each
+gated clock, isolated input line and read-bank select, 15 fF on each bank's
+DOUT bit, 20 fF on every DOUT and READY pin), VDD through 5 Ohm and the pins
+through 1 kOhm. The bank block's three parts are synthesised from
+`rtl/hoiram1k_bank_ctrl.sv`, `rtl/hoiram1k_bank_iso.sv` and
+`rtl/hoiram1k_dout_mux.sv` by `scripts/logic_spice.py` into kit-cell
+netlists; `rtl/hoiram1k_banks.sv` wires them together for the logic benches
+and the flow. They are three subcircuits rather than one because ngspice
+connects no more than 100 ports of a subcircuit (`doc/notes/bank_block_ports.rst`).
+
+The CI run named under Results gives, at each corner:
+
+| Corner | Errors | Read access, ns | First read after a wake, ns | Wake of bank 3 from 0 V, ns | t_OH, ns | Active power, uW | VDDP of bank 3 when SLEEP[3] falls, mV |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 5.32 | 7.61 | 57.6 | 1.93 | 38.03 | 2.4 |
+| ss_cold | 0 | 17.17 | 20.81 | 70.8 | 7.27 | 29.63 | 1.8 |
+| ff_hot | 0 | 2.85 | 4.46 | 54.5 | 1.00 | 60.76 | 29.4 |
+
+Read access is the worst of every read but the first after a wake, from the
+CLK pin to the last DOUT bit at half swing. At ss_cold the clock gate takes
+about 1.7 ns, the bank about 12.8 ns from its gated clock and the multiplexer
+about 2.9 ns (a separate run of the same deck at ss_cold with those nets
+saved, on the tree of commit 5d653fa, before the select buffers, whose
+access was 18.77 ns because the read-bank select then settled after the
+bank's data). The first read after a wake is inside the wake
+figure, which runs from SLEEP[3]'s fall at the falling edge of another bank's
+read to bank 3's word valid on DOUT. t_OH is the shortest time from a read's
+CLK rise to any DOUT bit crossing half swing, over every read but the first;
+it is shortest at
+ff_hot, where the read-bank register and the multiplexer move DOUT to the new
+bank's held output about 1 ns after the edge. Active power is the mean of VDD
+over the last four cycles, alternating writes and reads with every bank
+awake; it is judged by no row (the specification's active power row is the
+256-bit macro's). The power-down current with every bank asleep, the clock
+stopped and the rails settled at about 0.51 V is 0.180 uA at ff_hot with
+every pin high and 0.180 uA with every pin low (banks_sleep; the rails and the
+run are in `doc/notes/bank_sleep_current.rst`).
+
+The bank block's logic is checked by its own command benches, as the
+sequencer's is. `benches/bank_logic_tb.sv` is a self-checking Icarus bench
+against a reference model of the bank block: awake banks, a sleeping bank
+written and read, early wake edges before in_ok rises, SLEEP falling in the
+high phase, withdrawn requests with a stopped clock, resets into sleep, and
+20,000 random cycles from seed 4127, on the RTL and on the kit-cell netlists
+of the three parts (67,513 checks on each). `benches/bank_logic_reset_tb.sv`
+fails on any unknown output during and after reset. `scripts/logic_flow.py
+hoiram1k_banks` takes the wired RTL through the stock ORFS flow
+(`flow/hoiram1k_banks/`) and times it at the kit's slowest and fastest
+Liberty with a 5 % derate: worst setup slack 0.197 ns (a bank's DOUT bit
+through the multiplexer, against the 4 ns that the SDC allows it), worst hold
+slack 0.194 ns, no routing violation. The planted fault
+`tests/faults/rsel_without_in_ok.patch` drops the in_ok term of the
+read-bank register; bank_logic_bench catches it.
 
 ## Running it
 
@@ -316,13 +423,16 @@ bench and row; its last line is the verdict, and only `SIGNOFF PASS` means
 signed off. `SIGNOFF OPEN` means that every failing item stands in
 `signoff/pending`.
 
-Run the checkerboard march at typical:
+Run the checkerboard march at typical, or the 1-kbit version's banks bench
+at typical:
 
     make march
+    make banks
 
-Run the tests and the whole sign-off, the column's configuration first and
-then the macro's (this is what CI runs, with `JOBS` set from the machine's
-cores and memory, about 2.5 GB a macro run):
+Run the tests and the whole sign-off, the column's configuration first, then
+the macro's and then the 1-kbit version's (this is what CI runs, with `JOBS`
+and `JOBS_1K` set from the machine's cores and memory, about 2.6 GB a macro
+run and 10.5 GB a 1-kbit run):
 
     make test
 
@@ -332,7 +442,7 @@ These targets run outside CI and record what the documents cite:
 |---|---|
 | `make model-sweep` | the error model's margins and access from 1.0 to 1.32 V at every corner (`build/model_sweep/model_sweep.csv`) |
 | `make early-edge-sweep` | the early wake edge stepped across the rise of in_ok at ss_cold and sf_cold (`doc/early_edge_sweep.rst`) |
-| `make seqflow` | the sequencer's ORFS flow and timing alone, in `build/seqflow` |
+| `make seqflow` | the ORFS flow and timing of the sequencer and of the bank block alone, in `build/flow/DESIGN` |
 | `make datasheet-plots` | the datasheet's curves, from the sweep and the sign-off folders |
 | `make crossings` | the corner crossings (`doc/crossings.rst`) |
 
@@ -345,55 +455,66 @@ set ran with `--cores 6` in 28 minutes.
 ## Run time
 
 CPU time and peak size as ngspice reports them (`rusage all` in each deck),
-from the same clean-clone run of `.ci/run` at commit fbcabe8, tabulated by
-`python3 scripts/runtime_table.py`. The snm bench prints no usage report (its
-400 runs take about half a second each), and the model, sequencer and seqflow
+from the same clean-clone run of `.ci/run` at commit 82e226c, tabulated by
+`python3 scripts/runtime_table.py` for each configuration, as CI prints them.
+The table counts ngspice's analysis time, not the reading and expansion of
+the netlist before it, which is about 10 s a macro run and 100 to 120 s a
+1-kbit run. The snm bench prints no usage report (its 400 runs take about half
+a second each), and the model, sequencer, seqflow, bank_logic and bankflow
 benches are commands, so they are not in the table. The model bench's decks
-took 374 s of ngspice time over the five corners, and the flow about 46 s.
+took 387 s of ngspice time over the five corners, and each flow about 50 s.
 
-| Bench | Runs | CPU time a run, s (largest) | CPU time, all runs, s | Peak size, MB |
-|---|---|---|---|---|
-| coverage | 1 | 826 | 826 | 2527 |
-| halfselect | 80 | 3 | 192 | 125 |
-| header | 5 | 4 | 19 | 141 |
-| march | 1 | 1372 | 1372 | 2530 |
-| pattern | 5 | 363 | 1536 | 2524 |
-| powerdown | 5 | 380 | 1690 | 2527 |
-| powerdown_early | 2 | 321 | 559 | 2524 |
-| write | 120 | 1 | 86 | 109 |
-| column (signoff/column.toml) | 5 | 5 | 24 | 149 |
-| total | 224 | | 6304 | 2530 |
+| Configuration | Bench | Runs | CPU time a run, s (largest) | CPU time, all runs, s | Peak size, MB |
+|---|---|---|---|---|---|
+| column | column | 5 | 5 | 27 | 149 |
+| hoiram | coverage | 1 | 654 | 654 | 2526 |
+| hoiram | halfselect | 80 | 4 | 219 | 125 |
+| hoiram | header | 5 | 7 | 29 | 141 |
+| hoiram | march | 1 | 1304 | 1304 | 2530 |
+| hoiram | pattern | 5 | 309 | 1322 | 2524 |
+| hoiram | powerdown | 5 | 376 | 1655 | 2527 |
+| hoiram | powerdown_early | 2 | 261 | 444 | 2524 |
+| hoiram | write | 120 | 2 | 102 | 109 |
+| hoiram1k | banks | 3 | 1114 | 2816 | 11219 |
+| hoiram1k | banks_sleep | 1 | 94 | 94 | 11218 |
+| all three | total | 228 | | 8667 | 11219 |
 
 The whole `make test` of that run, as `/usr/bin/time` measured it around
-`make`, took 7,482 CPU seconds (7,304 s user and 178 s system), faults,
-layout, DRC, LVS, extraction, the flow and the model included, and 1,568 s
-(26.1 minutes) of wall time on this eight-core machine with eight parallel
-runs. That is 282 s over the 7,200 CPU seconds that one CI run may spend (an
-hour on two cores): the CPU budget is not met. The run before it, at commit
-5f9d582 with four parallel runs while other simulations shared the machine,
-took 7,343 s.
+`make`, took 10,562 CPU seconds (10,340 s user and 222 s system), faults,
+layout, DRC, LVS, extraction, the flows, the model and the 1-kbit version
+included, and 3,372 s (56.2 minutes) of wall time on this eight-core machine
+with 24 GB, where `.ci/run` set eight parallel 256-bit runs and two parallel
+1-kbit runs. That is 62 s over the 10,500 CPU seconds that one CI run may
+spend: the CPU budget is not met, and it stands in `signoff/pending`. On a
+two-core machine with 24 GB `.ci/run` sets two parallel runs of each kind,
+and from the CPU total the run should take about 90 minutes of the 120; that
+was not run.
 
-The additions of this change cost about 560 s: the model bench's five corners
-(about 400 s), its planted fault (the model bench again at ss_cold), the two
-logic faults, the flow and the sequencer's benches. The power-down deck's
-looser tolerance saved about 180 s (`doc/notes/integration.rst`). CPU seconds
-also vary from run to run on this machine by several percent: the pattern
-decks took 1,338 s at commit 9d30337 and 1,536 s here, with the same deck and
-a changed row decoder. The levers left are the same looser tolerance on the
-coverage and early-edge decks (about 135 s, whose figures are error counts)
-and a short read without its idle first edge (about 85 s); neither was run.
-On a two-core machine `.ci/run` sets two parallel runs, and from the CPU total
-the run should take a little over an hour; that was not run.
+The 1-kbit configuration cost about 3,450 s of it: 3,347 s of ngspice time
+for its four runs with their netlist expansion (banks 1,052 s at tt, 1,214 s
+at ss_cold and 880 s at ff_hot; banks_sleep 201 s), and the rest in its
+bank_logic and bankflow commands, its column checks and its fault. The
+256-bit configuration came down against the run at commit fbcabe8 (6,304 s
+of analysis there, 5,729 s here), mostly because the coverage and early-edge
+decks now run at trtol = 7 (826 s to 654 s and 559 s to 444 s); the banks
+deck runs at trtol = 7 too (`doc/notes/integration.rst`). CPU seconds also
+vary from run to run on this machine by several percent: the march took
+1,372 s at commit fbcabe8 and 1,304 s here with the same deck. The lever left
+unrun is a short read without its idle first edge (about 85 s), which would
+change what the model bench compares against.
 
 ## Documents
 
 - `doc/datasheet.rst`: pins, timing, electrical figures at every corner and
-  the curves, for whoever places the macro.
+  the curves, for whoever places the macro, and the 1-kbit version's pins,
+  bank block cases, SLEEP[b] rule, timing and figures.
 - `doc/early_edge_sweep.rst`: the early wake edge across the rise of in_ok.
 - `doc/design_review.rst`: the findings of the plan reviews (including the
-  review of the input isolation) and what covers each.
+  review of the input isolation and of the plan for the 1-kbit version) and
+  what covers each.
 - `doc/plan_changes.rst`: the clock windows, the power-down changes and the
-  input isolation made after the first review.
+  input isolation made after the first review, and the bank block in three
+  parts.
 - `doc/crossings.rst`: the corner crossings, their commands and every figure.
 - `doc/notes/`: design failures met, with cause, fix and the run that showed
   them; `integration.rst` holds the comparison of integration settings.
