@@ -40,22 +40,22 @@ input change, and a bank whose SLEEP pin is high keeps its data with its
 periphery off while the others work.
 
 ```
-   CLK EN WE A[5:0] BE[1:0] DIN[15:0] RST_N SLEEP[3:0]        READY[3:0]
-        |                                                          ^
-        v                                                          |
-   +---------------------------------------------------------+     |
-   | hoiram1k_banks, always on                               |     |
-   |  hoiram1k_bank_ctrl: bank enables (EN, A[5:4], SLEEP),  |     |
-   |    four dlclkp_4 clock gates with parked flags, and the |     |
-   |    read-bank register, moved only when in_ok[b] is 1    |     |
-   |  hoiram1k_bank_iso, one a bank: WE, A[3:0], BE and DIN  |     |
-   |    of an idle bank held at 0                            |     |
-   |  hoiram1k_dout_mux: a22oi_2, a22oi_2 into nand2_2 a bit |---> DOUT[15:0]
-   +---------------------------------------------------------+     |
-      | gclk, en, we, A[3:0], BE, DIN    ^ DOUT, READY, in_ok      |
-      v of each bank                     | of each bank            |
-   +----------+  +----------+  +----------+  +----------+          |
-   |  bank 0  |  |  bank 1  |  |  bank 2  |  |  bank 3  |----------+
+   CLK EN WE A[5:0] BE[1:0] DIN[15:0] RST_N SLEEP[3:0]             READY[3:0]
+        |                                                               ^
+        v                                                               |
+   +---------------------------------------------------------+          |
+   | hoiram1k_banks, always on                               |          |
+   |  hoiram1k_bank_ctrl: bank enables (EN, A[5:4], SLEEP),  |          |
+   |    four dlclkp_4 clock gates with parked flags, and the |          |
+   |    read-bank register, moved only when in_ok[b] is 1    |          |
+   |  hoiram1k_bank_iso, one a bank: WE, A[3:0], BE and DIN  |          |
+   |    of an idle bank held at 0                            |          |
+   |  hoiram1k_dout_mux: a22oi_2, a22oi_2 into nand2_2 a bit |          |
+   +---------------------------------------------------------+          |
+      | gclk, en, we, A[3:0],    ^ DOUT, READY,     |                   |
+      v BE, DIN of each bank     | in_ok of each    +--> DOUT[15:0]     |
+   +----------+  +----------+  +----------+  +----------+               |
+   |  bank 0  |  |  bank 1  |  |  bank 2  |  |  bank 3  |---------------+
    |  Hoiram  |  |  Hoiram  |  |  Hoiram  |  |  Hoiram  |  READY[b]
    +----------+  +----------+  +----------+  +----------+
 ```
