@@ -9,6 +9,8 @@ import shutil
 import subprocess
 import sys
 
+from periphery import wrap
+
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 CONSTANTS = {"0": "vss", "1": "vdd"}
 KIT_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -16,7 +18,6 @@ TRANSISTOR = re.compile(r"sky130_fd_pr__\w*fet\w*")
 # ngspice 45 leaves every port after the hundredth of a subcircuit unconnected,
 # without a warning (doc/notes/bank_block_ports.rst)
 MAX_PORTS = 100
-WIDTH = 110
 
 
 class NetlistError(Exception):
@@ -147,17 +148,6 @@ def check_ports(module, ports, used, driven):
             raise NetlistError(f"output {name} is not driven")
         if directions[bit] == "input" and bit not in used:
             print(f"logic_spice: input {name} drives no cell", flush=True)
-
-
-def wrap(text):
-    """A long netlist line folded with '+' continuations."""
-    lines, line = [], ""
-    for word in text.split():
-        if line and len(line) + len(word) + 1 > WIDTH:
-            lines.append(line)
-            line = "+"
-        line = f"{line} {word}" if line else word
-    return lines + [line]
 
 
 def write_netlist(design, module, order, orders, spice, path):

@@ -287,10 +287,6 @@ BANKS = 4
 WORD_BITS = 4
 
 
-def bus(name, width):
-    return [f"{name}_{k}" for k in range(width)]
-
-
 def bank_block_parts():
     """The bank block's parts as (instance, cell, ports with their hoiram1k nets), the ports in the order
     of each part's kit-cell netlist: the module's, buses bit 0 first. The bank block holds nothing else."""

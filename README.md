@@ -328,8 +328,8 @@ those of the CI run named under Results.
 - `benches/sequencer_reset_tb.sv` fails on any unknown output during and after
   reset, with the clock running and stopped and the inputs unknown.
 - `scripts/logic_flow.py hoiram_sequencer` takes the RTL through the stock
-  ORFS flow for sky130hd (`flow/hoiram_sequencer/config.mk` and
-  `constraint.sdc`) and times the routed netlist, with its antenna diodes,
+  ORFS flow for sky130hd (`flow/hoiram_sequencer/config.mk`, which includes
+  the shared `flow/common.mk`, and `constraint.sdc`) and times the routed netlist, with its antenna diodes,
   with OpenSTA and the flow's parasitics at the kit's slowest (ss_n40C_1v28)
   and fastest (ff_n40C_1v95) Liberty, one at a time, with a 5 % derate. The
   same script runs the bank block of the 1-kbit version.
