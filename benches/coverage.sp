@@ -342,9 +342,9 @@ Cin_ok in_ok 0 20f
 .ic v(xdut.xcol14.q15)={1*vdd} v(xdut.xcol14.qb15)={0*vdd}
 .ic v(xdut.xcol15.q15)={1*vdd} v(xdut.xcol15.qb15)={0*vdd}
 
-.option klu method=gear trtol=7
+.option klu method=gear trtol=7 reltol=0.002
 .save v(clk) v(sleep) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) i(vvdd)
-.tran 5n 7100n 0 5n uic
+.tran 5n 7060n 0 5n uic
 
 .control
 set wr_singlescale

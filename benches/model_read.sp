@@ -9,19 +9,19 @@ Vvdd vdd 0 {vdd}
 Xdut clk en we a0 a1 a2 a3 be0 be1 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 sleep rst_n ready in_ok vdd 0 hoiram
 
 * inputs through 1 kOhm with 200 ps edges
-Vclk clk_s 0 PWL(0n {0*vdd} 59.9n {0*vdd} 60.1n {1*vdd} 109.9n {1*vdd} 110.1n {0*vdd} 159.9n {0*vdd} 160.1n {1*vdd} 209.9n {1*vdd} 210.1n {0*vdd} 259.9n {0*vdd} 260.1n {1*vdd} 309.9n {1*vdd} 310.1n {0*vdd})
+Vclk clk_s 0 PWL(0n {0*vdd} 49.9n {0*vdd} 50.1n {1*vdd} 99.9n {1*vdd} 100.1n {0*vdd} 149.9n {0*vdd} 150.1n {1*vdd} 199.9n {1*vdd} 200.1n {0*vdd})
 Rclk clk_s clk 1k
-Ven en_s 0 PWL(0n {0*vdd} 109.9n {0*vdd} 110.1n {1*vdd})
+Ven en_s 0 PWL(0n {1*vdd})
 Ren en_s en 1k
 Vwe we_s 0 PWL(0n {0*vdd})
 Rwe we_s we 1k
-Va0 a0_s 0 PWL(0n {0*vdd} 109.9n {0*vdd} 110.1n {1*vdd} 209.9n {1*vdd} 210.1n {0*vdd})
+Va0 a0_s 0 PWL(0n {1*vdd} 99.9n {1*vdd} 100.1n {0*vdd})
 Ra0 a0_s a0 1k
-Va1 a1_s 0 PWL(0n {0*vdd} 209.9n {0*vdd} 210.1n {1*vdd})
+Va1 a1_s 0 PWL(0n {0*vdd} 99.9n {0*vdd} 100.1n {1*vdd})
 Ra1 a1_s a1 1k
-Va2 a2_s 0 PWL(0n {0*vdd} 109.9n {0*vdd} 110.1n {1*vdd} 209.9n {1*vdd} 210.1n {0*vdd})
+Va2 a2_s 0 PWL(0n {1*vdd} 99.9n {1*vdd} 100.1n {0*vdd})
 Ra2 a2_s a2 1k
-Va3 a3_s 0 PWL(0n {0*vdd} 209.9n {0*vdd} 210.1n {1*vdd})
+Va3 a3_s 0 PWL(0n {0*vdd} 99.9n {0*vdd} 100.1n {1*vdd})
 Ra3 a3_s a3 1k
 Vbe0 be0_s 0 PWL(0n {1*vdd})
 Rbe0 be0_s be0 1k
@@ -61,7 +61,7 @@ Vdin15 din15_s 0 PWL(0n {0*vdd})
 Rdin15 din15_s din15 1k
 Vsleep sleep_s 0 PWL(0n {0*vdd})
 Rsleep sleep_s sleep 1k
-Vrst_n rst_n_s 0 PWL(0n {0*vdd} 30n {0*vdd} 30.2n {1*vdd})
+Vrst_n rst_n_s 0 PWL(0n {1*vdd})
 Rrst_n rst_n_s rst_n 1k
 
 * output loads
@@ -342,7 +342,11 @@ Cin_ok in_ok 0 20f
 .ic v(xdut.xcol14.q15)={0*vdd} v(xdut.xcol14.qb15)={1*vdd}
 .ic v(xdut.xcol15.q15)={1*vdd} v(xdut.xcol15.qb15)={0*vdd}
 
-* DOUT holding the inverse of the first word read
+* ACTIVE, DOUT holding the inverse of the first word read
+.ic v(xdut.xsequencer.x5_dfstp_1.a_381_47#)={1*vdd} v(xdut.xsequencer.x5_dfstp_1.a_476_47#)={1*vdd} v(xdut.xsequencer.x5_dfstp_1.a_652_21#)={0*vdd} v(xdut.xsequencer.x5_dfstp_1.a_1032_413#)={0*vdd} v(xdut.xsequencer.x5_dfstp_1.a_1182_261#)={1*vdd} v(xdut.xsequencer.x5_dfstp_1.a_1602_47#)={1*vdd}
+.ic v(xdut.xsequencer.x4_dfrtp_1.a_448_47#)={1*vdd} v(xdut.xsequencer.x4_dfrtp_1.a_543_47#)={1*vdd} v(xdut.xsequencer.x4_dfrtp_1.a_761_289#)={0*vdd} v(xdut.xsequencer.x4_dfrtp_1.a_1108_47#)={0*vdd} v(xdut.xsequencer.x4_dfrtp_1.a_1283_21#)={1*vdd}
+.ic v(xdut.xsequencer.x3_dfrtn_1.a_448_47#)={1*vdd} v(xdut.xsequencer.x3_dfrtn_1.a_543_47#)={1*vdd} v(xdut.xsequencer.x3_dfrtn_1.a_761_289#)={0*vdd} v(xdut.xsequencer.x3_dfrtn_1.a_1108_47#)={0*vdd} v(xdut.xsequencer.x3_dfrtn_1.a_1283_21#)={1*vdd}
+.ic v(vdd)={vdd} v(xdut.vddp)={1*vdd} v(xdut.iso)={0*vdd} v(xdut.hdr_off)={0*vdd} v(xdut.xheader.hdr_on)={1*vdd} v(xdut.xheader.hdr_gate)={0*vdd} v(xdut.xheader.det_off)={0*vdd} v(xdut.xheader.good)={1*vdd} v(xdut.xheader.good_b)={0*vdd} v(xdut.xheader.iso_delayed)={0*vdd} v(xdut.iso_row)={0*vdd} v(xdut.run_col)={1*vdd} v(xdut.rail_good)={1*vdd} v(xdut.in_iso)={0*vdd}
 .ic v(xdut.xcol0.dlat_m)={1*vdd} v(xdut.xcol0.dlat_f)={1*vdd} v(xdut.xcol0.dlat_b)={0*vdd} v(dout0)={1*vdd}
 .ic v(xdut.xcol1.dlat_m)={0*vdd} v(xdut.xcol1.dlat_f)={0*vdd} v(xdut.xcol1.dlat_b)={1*vdd} v(dout1)={0*vdd}
 .ic v(xdut.xcol2.dlat_m)={1*vdd} v(xdut.xcol2.dlat_f)={1*vdd} v(xdut.xcol2.dlat_b)={0*vdd} v(dout2)={1*vdd}
@@ -362,7 +366,7 @@ Cin_ok in_ok 0 20f
 
 .option klu method=gear trtol=4
 .save v(clk) v(sleep) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) i(vvdd) v(xdut.rwl5) v(xdut.rwl10)
-.tran 5n 320n 0 5n uic
+.tran 5n 210n 0 5n uic
 
 .control
 set wr_singlescale

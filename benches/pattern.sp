@@ -344,7 +344,7 @@ Cin_ok in_ok 0 20f
 
 .option klu method=gear trtol=4
 .save v(clk) v(sleep) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) i(vvdd) v(xdut.xcol0.sense) v(xdut.xcol0.dlat_b) v(xdut.xcol15.sense) v(xdut.xcol15.dlat_b)
-.tran 5n 2000n 0 5n uic
+.tran 5n 1960n 0 5n uic
 
 .control
 set wr_singlescale

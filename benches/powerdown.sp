@@ -342,9 +342,9 @@ Cin_ok in_ok 0 20f
 .ic v(xdut.xcol14.q15)={0*vdd} v(xdut.xcol14.qb15)={1*vdd}
 .ic v(xdut.xcol15.q15)={1*vdd} v(xdut.xcol15.qb15)={0*vdd}
 
-.option klu method=gear trtol=7
+.option klu method=gear trtol=7 reltol=0.002
 .save v(clk) v(sleep) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) i(vvdd) v(xdut.vddp) i(vclk) i(ven) i(vwe) i(va0) i(va1) i(va2) i(va3) i(vbe0) i(vbe1) i(vdin0) i(vdin1) i(vdin2) i(vdin3) i(vdin4) i(vdin5) i(vdin6) i(vdin7) i(vdin8) i(vdin9) i(vdin10) i(vdin11) i(vdin12) i(vdin13) i(vdin14) i(vdin15) i(vsleep) i(vrst_n)
-.tran 5n 12090n 0 5n uic
+.tran 5n 12050n 0 5n uic
 
 .control
 set wr_singlescale

@@ -364,9 +364,9 @@ Cin_ok in_ok 0 20f
 .ic v(xdut.xcol14.dlat_m)={0*vdd} v(xdut.xcol14.dlat_f)={0*vdd} v(xdut.xcol14.dlat_b)={1*vdd} v(dout14)={0*vdd}
 .ic v(xdut.xcol15.dlat_m)={1*vdd} v(xdut.xcol15.dlat_f)={1*vdd} v(xdut.xcol15.dlat_b)={0*vdd} v(dout15)={1*vdd}
 
-.option klu method=gear trtol=7
+.option klu method=gear trtol=7 reltol=0.002
 .save v(clk) v(sleep) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) i(vvdd) v(xdut.vddp)
-.tran 5n 1900n 0 5n uic
+.tran 5n 1860n 0 5n uic
 
 .control
 set wr_singlescale

@@ -79,7 +79,7 @@ def initial_array(words, macro="xdut"):
     return lines
 
 
-def deck(title, stimulus, stop, stored, step=MAX_STEP, extra=(), initial=(), trtol=4):
+def deck(title, stimulus, stop, stored, step=MAX_STEP, extra=(), initial=(), trtol=4, reltol=None):
     saved = " ".join(["v(clk)", "v(sleep)", *[f"v(dout{k})" for k in range(BITS)], "i(vvdd)", *extra])
     lines = [title, "", ".include ../cells/hoiram.spice", "", "* supply", "Vvdd vdd 0 {vdd}", "",
              "* macro", f"Xdut {' '.join(PINS)} hoiram", "", "* inputs through 1 kOhm with 200 ps edges"]
@@ -89,7 +89,8 @@ def deck(title, stimulus, stop, stored, step=MAX_STEP, extra=(), initial=(), trt
     # Start from the stored pattern without an operating point: with 512 held nodes it took minutes and never closed
     # Gear integration, because trapezoidal rang on the latch and sense nodes. With trtol = 4 the access
     # time came within 0.9 % of a 0.1 ns run (doc/notes/integration.rst).
-    lines += ["", f".option klu method=gear trtol={trtol}", f".save {saved}", f".tran {step} {stop * 1e9:.6g}n 0 {step} uic", "",
+    options = f"klu method=gear trtol={trtol}" + (f" reltol={reltol:g}" if reltol else "")
+    lines += ["", f".option {options}", f".save {saved}", f".tran {step} {stop * 1e9:.6g}n 0 {step} uic", "",
               ".control", "set wr_singlescale",
               "set wr_vecnames", "run", f"wrdata macro.txt {saved}", "rusage all", ".endc", "", ".end", ""]
     return "\n".join(lines)
@@ -109,6 +110,12 @@ def read_every_word(stimulus, edges, stored, first_inputs):
         stimulus.cycle(edge - PERIOD + HIGH if n else first_inputs, read(n, stored[n]))
         reads.append({"edge": edge, "until": edge + PERIOD, "word": stored[n]})
     return reads
+
+
+def end_after(reads):
+    """Judge the last read 10 ns after its output latch closes, and end the run there."""
+    reads[-1]["until"] = reads[-1]["edge"] + HIGH + 10e-9
+    return reads[-1]["until"]
 
 
 def program(accesses, first=FIRST_EDGE):
@@ -163,7 +170,7 @@ def march():
     contents[5] &= 0xFF00
     accesses.append(read(5, contents[5]))
     stimulus, edges, reads = program(accesses)
-    stop = edges[-1] + PERIOD
+    stop = end_after(reads)
     schedule = {"reads": reads, "power": [edges[1], edges[checkerboard] + PERIOD]}
     return deck("Hoiram march at 10 MHz", stimulus, stop, INVERSE), schedule
 
@@ -184,7 +191,7 @@ def pattern():
             accesses.append(write(address, data))
             contents[address] = data
     stimulus, edges, reads = program(accesses)
-    stop = edges[-1] + PERIOD
+    stop = end_after(reads)
     # Keep the sense and latch nodes of the drawn column and a schematic one, to look for ringing
     probes = [f"v(xdut.xcol{k}.{node})" for k in (0, COLUMNS - 1) for node in ("sense", "dlat_b")]
     return deck("Hoiram pattern at 10 MHz", stimulus, stop, stored, extra=probes), {"reads": reads}
@@ -201,27 +208,40 @@ def held_output(word):
     return lines
 
 
-def asleep_state(macro="xdut"):
-    """.ic lines for the OFF state of the macro instance macro: the sequencer's flip-flops, the header gate and
-    the always-on clamps.
+# Storage nodes of the sequencer's kit flip-flops, each at its level with the flop's Q = 1. Every listed
+# node of these cells inverts with Q, so the same list gives the state with Q = 0.
+SEQUENCER_FLOPS = {"x5_dfstp_1": {"a_381_47#": 0, "a_476_47#": 0, "a_652_21#": 1, "a_1032_413#": 1, "a_1182_261#": 0,
+                                  "a_1602_47#": 0},
+                   "x4_dfrtp_1": {"a_448_47#": 0, "a_543_47#": 0, "a_761_289#": 1, "a_1108_47#": 1, "a_1283_21#": 0},
+                   "x3_dfrtn_1": {"a_448_47#": 0, "a_543_47#": 0, "a_761_289#": 1, "a_1108_47#": 1, "a_1283_21#": 0}}
+
+
+def sequencer_state(macro, off):
+    """.ic lines for the OFF state (off true) or the ACTIVE state of the macro instance macro: the sequencer's
+    flip-flops, the gated rail, the header's latches and the always-on clamps.
 
     The flip-flop nets are those of the synthesised netlist and the kit's cells. A net that is not there
-    only draws a warning, so the power-down measure also checks that VDDP starts near 0 V.
+    only draws a warning, so the power-down measure checks that VDDP starts near 0 V, and the model's short
+    read reads back its words.
     """
-    flops = {"x5_dfstp_1": {"a_381_47#": 0, "a_476_47#": 0, "a_652_21#": 1, "a_1032_413#": 1, "a_1182_261#": 0,
-                            "a_1602_47#": 0},
-             "x4_dfrtp_1": {"a_448_47#": 0, "a_543_47#": 0, "a_761_289#": 1, "a_1108_47#": 1, "a_1283_21#": 0},
-             "x3_dfrtn_1": {"a_448_47#": 0, "a_543_47#": 0, "a_761_289#": 1, "a_1108_47#": 1, "a_1283_21#": 0}}
     lines = []
-    for flop, nets in flops.items():
-        lines.append(".ic " + " ".join(f"v({macro}.xsequencer.{flop}.{net})={{{level}*vdd}}" for net, level in nets.items()))
+    for flop, nets in SEQUENCER_FLOPS.items():
+        lines.append(".ic " + " ".join(f"v({macro}.xsequencer.{flop}.{net})={{{level if off else 1 - level}*vdd}}"
+                                       for net, level in nets.items()))
     # The supply and the rail too: uic takes junction charges from these, and left at 0 V the header's
     # well junctions kicked VDDP to 0.8 V at the first step
     levels = {"vddp": 0, "iso": 1, "hdr_off": 1, "xheader.hdr_on": 0, "xheader.hdr_gate": 1, "xheader.det_off": 1,
               "xheader.good": 0, "xheader.good_b": 1, "xheader.iso_delayed": 1, "iso_row": 1, "run_col": 0,
               "dq_open": 0, "dq_open_b": 1, "rail_good": 0, "in_iso": 1}
+    # The output latch's enables follow the clock once the rail is up
+    if not off:
+        levels = {net: 1 - level for net, level in levels.items() if not net.startswith("dq_open")}
     lines.append(".ic v(vdd)={vdd} " + " ".join(f"v({macro}.{net})={{{level}*vdd}}" for net, level in levels.items()))
     return lines
+
+
+def asleep_state(macro="xdut"):
+    return sequencer_state(macro, off=True)
 
 
 def powerdown():
@@ -246,23 +266,23 @@ def powerdown():
     edges = [wake + SETTLE + PERIOD * n for n in range(WORDS)]
     stimulus.clock(edges)
     reads = read_every_word(stimulus, edges, stored, wake)
-    stop = edges[-1] + PERIOD
+    stop = end_after(reads)
     windows = [{"name": "high", "from": middle - 2e-6, "to": middle, "high": [*pins, "sleep", "rst_n"]},
                {"name": "low", "from": wake - 2e-6, "to": wake, "high": ["sleep", "rst_n"]}]
     schedule = {"reads": reads, "held": [{"time": asleep + 1e-6, "word": held}, {"time": wake - 10e-9, "word": held}],
                 "sleep_current": windows, "wake": wake}
     extra = ["v(xdut.vddp)", *(f"i(v{pin})" for pin in DRIVEN)]
-    # trtol = 7 here: against 4, the figures moved by 0.3 % or less (idd 2 %) for a tenth less CPU time
-    # (doc/notes/integration.rst)
-    return deck("Hoiram power-down and wake", stimulus, stop, stored, extra=extra, trtol=7), schedule
+    # trtol = 7 and reltol = 2e-3 here, because wake and idd lie far inside their limits: against the
+    # default tolerances they moved by 0.3 % or less (idd 2 %) for less CPU time (doc/notes/integration.rst)
+    return deck("Hoiram power-down and wake", stimulus, stop, stored, extra=extra, trtol=7, reltol=2e-3), schedule
 
 
-def powerdown_early(lead=10e-9, probes=(), trtol=7):
+def powerdown_early(lead=10e-9, probes=(), trtol=7, reltol=2e-3):
     """From OFF with the periphery at 0 V and the clock running, SLEEP starts to fall lead before the middle
     of an edge that carries a write: the rail-good backstop must make it idle or let it write whole. The next
     edge writes, then every word is read, and DOUT starts latched at the inverse of the first word read.
-    probes are further nodes to save, such as v(in_ok). The sign-off deck runs at trtol = 7, as the
-    power-down deck does, because its figure is an error count (doc/notes/integration.rst)."""
+    probes are further nodes to save, such as v(in_ok). The sign-off deck runs at the power-down deck's
+    looser tolerances, because its figure is an error count (doc/notes/integration.rst)."""
     stored = list(CHECKERBOARD)
     stimulus = Stimulus({pin: 0 for pin in DRIVEN} | {"be0": 1, "be1": 1, "sleep": 1, "rst_n": 1})
     edges = [FIRST_EDGE + PERIOD * n for n in range(2 + WORDS)]
@@ -277,13 +297,13 @@ def powerdown_early(lead=10e-9, probes=(), trtol=7):
     for word, either in early.items():
         reads[word]["either"] = either
     held = stored[0] ^ 0xFFFF
-    stop = edges[-1] + PERIOD
+    stop = end_after(reads)
     schedule = {"reads": reads, "held": [{"time": wake, "word": held}], "wake": wake, "rail_start": [wake, 0.1]}
     title = "Hoiram early wake edge from a discharged rail"
     initial = ["", "* OFF, periphery at 0 V, DOUT holding the inverse of the first word read"]
     initial += asleep_state() + held_output(held)
     return deck(title, stimulus, stop, CHECKERBOARD, extra=["v(xdut.vddp)", *probes], initial=initial,
-                trtol=trtol), schedule
+                trtol=trtol, reltol=reltol), schedule
 
 
 def coverage():
@@ -298,21 +318,28 @@ def coverage():
     contents[5] &= 0xFF00
     accesses.append(read(5, contents[5]))
     stimulus, edges, reads = program(accesses)
-    stop = edges[-1] + PERIOD
-    # trtol = 7, as in the power-down deck: the figure is an error count (doc/notes/integration.rst)
-    return deck("Hoiram address, mask and keeper coverage at 10 MHz", stimulus, stop, stored, trtol=7), {"reads": reads}
+    stop = end_after(reads)
+    # The power-down deck's looser tolerances, because the figure is an error count (doc/notes/integration.rst)
+    return deck("Hoiram address, mask and keeper coverage at 10 MHz", stimulus, stop, stored, trtol=7,
+                reltol=2e-3), {"reads": reads}
 
 
 def model_read():
-    """The error model's short read: an idle edge, then two words that differ in every bit, with DOUT
-    starting at the inverse of the first, so every output switches in both reads."""
+    """The error model's short read: two words that differ in every bit, read from the ACTIVE state with DOUT
+    starting at the inverse of the first, so every output switches in both reads. The first edge reads after
+    a whole low phase, as every read of a running macro does."""
     stored = list(CHECKERBOARD)
     first, second = 5, 10
-    stimulus, edges, reads = program([read(first, stored[first]), read(second, stored[second])], first=60e-9)
-    # Judge the last read 10 ns after the output latch closes, and stop there
-    reads[-1]["until"] = edges[-1] + HIGH + 10e-9
-    stop = reads[-1]["until"]
-    initial = ["", "* DOUT holding the inverse of the first word read"] + held_output(stored[first] ^ 0xFFFF)
+    start = {pin: 0 for pin in DRIVEN} | {"be0": 1, "be1": 1, "rst_n": 1, "en": 1}
+    start |= {f"a{bit}": first >> bit & 1 for bit in range(4)}
+    stimulus = Stimulus(start)
+    edges = [HIGH + PERIOD * n for n in range(2)]
+    stimulus.clock(edges)
+    stimulus.cycle(edges[0] + HIGH, read(second, stored[second]))
+    reads = [{"edge": edge, "until": edge + PERIOD, "word": stored[word]} for edge, word in zip(edges, (first, second))]
+    stop = end_after(reads)
+    initial = ["", "* ACTIVE, DOUT holding the inverse of the first word read"]
+    initial += sequencer_state("xdut", off=False) + held_output(stored[first] ^ 0xFFFF)
     rows = [f"v(xdut.rwl{first})", f"v(xdut.rwl{second})"]
     schedule = {"reads": reads, "rows": [first, second]}
     return deck("Hoiram error model short read", stimulus, stop, stored, extra=rows, initial=initial), schedule

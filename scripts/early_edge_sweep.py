@@ -164,7 +164,7 @@ def bench_name(lead):
 
 
 def write_bench(lead):
-    text, schedule = benches.powerdown_early(lead, PROBES, trtol=4)
+    text, schedule = benches.powerdown_early(lead, PROBES, trtol=4, reltol=None)
     if text.count(INCLUDE + "\n") != 1:
         raise SweepError(f"the early-edge deck no longer holds the line '{INCLUDE}'")
 

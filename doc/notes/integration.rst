@@ -200,3 +200,42 @@ and power 0.3 % lower, for about a sixth less analysis time (2,145 accepted
 time points). The access row's limit is 20 ns at ss_cold, where the deck at
 trtol = 7 gave 18.77 ns, so the banks deck runs at trtol = 7 and its access
 figures carry about 1.5 % of pessimism against trtol = 4.
+
+A looser relative tolerance for the power-down, early-edge and coverage decks
+-----------------------------------------------------------------------------
+
+One whole CI run with the 1-kbit version spent 10,562 CPU seconds at commit
+82e226c, over its 10,500 s budget. The three decks whose row figures lie far
+inside their limits, or are error counts, were then run with reltol = 2e-3 in
+place of the default 1e-3, on top of trtol = 7. Each pair ran side by side
+on the tree of 2026-12-26 (extracted far column), the default from
+``signoff sim signoff/hoiram.toml BENCH --corner C`` and the looser copy of
+the same deck from plain ngspice beside it, read back with
+``scripts/macro_measure.py``. Six simulations ran at once on eight cores, so
+their seconds are longer than alone, and the time points compare best:
+
+===================  ========  ==========================================  ======  =========
+Deck, corner         reltol    Figures                                     Points  Analysis,
+                                                                                   s
+===================  ========  ==========================================  ======  =========
+powerdown, ff_hot    1e-3      errors 0, wake 43.848 ns, idd 0.092028 uA,  4,659   401
+                               access 3.845 ns
+powerdown, ff_hot    2e-3      errors 0, wake 43.877 ns, idd 0.092039 uA,  4,099   378
+                               access 3.874 ns
+early edge, sf_cold  1e-3      errors 0, first read 222.71 ns after SLEEP  2,709   361
+early edge, sf_cold  2e-3      errors 0, first read 223.15 ns after SLEEP  1,996   277
+coverage, ff_hot     1e-3      errors 0, access 2.2147 ns                  8,584   1,013
+coverage, ff_hot     2e-3      errors 0, access 2.2748 ns                  6,745   759
+===================  ========  ==========================================  ======  =========
+
+The power-down deck at ss_cold, where the wake row is slowest, then ran alone
+with reltol = 2e-3: wake 55.49 ns and idd 0.00585 uA, against 55.2 ns and
+0.0058 uA in the CI run at commit 82e226c, in 4,233 time points and 290 s.
+
+The error counts stay at 0, wake and the power-down current move by 0.07 % or
+less in each pair, and the access times, which no row takes from these decks, read up to
+3.4 % longer. The three decks now run at reltol = 2e-3 as well as trtol = 7.
+The pattern and march decks keep the default, because the read access row
+and the active power row take their figures from them, and the banks deck
+keeps it too, because its access figure already carries the 1.5 % of
+trtol = 7.
