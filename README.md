@@ -248,7 +248,9 @@ corner, through the sign-off's models and netlists:
   through the sense trip to DOUT at half swing;
 - and the whole macro on transistors reading two words that differ in every
   bit (`benches/model_read.sp`), whose access is measured as in the pattern
-  bench.
+  bench. The deck starts the macro ACTIVE from initial conditions on the
+  sequencer's flip-flops, the header's latches, the clamps and VDDP, so its
+  first edge, after a whole low phase, already reads.
 
 The CI run named under Results gives, at each corner:
 
