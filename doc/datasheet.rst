@@ -137,7 +137,7 @@ t_IH      Hold of the same inputs after CLK rise            t_CH                
 t_ACC     CLK rise to DOUT valid                                      12.70 ns  pattern bench, sf_cold
 t_OH      DOUT held after the next read's CLK rise          0.79 ns             model bench, ff_hot
 t_WS      SLEEP fall to the first access edge, CLK low      40 ns               powerdown benches
-t_WAKE    SLEEP fall to the first read's DOUT valid                   55.2 ns   powerdown bench, ss_cold
+t_WAKE    SLEEP fall to the first read's DOUT valid                   55.5 ns   powerdown bench, ss_cold
 ========= ================================================ ========= ========= =====================================
 
 The sequencer's own timing was found with the kit's standard-cell Liberty,
@@ -153,7 +153,7 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from the clean-clone run of ``.ci/run`` named in the
-README (commit 82e226c, 2026-12-26). "Macro" means the whole macro on
+README (commit dcd91f9, 2026-12-26). "Macro" means the whole macro on
 transistors with the drawn column extracted from its layout, the other
 fifteen columns as schematics with the extracted wire loads, and the
 periphery as schematics. "Cell" means the bitcell's schematic with mismatch,
@@ -230,11 +230,11 @@ block simulations.
      - cell
    * - Wake after 10 us power-down, ns
      - 100
-     - 46.3
-     - 55.2
-     - 43.8
-     - 50.2
-     - 54.2
+     - 46.4
+     - 55.5
+     - 43.9
+     - 50.3
+     - 54.4
      - macro
    * - Power-down errors, array and held DOUT
      - 0
@@ -246,7 +246,7 @@ block simulations.
      - macro
    * - Power-down current, pins high, uA
      - 3 at ff_hot
-     - 0.0123
+     - 0.0124
      - 0.0058
      - 0.0920
      - 0.0098
@@ -255,7 +255,7 @@ block simulations.
    * - Power-down current, pins low, uA
      - 3 at ff_hot
      - 0.0076
-     - 0.0033
+     - 0.0034
      - 0.0621
      - 0.0058
      - 0.0038
@@ -319,26 +319,26 @@ block simulations.
    * - Model read access, ns
      - 
      - 3.85
-     - 10.89
+     - 10.97
      - 2.15
      - 6.52
-     - 11.93
+     - 11.95
      - model
    * - Short read on transistors, ns
      - 
      - 4.07
-     - 11.76
+     - 11.72
      - 2.21
-     - 6.89
+     - 6.90
      - 12.60
      - macro
    * - Model against transistors, %
      - 15
      - 5.3
-     - 7.4
+     - 6.4
      - 2.7
      - 5.5
-     - 5.3
+     - 5.2
      - model
    * - Output hold t_OH, ns
      - 
@@ -374,13 +374,18 @@ the bits.
 .. image:: datasheet_failure_vdd.png
 
 The hold butterfly of the worst sample at the worst corner (sf_cold, 0 C,
-1.08 V), from the snm runs of the CI run:
+1.08 V), from the snm runs of the clean-clone CI run at commit fbcabe8 (the
+bitcell's netlist has not changed since; the plot was not drawn again from
+the run named above):
 
 .. image:: datasheet_butterfly.png
 
-The wake-up at sf_cold from the powerdown run of the CI run: SLEEP falls
-after 10 us of power-down, the header restores VDDP, and the first read's
-DOUT follows 40 ns later:
+The wake-up at sf_cold from the powerdown run of the clean-clone CI run at
+commit fbcabe8: SLEEP falls after 10 us of power-down, the header restores
+VDDP, and the first read's DOUT follows 40 ns later. The powerdown deck has
+since gained the in_ok pin and runs at reltol = 2e-3, and the wake figure at
+sf_cold is 54.4 ns in the run named above; the plot was not drawn again from
+that run:
 
 .. image:: datasheet_wake.png
 
@@ -391,7 +396,7 @@ figure), from its GDS:
 
 The plots are drawn by ``scripts/datasheet_plots.py`` (``make
 datasheet-plots``) from the sweep table and from the sign-off folders of the
-CI run, and the column by ``scripts/layout_png.py``.
+CI run at commit fbcabe8, and the column by ``scripts/layout_png.py``.
 
 The 1-kbit version, hoiram1k
 ----------------------------

@@ -441,13 +441,17 @@ Findings on the second landing that the 1-kbit version answers
      - degrades margin
      - One budget: 10,500 CPU seconds for a whole CI run with the 1-kbit
        version. .ci/run sets the parallel runs from the cores and the memory
-       (2,660 MB a 256-bit run, 10,750 MB a 1-kbit run). The coverage and
-       early-edge decks run at trtol = 7 (doc/notes/integration.rst); the
-       short read keeps its idle edge.
+       (2,660 MB a 256-bit run, 10,750 MB a 1-kbit run). The coverage,
+       early-edge and banks decks run at trtol = 7; the power-down,
+       early-edge and coverage decks also at reltol = 2e-3; the macro decks
+       end 10 ns after their last read's latch closes; and the model's short
+       read starts ACTIVE from initial conditions, without its idle first
+       edge (doc/notes/integration.rst). No coverage was cut.
      - The README's run-time table, from the clean-clone CI run at commit
-       82e226c: 10,562 CPU seconds (10,340 s user, 222 s system), 62 s over
-       the budget, which stands in signoff/pending; 3,372 s wall on eight
-       cores, two 1-kbit runs side by side.
+       dcd91f9: 10,099 CPU seconds (9,868 s user, 230 s system), 401 s
+       inside the budget; 3,473 s wall on eight cores, two 1-kbit runs side
+       by side. The run at commit 82e226c, before the last three cuts, had
+       spent 10,562 s. No two-core run was made of this tree.
 
 Findings on the plan for the 1-kbit version
 -------------------------------------------

@@ -239,3 +239,44 @@ The pattern and march decks keep the default, because the read access row
 and the active power row take their figures from them, and the banks deck
 keeps it too, because its access figure already carries the 1.5 % of
 trtol = 7.
+
+The model's short read without its idle edge, and shorter macro decks
+---------------------------------------------------------------------
+
+Two further cuts came with the looser tolerance, both in
+``scripts/benches.py``:
+
+- The model's short read (``benches/model_read.sp``) used to start from reset,
+  spend one idle edge reaching ACTIVE and then read twice. It now starts ACTIVE
+  from initial conditions on the sequencer's flip-flops, the header's latches,
+  the clamps and VDDP, and its first edge, at 50 ns after a whole low phase,
+  already reads; the deck stops at 210 ns in place of 320 ns. The periphery
+  deck of the model bench follows the same stimulus.
+- The march, pattern, powerdown, powerdown_early and coverage decks, and the
+  short read, end 10 ns after the latch of their last read closes, 40 ns
+  sooner than before. The banks decks are unchanged, because the banks bench's
+  power window ends at the deck's stop.
+
+The model bench at ss_cold, before and after, from ``signoff sim
+signoff/hoiram.toml model --corner ss_cold`` on the tree of 2026-12-26:
+
+=============================  =================  =============
+Figure                         Reset, idle edge   Starts ACTIVE
+=============================  =================  =============
+t_wordline, ns                 8.068              8.148
+model access, ns               10.889             10.969
+transistor access, short read  11.758             11.723
+error, % (at most 15)          7.39               6.44
+macro deck, ngspice elapsed    85 s               61 s
+periphery deck, elapsed        15.7 s             10.3 s
+=============================  =================  =============
+
+The wordline comes 0.08 ns later and the transistor read 0.04 ns sooner when
+the read follows initial conditions rather than an idle edge, so the error
+falls by about a percentage point; both figures stay far inside their limits.
+With the shorter ends, the pattern deck at ff_hot gave errors 0 and access
+2.2141 ns and the powerdown_early deck at ff_hot errors 0 and wake 212.15 ns,
+as before. The clean-clone CI run at commit dcd91f9, with all three cuts,
+spent 10,099 CPU seconds in all, inside the 10,500 s budget; its model bench's
+decks took 239 s over the five corners against 387 s in the run at commit
+82e226c.

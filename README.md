@@ -63,8 +63,8 @@ periphery off while the others work.
 ## Results
 
 Every figure below comes from the clean-clone run of `.ci/run` at commit
-82e226c on 2026-12-26 (SIGNOFF PASS for the column, for the macro and for the
-1-kbit version, 3,372 s wall on 8 cores). The far column (bit 15) of every macro bench is the drawn
+dcd91f9 on 2026-12-26 (SIGNOFF PASS for the column, for the macro and for the
+1-kbit version, 10,099 CPU seconds, 3,473 s wall on 8 cores). The far column (bit 15) of every macro bench is the drawn
 column, extracted by the sign-off from its layout; the other fifteen columns
 are its schematic with the extracted wire loads of the drawn column added
 (`cells/hoiram_column_load.spice`). The header, control block and row decoder
@@ -82,11 +82,11 @@ Source column says which. The worst value over the corners is shown.
 | Half-select, unselected rows, 40 samples (halfselect_column) | at least 0 mV | 1021.8 mV | ss_cold | bitcell schematic | met |
 | Half-select, masked columns, 40 samples (halfselect_row) | at least 0 mV | 891.3 mV | ss_cold | bitcell schematic | met |
 | Hold SNM, mean minus 3 sigma, 1.08 V, 0 and 70 C (hold_snm) | at least 200 mV (stretch 250 mV) | 255.8 mV | sf_cold, 0 C | bitcell schematic | met, stretch met |
-| Wake after 10 us power-down (wake) | at most 100 ns | 55.2 ns | ss_cold | macro | met |
+| Wake after 10 us power-down (wake) | at most 100 ns | 55.5 ns | ss_cold | macro | met |
 | Power-down current, VDD and every input source (sleep_current) | at most 3 uA | 0.0920 uA | ff_hot | macro | met |
 | Active power, reads and writes at 10 MHz (active_power) | at most 30 uW | 29.93 uW | tt | macro | met |
-| Model against transistors, read access (model_access) | at most 15 % | 7.4 % | ss_cold | model and macro | met |
-| Model read access (project row model_read_access) | at most 20 ns | 10.89 ns | ss_cold | model | met |
+| Model against transistors, read access (model_access) | at most 15 % | 6.4 % | ss_cold | model and macro | met |
+| Model read access (project row model_read_access) | at most 20 ns | 10.97 ns | ss_cold | model | met |
 | Sequencer bench, failures (sequencer_bench) | 0 | 0 | | Icarus, RTL and netlist | met |
 | Sequencer reset test, unknowns (sequencer_reset) | 0 | 0 | | Icarus, RTL and netlist | met |
 | Sequencer setup slack, 5 % derate (sequencer_setup) | at least 0 ns | 2.117 ns | slow Liberty | ORFS and OpenSTA | met |
@@ -120,10 +120,10 @@ reads address in data and a masked write, which its errors count; the inverse
 address-in-data pass and the lone 0 run at ff_hot only, in the coverage bench.
 
 Every row of both configurations is built and every limit of a row is met.
-`signoff/pending`, which CI prints, holds the two figures not met: the 1-kbit
+`signoff/pending`, which CI prints, holds the one figure not met: the 1-kbit
 version's read access stretch target of 12 ns (17.17 ns; its 20 ns limit is
-met), and the CPU time of one whole CI run, 10,562 s against the 10,500 s
-that it may spend (see Run time). The read wordline's last stage was widened
+met). One whole CI run spent 10,099 CPU seconds of the 10,500 that it may
+spend (see Run time). The read wordline's last stage was widened
 to meet the 256-bit macro's 12 ns stretch target; the attempts and their runs are in
 `doc/notes/read_access_stretch.rst`. Active power meets its limit by only
 0.07 uW (`doc/notes/active_power.rst`, and the attempt 2 of the stretch note,
@@ -133,11 +133,11 @@ The macro benches of the same run give these figures at each corner:
 
 | Corner | Pattern access, ns | Wake, ns | First read after wake, ns | Power-down current, pins high / low, uA | Early-edge bench: VDDP when SLEEP falls, mV; SLEEP's fall to first read, ns | Column alone, wordline to DOUT, ns |
 |---|---|---|---|---|---|---|
-| tt | 4.09 | 46.3 | 6.33 | 0.0123 / 0.0076 | | 1.18 |
-| ss_cold | 11.81 | 55.2 | 15.25 | 0.0058 / 0.0033 | | 2.91 |
-| ff_hot | 2.21 | 43.8 | 3.85 | 0.0920 / 0.0621 | 7.96; 212.1 | 0.66 |
-| fs_cold | 6.94 | 50.2 | 10.15 | 0.0098 / 0.0058 | | 2.03 |
-| sf_cold | 12.70 | 54.2 | 14.18 | 0.0069 / 0.0038 | 1.62; 222.7 | 2.63 |
+| tt | 4.09 | 46.4 | 6.42 | 0.0124 / 0.0076 | | 1.18 |
+| ss_cold | 11.81 | 55.5 | 15.49 | 0.0058 / 0.0034 | | 2.91 |
+| ff_hot | 2.21 | 43.9 | 3.87 | 0.0920 / 0.0621 | 7.95; 212.1 | 0.66 |
+| fs_cold | 6.94 | 50.3 | 10.34 | 0.0098 / 0.0058 | | 2.03 |
+| sf_cold | 12.70 | 54.4 | 14.36 | 0.0069 / 0.0038 | 1.62; 223.1 | 2.63 |
 
 So sf_cold, with its slow PMOS, is slower than the ss_cold corner of the
 locked row (12.70 ns against 11.81 ns), and still inside 20 ns. The early-edge bench's wake figure runs
@@ -256,26 +256,26 @@ The CI run named under Results gives, at each corner:
 
 | Figure | tt | ss_cold | ff_hot | fs_cold | sf_cold |
 |---|---|---|---|---|---|
-| t_wordline, ns | 2.76 | 8.07 | 1.54 | 4.59 | 9.36 |
+| t_wordline, ns | 2.76 | 8.15 | 1.54 | 4.60 | 9.38 |
 | t_bitline, ns | 0.32 | 0.77 | 0.17 | 0.68 | 0.45 |
 | t_output, ns | 0.77 | 2.05 | 0.44 | 1.24 | 2.12 |
 | C_RBL, fF | 27.6 | 27.3 | 28.3 | 28.0 | 25.9 |
 | dV_trip, mV | 786 | 910 | 636 | 741 | 932 |
 | I_read, uA | 68.0 | 32.7 | 109.3 | 30.9 | 53.7 |
 | I_leak, uA | 0.97 | 0.29 | 1.94 | 0.56 | 0.17 |
-| Model access, ns | 3.85 | 10.89 | 2.15 | 6.52 | 11.93 |
-| Transistor access, short read, ns | 4.07 | 11.76 | 2.21 | 6.89 | 12.60 |
-| Error, % (model_access, at most 15) | 5.3 | 7.4 | 2.7 | 5.5 | 5.3 |
+| Model access, ns | 3.85 | 10.97 | 2.15 | 6.52 | 11.95 |
+| Transistor access, short read, ns | 4.07 | 11.72 | 2.21 | 6.90 | 12.60 |
+| Error, % (model_access, at most 15) | 5.3 | 6.4 | 2.7 | 5.5 | 5.2 |
 | Output hold t_OH, ns | 1.40 | 3.74 | 0.79 | 2.31 | 3.62 |
 
-The error is largest at ss_cold, 7.4 % against the specification's 15 %. The
-model runs short by 0.1 to 0.9 ns at every corner, mostly because its bitline
+The error is largest at ss_cold, 6.4 % against the specification's 15 %. The
+model runs short by 0.06 to 0.75 ns at every corner, mostly because its bitline
 equation takes the full read current from the moment the wordline passes half
 swing, while the macro's wordline still takes a nanosecond or more to rise
 (`doc/notes/model_first_runs.rst`). The extracted capacitors of the read
 bitline hold 14.5 fF of wire, and C_RBL, charge over swing, is about twice
 that, because the sixteen read ports' junctions are on the line. The model
-bench's decks take 70 to 83 s a corner (ngspice's elapsed time, one thread),
+bench's decks take 43 to 53 s a corner (ngspice's elapsed time, one thread),
 most of it in the short read.
 
 `make model-sweep` runs the write, halfselect and snm benches with their 40
@@ -457,53 +457,62 @@ set ran with `--cores 6` in 28 minutes.
 ## Run time
 
 CPU time and peak size as ngspice reports them (`rusage all` in each deck),
-from the same clean-clone run of `.ci/run` at commit 82e226c, tabulated by
+from the same clean-clone run of `.ci/run` at commit dcd91f9, tabulated by
 `python3 scripts/runtime_table.py` for each configuration, as CI prints them.
 The table counts ngspice's analysis time, not the reading and expansion of
-the netlist before it, which is about 10 s a macro run and 100 to 120 s a
-1-kbit run. The snm bench prints no usage report (its 400 runs take about half
-a second each), and the model, sequencer, seqflow, bank_logic and bankflow
-benches are commands, so they are not in the table. The model bench's decks
-took 387 s of ngspice time over the five corners, and each flow about 50 s.
+the netlist before it, which is about 10 s a macro run and 96 to 182 s a
+1-kbit run in this run (ngspice's elapsed time less its analysis time). The
+snm bench prints no usage report (its 400 runs take about half a second
+each), and the model, sequencer, seqflow, bank_logic and bankflow benches are
+commands, so they are not in the table. The model bench's decks took 239 s of
+ngspice time over the five corners (43 to 53 s a corner), and each flow about
+50 s.
 
 | Configuration | Bench | Runs | CPU time a run, s (largest) | CPU time, all runs, s | Peak size, MB |
 |---|---|---|---|---|---|
-| column | column | 5 | 5 | 27 | 149 |
-| hoiram | coverage | 1 | 654 | 654 | 2526 |
-| hoiram | halfselect | 80 | 4 | 219 | 125 |
-| hoiram | header | 5 | 7 | 29 | 141 |
-| hoiram | march | 1 | 1304 | 1304 | 2530 |
-| hoiram | pattern | 5 | 309 | 1322 | 2524 |
-| hoiram | powerdown | 5 | 376 | 1655 | 2527 |
-| hoiram | powerdown_early | 2 | 261 | 444 | 2524 |
-| hoiram | write | 120 | 2 | 102 | 109 |
-| hoiram1k | banks | 3 | 1114 | 2816 | 11219 |
-| hoiram1k | banks_sleep | 1 | 94 | 94 | 11218 |
-| all three | total | 228 | | 8667 | 11219 |
+| column | column | 5 | 6 | 29 | 149 |
+| hoiram | coverage | 1 | 482 | 482 | 2526 |
+| hoiram | halfselect | 80 | 5 | 228 | 125 |
+| hoiram | header | 5 | 6 | 27 | 141 |
+| hoiram | march | 1 | 1243 | 1243 | 2530 |
+| hoiram | pattern | 5 | 321 | 1379 | 2524 |
+| hoiram | powerdown | 5 | 266 | 1215 | 2527 |
+| hoiram | powerdown_early | 2 | 173 | 311 | 2523 |
+| hoiram | write | 120 | 2 | 113 | 109 |
+| hoiram1k | banks | 3 | 1220 | 3050 | 11219 |
+| hoiram1k | banks_sleep | 1 | 99 | 99 | 11218 |
+| all three | total | 228 | | 8176 | 11219 |
 
 The whole `make test` of that run, as `/usr/bin/time` measured it around
-`make`, took 10,562 CPU seconds (10,340 s user and 222 s system), faults,
+`make`, took 10,099 CPU seconds (9,868 s user and 230 s system), faults,
 layout, DRC, LVS, extraction, the flows, the model and the 1-kbit version
-included, and 3,372 s (56.2 minutes) of wall time on this eight-core machine
+included, and 3,473 s (57.9 minutes) of wall time on this eight-core machine
 with 24 GB, where `.ci/run` set eight parallel 256-bit runs and two parallel
-1-kbit runs. That is 62 s over the 10,500 CPU seconds that one CI run may
-spend: the CPU budget is not met, and it stands in `signoff/pending`. On a
-two-core machine with 24 GB `.ci/run` sets two parallel runs of each kind,
-and from the CPU total the run should take about 90 minutes of the 120; that
-was not run.
+1-kbit runs. That is 401 s inside the 10,500 CPU seconds that one CI run may
+spend. On a two-core machine with 24 GB `.ci/run` sets two parallel runs of
+each kind. A two-core run was not made for this tree; the kit's notes give a
+two-core clean-clone run of 10,650 CPU seconds that took 97.8 minutes, and
+about half a second of two-core wall time for each CPU second, so this run
+should take about 93 minutes of the 120.
 
-The 1-kbit configuration cost about 3,450 s of it: 3,347 s of ngspice time
-for its four runs with their netlist expansion (banks 1,052 s at tt, 1,214 s
-at ss_cold and 880 s at ff_hot; banks_sleep 201 s), and the rest in its
-bank_logic and bankflow commands, its column checks and its fault. The
-256-bit configuration came down against the run at commit fbcabe8 (6,304 s
-of analysis there, 5,729 s here), mostly because the coverage and early-edge
-decks now run at trtol = 7 (826 s to 654 s and 559 s to 444 s); the banks
-deck runs at trtol = 7 too (`doc/notes/integration.rst`). CPU seconds also
-vary from run to run on this machine by several percent: the march took
-1,372 s at commit fbcabe8 and 1,304 s here with the same deck. The lever left
-unrun is a short read without its idle first edge (about 85 s), which would
-change what the model bench compares against.
+The 1-kbit configuration's four ngspice runs took 3,696 s of ngspice's
+elapsed time with their netlist expansion (banks 1,096 s at tt, 1,316 s at
+ss_cold and 1,012 s at ff_hot; banks_sleep 272 s); its bank_logic and
+bankflow commands, its column checks and its fault were not timed apart. The
+256-bit configuration came down against the run at commit 82e226c (5,729 s of
+analysis there, 4,998 s here) through three changes
+(`doc/notes/integration.rst`): the power-down, early-edge and coverage decks
+run at reltol = 2e-3, the macro decks end 10 ns after their last read's latch
+closes, 40 ns sooner (with both, powerdown 1,655 s to 1,215 s,
+powerdown_early 444 s to 311 s, coverage 654 s to 482 s), and the model's
+short read starts ACTIVE from initial conditions without its idle first edge
+(the model bench's decks 387 s to 239 s). The decks of the march and the pattern did not change in
+length by more than their last 40 ns, and their CPU seconds moved by the
+run-to-run spread of this machine (march 1,304 s to 1,243 s, pattern 1,322 s
+to 1,379 s). Running eight ngspice runs side by side on this machine's eight
+cores, each on one thread, cost about 6 % more CPU a run than one run alone
+(a 450 ns copy of the pattern deck at ff_hot: 48.5 s user alone, 51.2 s on
+average with eight at once).
 
 ## Documents
 
