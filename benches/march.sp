@@ -1,88 +1,37 @@
 Hoiram march at 10 MHz
 
-.include ../cells/hoiram.spice
+.include hoiram_macro.sp
 
-* supply
-Vvdd vdd 0 {vdd}
+* clock
+Vclk clk_s 0 PULSE(0 {vdd} 99.9n 200p 200p 49.8n 100n)
 
-* macro
-Xdut clk en we a0 a1 a2 a3 be0 be1 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 sleep rst_n ready in_ok vdd 0 hoiram
-
-* inputs through 1 kOhm with 200 ps edges
-Vclk clk_s 0 PWL(0n {0*vdd} 99.9n {0*vdd} 100.1n {1*vdd} 149.9n {1*vdd} 150.1n {0*vdd} 199.9n {0*vdd} 200.1n {1*vdd} 249.9n {1*vdd} 250.1n {0*vdd} 299.9n {0*vdd} 300.1n {1*vdd} 349.9n {1*vdd} 350.1n {0*vdd} 399.9n {0*vdd} 400.1n {1*vdd} 449.9n {1*vdd} 450.1n {0*vdd} 499.9n {0*vdd} 500.1n {1*vdd} 549.9n {1*vdd} 550.1n {0*vdd} 599.9n {0*vdd} 600.1n {1*vdd} 649.9n {1*vdd} 650.1n {0*vdd} 699.9n {0*vdd} 700.1n {1*vdd} 749.9n {1*vdd} 750.1n {0*vdd} 799.9n {0*vdd} 800.1n {1*vdd} 849.9n {1*vdd} 850.1n {0*vdd} 899.9n {0*vdd} 900.1n {1*vdd} 949.9n {1*vdd} 950.1n {0*vdd} 999.9n {0*vdd} 1000.1n {1*vdd} 1049.9n {1*vdd} 1050.1n {0*vdd} 1099.9n {0*vdd} 1100.1n {1*vdd} 1149.9n {1*vdd} 1150.1n {0*vdd} 1199.9n {0*vdd} 1200.1n {1*vdd} 1249.9n {1*vdd} 1250.1n {0*vdd} 1299.9n {0*vdd} 1300.1n {1*vdd} 1349.9n {1*vdd} 1350.1n {0*vdd} 1399.9n {0*vdd} 1400.1n {1*vdd} 1449.9n {1*vdd} 1450.1n {0*vdd} 1499.9n {0*vdd} 1500.1n {1*vdd} 1549.9n {1*vdd} 1550.1n {0*vdd} 1599.9n {0*vdd} 1600.1n {1*vdd} 1649.9n {1*vdd} 1650.1n {0*vdd} 1699.9n {0*vdd} 1700.1n {1*vdd} 1749.9n {1*vdd} 1750.1n {0*vdd} 1799.9n {0*vdd} 1800.1n {1*vdd} 1849.9n {1*vdd} 1850.1n {0*vdd} 1899.9n {0*vdd} 1900.1n {1*vdd} 1949.9n {1*vdd} 1950.1n {0*vdd} 1999.9n {0*vdd} 2000.1n {1*vdd} 2049.9n {1*vdd} 2050.1n {0*vdd} 2099.9n {0*vdd} 2100.1n {1*vdd} 2149.9n {1*vdd} 2150.1n {0*vdd} 2199.9n {0*vdd} 2200.1n {1*vdd} 2249.9n {1*vdd} 2250.1n {0*vdd} 2299.9n {0*vdd} 2300.1n {1*vdd} 2349.9n {1*vdd} 2350.1n {0*vdd} 2399.9n {0*vdd} 2400.1n {1*vdd} 2449.9n {1*vdd} 2450.1n {0*vdd} 2499.9n {0*vdd} 2500.1n {1*vdd} 2549.9n {1*vdd} 2550.1n {0*vdd} 2599.9n {0*vdd} 2600.1n {1*vdd} 2649.9n {1*vdd} 2650.1n {0*vdd} 2699.9n {0*vdd} 2700.1n {1*vdd} 2749.9n {1*vdd} 2750.1n {0*vdd} 2799.9n {0*vdd} 2800.1n {1*vdd} 2849.9n {1*vdd} 2850.1n {0*vdd} 2899.9n {0*vdd} 2900.1n {1*vdd} 2949.9n {1*vdd} 2950.1n {0*vdd} 2999.9n {0*vdd} 3000.1n {1*vdd} 3049.9n {1*vdd} 3050.1n {0*vdd} 3099.9n {0*vdd} 3100.1n {1*vdd} 3149.9n {1*vdd} 3150.1n {0*vdd} 3199.9n {0*vdd} 3200.1n {1*vdd} 3249.9n {1*vdd} 3250.1n {0*vdd} 3299.9n {0*vdd} 3300.1n {1*vdd} 3349.9n {1*vdd} 3350.1n {0*vdd} 3399.9n {0*vdd} 3400.1n {1*vdd} 3449.9n {1*vdd} 3450.1n {0*vdd} 3499.9n {0*vdd} 3500.1n {1*vdd} 3549.9n {1*vdd} 3550.1n {0*vdd} 3599.9n {0*vdd} 3600.1n {1*vdd} 3649.9n {1*vdd} 3650.1n {0*vdd} 3699.9n {0*vdd} 3700.1n {1*vdd} 3749.9n {1*vdd} 3750.1n {0*vdd} 3799.9n {0*vdd} 3800.1n {1*vdd} 3849.9n {1*vdd} 3850.1n {0*vdd} 3899.9n {0*vdd} 3900.1n {1*vdd} 3949.9n {1*vdd} 3950.1n {0*vdd} 3999.9n {0*vdd} 4000.1n {1*vdd} 4049.9n {1*vdd} 4050.1n {0*vdd} 4099.9n {0*vdd} 4100.1n {1*vdd} 4149.9n {1*vdd} 4150.1n {0*vdd} 4199.9n {0*vdd} 4200.1n {1*vdd} 4249.9n {1*vdd} 4250.1n {0*vdd} 4299.9n {0*vdd} 4300.1n {1*vdd} 4349.9n {1*vdd} 4350.1n {0*vdd} 4399.9n {0*vdd} 4400.1n {1*vdd} 4449.9n {1*vdd} 4450.1n {0*vdd} 4499.9n {0*vdd} 4500.1n {1*vdd} 4549.9n {1*vdd} 4550.1n {0*vdd} 4599.9n {0*vdd} 4600.1n {1*vdd} 4649.9n {1*vdd} 4650.1n {0*vdd} 4699.9n {0*vdd} 4700.1n {1*vdd} 4749.9n {1*vdd} 4750.1n {0*vdd} 4799.9n {0*vdd} 4800.1n {1*vdd} 4849.9n {1*vdd} 4850.1n {0*vdd} 4899.9n {0*vdd} 4900.1n {1*vdd} 4949.9n {1*vdd} 4950.1n {0*vdd} 4999.9n {0*vdd} 5000.1n {1*vdd} 5049.9n {1*vdd} 5050.1n {0*vdd} 5099.9n {0*vdd} 5100.1n {1*vdd} 5149.9n {1*vdd} 5150.1n {0*vdd} 5199.9n {0*vdd} 5200.1n {1*vdd} 5249.9n {1*vdd} 5250.1n {0*vdd} 5299.9n {0*vdd} 5300.1n {1*vdd} 5349.9n {1*vdd} 5350.1n {0*vdd} 5399.9n {0*vdd} 5400.1n {1*vdd} 5449.9n {1*vdd} 5450.1n {0*vdd} 5499.9n {0*vdd} 5500.1n {1*vdd} 5549.9n {1*vdd} 5550.1n {0*vdd} 5599.9n {0*vdd} 5600.1n {1*vdd} 5649.9n {1*vdd} 5650.1n {0*vdd} 5699.9n {0*vdd} 5700.1n {1*vdd} 5749.9n {1*vdd} 5750.1n {0*vdd} 5799.9n {0*vdd} 5800.1n {1*vdd} 5849.9n {1*vdd} 5850.1n {0*vdd} 5899.9n {0*vdd} 5900.1n {1*vdd} 5949.9n {1*vdd} 5950.1n {0*vdd} 5999.9n {0*vdd} 6000.1n {1*vdd} 6049.9n {1*vdd} 6050.1n {0*vdd} 6099.9n {0*vdd} 6100.1n {1*vdd} 6149.9n {1*vdd} 6150.1n {0*vdd} 6199.9n {0*vdd} 6200.1n {1*vdd} 6249.9n {1*vdd} 6250.1n {0*vdd} 6299.9n {0*vdd} 6300.1n {1*vdd} 6349.9n {1*vdd} 6350.1n {0*vdd} 6399.9n {0*vdd} 6400.1n {1*vdd} 6449.9n {1*vdd} 6450.1n {0*vdd} 6499.9n {0*vdd} 6500.1n {1*vdd} 6549.9n {1*vdd} 6550.1n {0*vdd} 6599.9n {0*vdd} 6600.1n {1*vdd} 6649.9n {1*vdd} 6650.1n {0*vdd} 6699.9n {0*vdd} 6700.1n {1*vdd} 6749.9n {1*vdd} 6750.1n {0*vdd} 6799.9n {0*vdd} 6800.1n {1*vdd} 6849.9n {1*vdd} 6850.1n {0*vdd} 6899.9n {0*vdd} 6900.1n {1*vdd} 6949.9n {1*vdd} 6950.1n {0*vdd} 6999.9n {0*vdd} 7000.1n {1*vdd} 7049.9n {1*vdd} 7050.1n {0*vdd} 7099.9n {0*vdd} 7100.1n {1*vdd} 7149.9n {1*vdd} 7150.1n {0*vdd} 7199.9n {0*vdd} 7200.1n {1*vdd} 7249.9n {1*vdd} 7250.1n {0*vdd} 7299.9n {0*vdd} 7300.1n {1*vdd} 7349.9n {1*vdd} 7350.1n {0*vdd} 7399.9n {0*vdd} 7400.1n {1*vdd} 7449.9n {1*vdd} 7450.1n {0*vdd} 7499.9n {0*vdd} 7500.1n {1*vdd} 7549.9n {1*vdd} 7550.1n {0*vdd} 7599.9n {0*vdd} 7600.1n {1*vdd} 7649.9n {1*vdd} 7650.1n {0*vdd} 7699.9n {0*vdd} 7700.1n {1*vdd} 7749.9n {1*vdd} 7750.1n {0*vdd} 7799.9n {0*vdd} 7800.1n {1*vdd} 7849.9n {1*vdd} 7850.1n {0*vdd} 7899.9n {0*vdd} 7900.1n {1*vdd} 7949.9n {1*vdd} 7950.1n {0*vdd} 7999.9n {0*vdd} 8000.1n {1*vdd} 8049.9n {1*vdd} 8050.1n {0*vdd} 8099.9n {0*vdd} 8100.1n {1*vdd} 8149.9n {1*vdd} 8150.1n {0*vdd} 8199.9n {0*vdd} 8200.1n {1*vdd} 8249.9n {1*vdd} 8250.1n {0*vdd} 8299.9n {0*vdd} 8300.1n {1*vdd} 8349.9n {1*vdd} 8350.1n {0*vdd} 8399.9n {0*vdd} 8400.1n {1*vdd} 8449.9n {1*vdd} 8450.1n {0*vdd} 8499.9n {0*vdd} 8500.1n {1*vdd} 8549.9n {1*vdd} 8550.1n {0*vdd} 8599.9n {0*vdd} 8600.1n {1*vdd} 8649.9n {1*vdd} 8650.1n {0*vdd} 8699.9n {0*vdd} 8700.1n {1*vdd} 8749.9n {1*vdd} 8750.1n {0*vdd} 8799.9n {0*vdd} 8800.1n {1*vdd} 8849.9n {1*vdd} 8850.1n {0*vdd} 8899.9n {0*vdd} 8900.1n {1*vdd} 8949.9n {1*vdd} 8950.1n {0*vdd} 8999.9n {0*vdd} 9000.1n {1*vdd} 9049.9n {1*vdd} 9050.1n {0*vdd} 9099.9n {0*vdd} 9100.1n {1*vdd} 9149.9n {1*vdd} 9150.1n {0*vdd} 9199.9n {0*vdd} 9200.1n {1*vdd} 9249.9n {1*vdd} 9250.1n {0*vdd} 9299.9n {0*vdd} 9300.1n {1*vdd} 9349.9n {1*vdd} 9350.1n {0*vdd} 9399.9n {0*vdd} 9400.1n {1*vdd} 9449.9n {1*vdd} 9450.1n {0*vdd} 9499.9n {0*vdd} 9500.1n {1*vdd} 9549.9n {1*vdd} 9550.1n {0*vdd} 9599.9n {0*vdd} 9600.1n {1*vdd} 9649.9n {1*vdd} 9650.1n {0*vdd} 9699.9n {0*vdd} 9700.1n {1*vdd} 9749.9n {1*vdd} 9750.1n {0*vdd} 9799.9n {0*vdd} 9800.1n {1*vdd} 9849.9n {1*vdd} 9850.1n {0*vdd} 9899.9n {0*vdd} 9900.1n {1*vdd} 9949.9n {1*vdd} 9950.1n {0*vdd} 9999.9n {0*vdd} 10000.1n {1*vdd} 10049.9n {1*vdd} 10050.1n {0*vdd} 10099.9n {0*vdd} 10100.1n {1*vdd} 10149.9n {1*vdd} 10150.1n {0*vdd})
-Rclk clk_s clk 1k
+* inputs with 200 ps edges
 Ven en_s 0 PWL(0n {0*vdd} 149.9n {0*vdd} 150.1n {1*vdd})
-Ren en_s en 1k
 Vwe we_s 0 PWL(0n {0*vdd} 149.9n {0*vdd} 150.1n {1*vdd} 249.9n {1*vdd} 250.1n {0*vdd} 349.9n {0*vdd} 350.1n {1*vdd} 449.9n {1*vdd} 450.1n {0*vdd} 549.9n {0*vdd} 550.1n {1*vdd} 649.9n {1*vdd} 650.1n {0*vdd} 749.9n {0*vdd} 750.1n {1*vdd} 849.9n {1*vdd} 850.1n {0*vdd} 949.9n {0*vdd} 950.1n {1*vdd} 1049.9n {1*vdd} 1050.1n {0*vdd} 1149.9n {0*vdd} 1150.1n {1*vdd} 1249.9n {1*vdd} 1250.1n {0*vdd} 1349.9n {0*vdd} 1350.1n {1*vdd} 1449.9n {1*vdd} 1450.1n {0*vdd} 1549.9n {0*vdd} 1550.1n {1*vdd} 1649.9n {1*vdd} 1650.1n {0*vdd} 1749.9n {0*vdd} 1750.1n {1*vdd} 1849.9n {1*vdd} 1850.1n {0*vdd} 1949.9n {0*vdd} 1950.1n {1*vdd} 2049.9n {1*vdd} 2050.1n {0*vdd} 2149.9n {0*vdd} 2150.1n {1*vdd} 2249.9n {1*vdd} 2250.1n {0*vdd} 2349.9n {0*vdd} 2350.1n {1*vdd} 2449.9n {1*vdd} 2450.1n {0*vdd} 2549.9n {0*vdd} 2550.1n {1*vdd} 2649.9n {1*vdd} 2650.1n {0*vdd} 2749.9n {0*vdd} 2750.1n {1*vdd} 2849.9n {1*vdd} 2850.1n {0*vdd} 2949.9n {0*vdd} 2950.1n {1*vdd} 3049.9n {1*vdd} 3050.1n {0*vdd} 3149.9n {0*vdd} 3150.1n {1*vdd} 3249.9n {1*vdd} 3250.1n {0*vdd} 3349.9n {0*vdd} 3350.1n {1*vdd} 3449.9n {1*vdd} 3450.1n {0*vdd} 3549.9n {0*vdd} 3550.1n {1*vdd} 3649.9n {1*vdd} 3650.1n {0*vdd} 3749.9n {0*vdd} 3750.1n {1*vdd} 3849.9n {1*vdd} 3850.1n {0*vdd} 3949.9n {0*vdd} 3950.1n {1*vdd} 4049.9n {1*vdd} 4050.1n {0*vdd} 4149.9n {0*vdd} 4150.1n {1*vdd} 4249.9n {1*vdd} 4250.1n {0*vdd} 4349.9n {0*vdd} 4350.1n {1*vdd} 4449.9n {1*vdd} 4450.1n {0*vdd} 4549.9n {0*vdd} 4550.1n {1*vdd} 4649.9n {1*vdd} 4650.1n {0*vdd} 4749.9n {0*vdd} 4750.1n {1*vdd} 4849.9n {1*vdd} 4850.1n {0*vdd} 4949.9n {0*vdd} 4950.1n {1*vdd} 5049.9n {1*vdd} 5050.1n {0*vdd} 5149.9n {0*vdd} 5150.1n {1*vdd} 5249.9n {1*vdd} 5250.1n {0*vdd} 5349.9n {0*vdd} 5350.1n {1*vdd} 5449.9n {1*vdd} 5450.1n {0*vdd} 5549.9n {0*vdd} 5550.1n {1*vdd} 5649.9n {1*vdd} 5650.1n {0*vdd} 5749.9n {0*vdd} 5750.1n {1*vdd} 5849.9n {1*vdd} 5850.1n {0*vdd} 5949.9n {0*vdd} 5950.1n {1*vdd} 6049.9n {1*vdd} 6050.1n {0*vdd} 6149.9n {0*vdd} 6150.1n {1*vdd} 6249.9n {1*vdd} 6250.1n {0*vdd} 6349.9n {0*vdd} 6350.1n {1*vdd} 6449.9n {1*vdd} 6450.1n {0*vdd} 6649.9n {0*vdd} 6650.1n {1*vdd} 6749.9n {1*vdd} 6750.1n {0*vdd} 6849.9n {0*vdd} 6850.1n {1*vdd} 6949.9n {1*vdd} 6950.1n {0*vdd} 7049.9n {0*vdd} 7050.1n {1*vdd} 7149.9n {1*vdd} 7150.1n {0*vdd} 7249.9n {0*vdd} 7250.1n {1*vdd} 7349.9n {1*vdd} 7350.1n {0*vdd} 7449.9n {0*vdd} 7450.1n {1*vdd} 7549.9n {1*vdd} 7550.1n {0*vdd} 7649.9n {0*vdd} 7650.1n {1*vdd} 7749.9n {1*vdd} 7750.1n {0*vdd} 7849.9n {0*vdd} 7850.1n {1*vdd} 7949.9n {1*vdd} 7950.1n {0*vdd} 8049.9n {0*vdd} 8050.1n {1*vdd} 8149.9n {1*vdd} 8150.1n {0*vdd} 8249.9n {0*vdd} 8250.1n {1*vdd} 8349.9n {1*vdd} 8350.1n {0*vdd} 8449.9n {0*vdd} 8450.1n {1*vdd} 8549.9n {1*vdd} 8550.1n {0*vdd} 8649.9n {0*vdd} 8650.1n {1*vdd} 8749.9n {1*vdd} 8750.1n {0*vdd} 8849.9n {0*vdd} 8850.1n {1*vdd} 8949.9n {1*vdd} 8950.1n {0*vdd} 9049.9n {0*vdd} 9050.1n {1*vdd} 9149.9n {1*vdd} 9150.1n {0*vdd} 9249.9n {0*vdd} 9250.1n {1*vdd} 9349.9n {1*vdd} 9350.1n {0*vdd} 9449.9n {0*vdd} 9450.1n {1*vdd} 9549.9n {1*vdd} 9550.1n {0*vdd} 9649.9n {0*vdd} 9650.1n {1*vdd} 9749.9n {1*vdd} 9750.1n {0*vdd} 9949.9n {0*vdd} 9950.1n {1*vdd} 10049.9n {1*vdd} 10050.1n {0*vdd})
-Rwe we_s we 1k
 Va0 a0_s 0 PWL(0n {0*vdd} 249.9n {0*vdd} 250.1n {1*vdd} 449.9n {1*vdd} 450.1n {0*vdd} 649.9n {0*vdd} 650.1n {1*vdd} 849.9n {1*vdd} 850.1n {0*vdd} 1049.9n {0*vdd} 1050.1n {1*vdd} 1249.9n {1*vdd} 1250.1n {0*vdd} 1449.9n {0*vdd} 1450.1n {1*vdd} 1649.9n {1*vdd} 1650.1n {0*vdd} 1849.9n {0*vdd} 1850.1n {1*vdd} 2049.9n {1*vdd} 2050.1n {0*vdd} 2249.9n {0*vdd} 2250.1n {1*vdd} 2449.9n {1*vdd} 2450.1n {0*vdd} 2649.9n {0*vdd} 2650.1n {1*vdd} 2849.9n {1*vdd} 2850.1n {0*vdd} 3049.9n {0*vdd} 3050.1n {1*vdd} 3249.9n {1*vdd} 3250.1n {0*vdd} 3449.9n {0*vdd} 3450.1n {1*vdd} 3649.9n {1*vdd} 3650.1n {0*vdd} 3849.9n {0*vdd} 3850.1n {1*vdd} 4049.9n {1*vdd} 4050.1n {0*vdd} 4249.9n {0*vdd} 4250.1n {1*vdd} 4449.9n {1*vdd} 4450.1n {0*vdd} 4649.9n {0*vdd} 4650.1n {1*vdd} 4849.9n {1*vdd} 4850.1n {0*vdd} 5049.9n {0*vdd} 5050.1n {1*vdd} 5249.9n {1*vdd} 5250.1n {0*vdd} 5449.9n {0*vdd} 5450.1n {1*vdd} 5649.9n {1*vdd} 5650.1n {0*vdd} 5849.9n {0*vdd} 5850.1n {1*vdd} 6049.9n {1*vdd} 6050.1n {0*vdd} 6249.9n {0*vdd} 6250.1n {1*vdd} 6449.9n {1*vdd} 6450.1n {0*vdd} 6549.9n {0*vdd} 6550.1n {1*vdd} 6649.9n {1*vdd} 6650.1n {0*vdd} 6749.9n {0*vdd} 6750.1n {1*vdd} 6949.9n {1*vdd} 6950.1n {0*vdd} 7149.9n {0*vdd} 7150.1n {1*vdd} 7349.9n {1*vdd} 7350.1n {0*vdd} 7549.9n {0*vdd} 7550.1n {1*vdd} 7749.9n {1*vdd} 7750.1n {0*vdd} 7949.9n {0*vdd} 7950.1n {1*vdd} 8149.9n {1*vdd} 8150.1n {0*vdd} 8349.9n {0*vdd} 8350.1n {1*vdd} 8549.9n {1*vdd} 8550.1n {0*vdd} 8749.9n {0*vdd} 8750.1n {1*vdd} 8949.9n {1*vdd} 8950.1n {0*vdd} 9149.9n {0*vdd} 9150.1n {1*vdd} 9349.9n {1*vdd} 9350.1n {0*vdd} 9549.9n {0*vdd} 9550.1n {1*vdd} 9749.9n {1*vdd} 9750.1n {0*vdd} 9849.9n {0*vdd} 9850.1n {1*vdd})
-Ra0 a0_s a0 1k
 Va1 a1_s 0 PWL(0n {0*vdd} 249.9n {0*vdd} 250.1n {1*vdd} 349.9n {1*vdd} 350.1n {0*vdd} 549.9n {0*vdd} 550.1n {1*vdd} 649.9n {1*vdd} 650.1n {0*vdd} 749.9n {0*vdd} 750.1n {1*vdd} 949.9n {1*vdd} 950.1n {0*vdd} 1049.9n {0*vdd} 1050.1n {1*vdd} 1149.9n {1*vdd} 1150.1n {0*vdd} 1349.9n {0*vdd} 1350.1n {1*vdd} 1449.9n {1*vdd} 1450.1n {0*vdd} 1549.9n {0*vdd} 1550.1n {1*vdd} 1749.9n {1*vdd} 1750.1n {0*vdd} 1849.9n {0*vdd} 1850.1n {1*vdd} 1949.9n {1*vdd} 1950.1n {0*vdd} 2149.9n {0*vdd} 2150.1n {1*vdd} 2249.9n {1*vdd} 2250.1n {0*vdd} 2349.9n {0*vdd} 2350.1n {1*vdd} 2549.9n {1*vdd} 2550.1n {0*vdd} 2649.9n {0*vdd} 2650.1n {1*vdd} 2749.9n {1*vdd} 2750.1n {0*vdd} 2949.9n {0*vdd} 2950.1n {1*vdd} 3049.9n {1*vdd} 3050.1n {0*vdd} 3149.9n {0*vdd} 3150.1n {1*vdd} 3349.9n {1*vdd} 3350.1n {0*vdd} 3449.9n {0*vdd} 3450.1n {1*vdd} 3549.9n {1*vdd} 3550.1n {0*vdd} 3749.9n {0*vdd} 3750.1n {1*vdd} 3849.9n {1*vdd} 3850.1n {0*vdd} 3949.9n {0*vdd} 3950.1n {1*vdd} 4149.9n {1*vdd} 4150.1n {0*vdd} 4249.9n {0*vdd} 4250.1n {1*vdd} 4349.9n {1*vdd} 4350.1n {0*vdd} 4549.9n {0*vdd} 4550.1n {1*vdd} 4649.9n {1*vdd} 4650.1n {0*vdd} 4749.9n {0*vdd} 4750.1n {1*vdd} 4949.9n {1*vdd} 4950.1n {0*vdd} 5049.9n {0*vdd} 5050.1n {1*vdd} 5149.9n {1*vdd} 5150.1n {0*vdd} 5349.9n {0*vdd} 5350.1n {1*vdd} 5449.9n {1*vdd} 5450.1n {0*vdd} 5549.9n {0*vdd} 5550.1n {1*vdd} 5749.9n {1*vdd} 5750.1n {0*vdd} 5849.9n {0*vdd} 5850.1n {1*vdd} 5949.9n {1*vdd} 5950.1n {0*vdd} 6149.9n {0*vdd} 6150.1n {1*vdd} 6249.9n {1*vdd} 6250.1n {0*vdd} 6349.9n {0*vdd} 6350.1n {1*vdd} 6649.9n {1*vdd} 6650.1n {0*vdd} 6749.9n {0*vdd} 6750.1n {1*vdd} 6849.9n {1*vdd} 6850.1n {0*vdd} 7049.9n {0*vdd} 7050.1n {1*vdd} 7149.9n {1*vdd} 7150.1n {0*vdd} 7249.9n {0*vdd} 7250.1n {1*vdd} 7449.9n {1*vdd} 7450.1n {0*vdd} 7549.9n {0*vdd} 7550.1n {1*vdd} 7649.9n {1*vdd} 7650.1n {0*vdd} 7849.9n {0*vdd} 7850.1n {1*vdd} 7949.9n {1*vdd} 7950.1n {0*vdd} 8049.9n {0*vdd} 8050.1n {1*vdd} 8249.9n {1*vdd} 8250.1n {0*vdd} 8349.9n {0*vdd} 8350.1n {1*vdd} 8449.9n {1*vdd} 8450.1n {0*vdd} 8649.9n {0*vdd} 8650.1n {1*vdd} 8749.9n {1*vdd} 8750.1n {0*vdd} 8849.9n {0*vdd} 8850.1n {1*vdd} 9049.9n {1*vdd} 9050.1n {0*vdd} 9149.9n {0*vdd} 9150.1n {1*vdd} 9249.9n {1*vdd} 9250.1n {0*vdd} 9449.9n {0*vdd} 9450.1n {1*vdd} 9549.9n {1*vdd} 9550.1n {0*vdd} 9649.9n {0*vdd} 9650.1n {1*vdd} 9949.9n {1*vdd} 9950.1n {0*vdd})
-Ra1 a1_s a1 1k
 Va2 a2_s 0 PWL(0n {0*vdd} 249.9n {0*vdd} 250.1n {1*vdd} 349.9n {1*vdd} 350.1n {0*vdd} 949.9n {0*vdd} 950.1n {1*vdd} 1049.9n {1*vdd} 1050.1n {0*vdd} 1149.9n {0*vdd} 1150.1n {1*vdd} 1749.9n {1*vdd} 1750.1n {0*vdd} 1849.9n {0*vdd} 1850.1n {1*vdd} 1949.9n {1*vdd} 1950.1n {0*vdd} 2549.9n {0*vdd} 2550.1n {1*vdd} 2649.9n {1*vdd} 2650.1n {0*vdd} 2749.9n {0*vdd} 2750.1n {1*vdd} 3349.9n {1*vdd} 3350.1n {0*vdd} 3449.9n {0*vdd} 3450.1n {1*vdd} 3549.9n {1*vdd} 3550.1n {0*vdd} 4149.9n {0*vdd} 4150.1n {1*vdd} 4249.9n {1*vdd} 4250.1n {0*vdd} 4349.9n {0*vdd} 4350.1n {1*vdd} 4949.9n {1*vdd} 4950.1n {0*vdd} 5049.9n {0*vdd} 5050.1n {1*vdd} 5149.9n {1*vdd} 5150.1n {0*vdd} 5749.9n {0*vdd} 5750.1n {1*vdd} 5849.9n {1*vdd} 5850.1n {0*vdd} 5949.9n {0*vdd} 5950.1n {1*vdd} 6649.9n {1*vdd} 6650.1n {0*vdd} 6749.9n {0*vdd} 6750.1n {1*vdd} 6849.9n {1*vdd} 6850.1n {0*vdd} 7449.9n {0*vdd} 7450.1n {1*vdd} 7549.9n {1*vdd} 7550.1n {0*vdd} 7649.9n {0*vdd} 7650.1n {1*vdd} 8249.9n {1*vdd} 8250.1n {0*vdd} 8349.9n {0*vdd} 8350.1n {1*vdd} 8449.9n {1*vdd} 8450.1n {0*vdd} 9049.9n {0*vdd} 9050.1n {1*vdd} 9149.9n {1*vdd} 9150.1n {0*vdd} 9249.9n {0*vdd} 9250.1n {1*vdd})
-Ra2 a2_s a2 1k
 Va3 a3_s 0 PWL(0n {0*vdd} 249.9n {0*vdd} 250.1n {1*vdd} 349.9n {1*vdd} 350.1n {0*vdd} 1749.9n {0*vdd} 1750.1n {1*vdd} 1849.9n {1*vdd} 1850.1n {0*vdd} 1949.9n {0*vdd} 1950.1n {1*vdd} 3349.9n {1*vdd} 3350.1n {0*vdd} 3449.9n {0*vdd} 3450.1n {1*vdd} 3549.9n {1*vdd} 3550.1n {0*vdd} 4949.9n {0*vdd} 4950.1n {1*vdd} 5049.9n {1*vdd} 5050.1n {0*vdd} 5149.9n {0*vdd} 5150.1n {1*vdd} 6649.9n {1*vdd} 6650.1n {0*vdd} 6749.9n {0*vdd} 6750.1n {1*vdd} 6849.9n {1*vdd} 6850.1n {0*vdd} 8249.9n {0*vdd} 8250.1n {1*vdd} 8349.9n {1*vdd} 8350.1n {0*vdd} 8449.9n {0*vdd} 8450.1n {1*vdd} 9949.9n {1*vdd} 9950.1n {0*vdd})
-Ra3 a3_s a3 1k
 Vbe0 be0_s 0 PWL(0n {1*vdd})
-Rbe0 be0_s be0 1k
 Vbe1 be1_s 0 PWL(0n {1*vdd} 9949.9n {1*vdd} 9950.1n {0*vdd} 10049.9n {0*vdd} 10050.1n {1*vdd})
-Rbe1 be1_s be1 1k
 Vdin0 din0_s 0 PWL(0n {0*vdd} 149.9n {0*vdd} 150.1n {1*vdd} 249.9n {1*vdd} 250.1n {0*vdd} 549.9n {0*vdd} 550.1n {1*vdd} 649.9n {1*vdd} 650.1n {0*vdd} 949.9n {0*vdd} 950.1n {1*vdd} 1049.9n {1*vdd} 1050.1n {0*vdd} 1349.9n {0*vdd} 1350.1n {1*vdd} 1449.9n {1*vdd} 1450.1n {0*vdd} 1749.9n {0*vdd} 1750.1n {1*vdd} 1849.9n {1*vdd} 1850.1n {0*vdd} 2149.9n {0*vdd} 2150.1n {1*vdd} 2249.9n {1*vdd} 2250.1n {0*vdd} 2549.9n {0*vdd} 2550.1n {1*vdd} 2649.9n {1*vdd} 2650.1n {0*vdd} 2949.9n {0*vdd} 2950.1n {1*vdd} 3049.9n {1*vdd} 3050.1n {0*vdd} 3549.9n {0*vdd} 3550.1n {1*vdd} 3649.9n {1*vdd} 3650.1n {0*vdd} 3949.9n {0*vdd} 3950.1n {1*vdd} 4049.9n {1*vdd} 4050.1n {0*vdd} 4349.9n {0*vdd} 4350.1n {1*vdd} 4449.9n {1*vdd} 4450.1n {0*vdd} 4749.9n {0*vdd} 4750.1n {1*vdd} 4849.9n {1*vdd} 4850.1n {0*vdd} 5149.9n {0*vdd} 5150.1n {1*vdd} 5249.9n {1*vdd} 5250.1n {0*vdd} 5549.9n {0*vdd} 5550.1n {1*vdd} 5649.9n {1*vdd} 5650.1n {0*vdd} 5949.9n {0*vdd} 5950.1n {1*vdd} 6049.9n {1*vdd} 6050.1n {0*vdd} 6349.9n {0*vdd} 6350.1n {1*vdd} 6449.9n {1*vdd} 6450.1n {0*vdd} 6849.9n {0*vdd} 6850.1n {1*vdd} 6949.9n {1*vdd} 6950.1n {0*vdd} 7249.9n {0*vdd} 7250.1n {1*vdd} 7349.9n {1*vdd} 7350.1n {0*vdd} 7649.9n {0*vdd} 7650.1n {1*vdd} 7749.9n {1*vdd} 7750.1n {0*vdd} 8049.9n {0*vdd} 8050.1n {1*vdd} 8149.9n {1*vdd} 8150.1n {0*vdd} 8449.9n {0*vdd} 8450.1n {1*vdd} 8549.9n {1*vdd} 8550.1n {0*vdd} 8849.9n {0*vdd} 8850.1n {1*vdd} 8949.9n {1*vdd} 8950.1n {0*vdd} 9249.9n {0*vdd} 9250.1n {1*vdd} 9349.9n {1*vdd} 9350.1n {0*vdd} 9649.9n {0*vdd} 9650.1n {1*vdd} 9749.9n {1*vdd} 9750.1n {0*vdd})
-Rdin0 din0_s din0 1k
 Vdin1 din1_s 0 PWL(0n {0*vdd} 349.9n {0*vdd} 350.1n {1*vdd} 449.9n {1*vdd} 450.1n {0*vdd} 749.9n {0*vdd} 750.1n {1*vdd} 849.9n {1*vdd} 850.1n {0*vdd} 1149.9n {0*vdd} 1150.1n {1*vdd} 1249.9n {1*vdd} 1250.1n {0*vdd} 1549.9n {0*vdd} 1550.1n {1*vdd} 1649.9n {1*vdd} 1650.1n {0*vdd} 1949.9n {0*vdd} 1950.1n {1*vdd} 2049.9n {1*vdd} 2050.1n {0*vdd} 2349.9n {0*vdd} 2350.1n {1*vdd} 2449.9n {1*vdd} 2450.1n {0*vdd} 2749.9n {0*vdd} 2750.1n {1*vdd} 2849.9n {1*vdd} 2850.1n {0*vdd} 3149.9n {0*vdd} 3150.1n {1*vdd} 3249.9n {1*vdd} 3250.1n {0*vdd} 3349.9n {0*vdd} 3350.1n {1*vdd} 3449.9n {1*vdd} 3450.1n {0*vdd} 3749.9n {0*vdd} 3750.1n {1*vdd} 3849.9n {1*vdd} 3850.1n {0*vdd} 4149.9n {0*vdd} 4150.1n {1*vdd} 4249.9n {1*vdd} 4250.1n {0*vdd} 4549.9n {0*vdd} 4550.1n {1*vdd} 4649.9n {1*vdd} 4650.1n {0*vdd} 4949.9n {0*vdd} 4950.1n {1*vdd} 5049.9n {1*vdd} 5050.1n {0*vdd} 5349.9n {0*vdd} 5350.1n {1*vdd} 5449.9n {1*vdd} 5450.1n {0*vdd} 5749.9n {0*vdd} 5750.1n {1*vdd} 5849.9n {1*vdd} 5850.1n {0*vdd} 6149.9n {0*vdd} 6150.1n {1*vdd} 6249.9n {1*vdd} 6250.1n {0*vdd} 7049.9n {0*vdd} 7050.1n {1*vdd} 7149.9n {1*vdd} 7150.1n {0*vdd} 7249.9n {0*vdd} 7250.1n {1*vdd} 7349.9n {1*vdd} 7350.1n {0*vdd} 7849.9n {0*vdd} 7850.1n {1*vdd} 7949.9n {1*vdd} 7950.1n {0*vdd} 8049.9n {0*vdd} 8050.1n {1*vdd} 8149.9n {1*vdd} 8150.1n {0*vdd} 8649.9n {0*vdd} 8650.1n {1*vdd} 8749.9n {1*vdd} 8750.1n {0*vdd} 8849.9n {0*vdd} 8850.1n {1*vdd} 8949.9n {1*vdd} 8950.1n {0*vdd} 9449.9n {0*vdd} 9450.1n {1*vdd} 9549.9n {1*vdd} 9550.1n {0*vdd} 9649.9n {0*vdd} 9650.1n {1*vdd} 9749.9n {1*vdd} 9750.1n {0*vdd})
-Rdin1 din1_s din1 1k
 Vdin2 din2_s 0 PWL(0n {0*vdd} 149.9n {0*vdd} 150.1n {1*vdd} 249.9n {1*vdd} 250.1n {0*vdd} 549.9n {0*vdd} 550.1n {1*vdd} 649.9n {1*vdd} 650.1n {0*vdd} 949.9n {0*vdd} 950.1n {1*vdd} 1049.9n {1*vdd} 1050.1n {0*vdd} 1349.9n {0*vdd} 1350.1n {1*vdd} 1449.9n {1*vdd} 1450.1n {0*vdd} 1749.9n {0*vdd} 1750.1n {1*vdd} 1849.9n {1*vdd} 1850.1n {0*vdd} 2149.9n {0*vdd} 2150.1n {1*vdd} 2249.9n {1*vdd} 2250.1n {0*vdd} 2549.9n {0*vdd} 2550.1n {1*vdd} 2649.9n {1*vdd} 2650.1n {0*vdd} 2949.9n {0*vdd} 2950.1n {1*vdd} 3049.9n {1*vdd} 3050.1n {0*vdd} 3549.9n {0*vdd} 3550.1n {1*vdd} 3649.9n {1*vdd} 3650.1n {0*vdd} 3949.9n {0*vdd} 3950.1n {1*vdd} 4049.9n {1*vdd} 4050.1n {0*vdd} 4349.9n {0*vdd} 4350.1n {1*vdd} 4449.9n {1*vdd} 4450.1n {0*vdd} 4749.9n {0*vdd} 4750.1n {1*vdd} 4849.9n {1*vdd} 4850.1n {0*vdd} 5149.9n {0*vdd} 5150.1n {1*vdd} 5249.9n {1*vdd} 5250.1n {0*vdd} 5549.9n {0*vdd} 5550.1n {1*vdd} 5649.9n {1*vdd} 5650.1n {0*vdd} 5949.9n {0*vdd} 5950.1n {1*vdd} 6049.9n {1*vdd} 6050.1n {0*vdd} 6349.9n {0*vdd} 6350.1n {1*vdd} 6449.9n {1*vdd} 6450.1n {0*vdd} 7449.9n {0*vdd} 7450.1n {1*vdd} 7549.9n {1*vdd} 7550.1n {0*vdd} 7649.9n {0*vdd} 7650.1n {1*vdd} 7749.9n {1*vdd} 7750.1n {0*vdd} 7849.9n {0*vdd} 7850.1n {1*vdd} 7949.9n {1*vdd} 7950.1n {0*vdd} 8049.9n {0*vdd} 8050.1n {1*vdd} 8149.9n {1*vdd} 8150.1n {0*vdd} 9049.9n {0*vdd} 9050.1n {1*vdd} 9149.9n {1*vdd} 9150.1n {0*vdd} 9249.9n {0*vdd} 9250.1n {1*vdd} 9349.9n {1*vdd} 9350.1n {0*vdd} 9449.9n {0*vdd} 9450.1n {1*vdd} 9549.9n {1*vdd} 9550.1n {0*vdd} 9649.9n {0*vdd} 9650.1n {1*vdd} 9749.9n {1*vdd} 9750.1n {0*vdd})
-Rdin2 din2_s din2 1k
 Vdin3 din3_s 0 PWL(0n {0*vdd} 349.9n {0*vdd} 350.1n {1*vdd} 449.9n {1*vdd} 450.1n {0*vdd} 749.9n {0*vdd} 750.1n {1*vdd} 849.9n {1*vdd} 850.1n {0*vdd} 1149.9n {0*vdd} 1150.1n {1*vdd} 1249.9n {1*vdd} 1250.1n {0*vdd} 1549.9n {0*vdd} 1550.1n {1*vdd} 1649.9n {1*vdd} 1650.1n {0*vdd} 1949.9n {0*vdd} 1950.1n {1*vdd} 2049.9n {1*vdd} 2050.1n {0*vdd} 2349.9n {0*vdd} 2350.1n {1*vdd} 2449.9n {1*vdd} 2450.1n {0*vdd} 2749.9n {0*vdd} 2750.1n {1*vdd} 2849.9n {1*vdd} 2850.1n {0*vdd} 3149.9n {0*vdd} 3150.1n {1*vdd} 3249.9n {1*vdd} 3250.1n {0*vdd} 3349.9n {0*vdd} 3350.1n {1*vdd} 3449.9n {1*vdd} 3450.1n {0*vdd} 3749.9n {0*vdd} 3750.1n {1*vdd} 3849.9n {1*vdd} 3850.1n {0*vdd} 4149.9n {0*vdd} 4150.1n {1*vdd} 4249.9n {1*vdd} 4250.1n {0*vdd} 4549.9n {0*vdd} 4550.1n {1*vdd} 4649.9n {1*vdd} 4650.1n {0*vdd} 4949.9n {0*vdd} 4950.1n {1*vdd} 5049.9n {1*vdd} 5050.1n {0*vdd} 5349.9n {0*vdd} 5350.1n {1*vdd} 5449.9n {1*vdd} 5450.1n {0*vdd} 5749.9n {0*vdd} 5750.1n {1*vdd} 5849.9n {1*vdd} 5850.1n {0*vdd} 6149.9n {0*vdd} 6150.1n {1*vdd} 6249.9n {1*vdd} 6250.1n {0*vdd} 8249.9n {0*vdd} 8250.1n {1*vdd} 8349.9n {1*vdd} 8350.1n {0*vdd} 8449.9n {0*vdd} 8450.1n {1*vdd} 8549.9n {1*vdd} 8550.1n {0*vdd} 8649.9n {0*vdd} 8650.1n {1*vdd} 8749.9n {1*vdd} 8750.1n {0*vdd} 8849.9n {0*vdd} 8850.1n {1*vdd} 8949.9n {1*vdd} 8950.1n {0*vdd} 9049.9n {0*vdd} 9050.1n {1*vdd} 9149.9n {1*vdd} 9150.1n {0*vdd} 9249.9n {0*vdd} 9250.1n {1*vdd} 9349.9n {1*vdd} 9350.1n {0*vdd} 9449.9n {0*vdd} 9450.1n {1*vdd} 9549.9n {1*vdd} 9550.1n {0*vdd} 9649.9n {0*vdd} 9650.1n {1*vdd} 9749.9n {1*vdd} 9750.1n {0*vdd})
-Rdin3 din3_s din3 1k
 Vdin4 din4_s 0 PWL(0n {0*vdd} 149.9n {0*vdd} 150.1n {1*vdd} 249.9n {1*vdd} 250.1n {0*vdd} 549.9n {0*vdd} 550.1n {1*vdd} 649.9n {1*vdd} 650.1n {0*vdd} 949.9n {0*vdd} 950.1n {1*vdd} 1049.9n {1*vdd} 1050.1n {0*vdd} 1349.9n {0*vdd} 1350.1n {1*vdd} 1449.9n {1*vdd} 1450.1n {0*vdd} 1749.9n {0*vdd} 1750.1n {1*vdd} 1849.9n {1*vdd} 1850.1n {0*vdd} 2149.9n {0*vdd} 2150.1n {1*vdd} 2249.9n {1*vdd} 2250.1n {0*vdd} 2549.9n {0*vdd} 2550.1n {1*vdd} 2649.9n {1*vdd} 2650.1n {0*vdd} 2949.9n {0*vdd} 2950.1n {1*vdd} 3049.9n {1*vdd} 3050.1n {0*vdd} 3549.9n {0*vdd} 3550.1n {1*vdd} 3649.9n {1*vdd} 3650.1n {0*vdd} 3949.9n {0*vdd} 3950.1n {1*vdd} 4049.9n {1*vdd} 4050.1n {0*vdd} 4349.9n {0*vdd} 4350.1n {1*vdd} 4449.9n {1*vdd} 4450.1n {0*vdd} 4749.9n {0*vdd} 4750.1n {1*vdd} 4849.9n {1*vdd} 4850.1n {0*vdd} 5149.9n {0*vdd} 5150.1n {1*vdd} 5249.9n {1*vdd} 5250.1n {0*vdd} 5549.9n {0*vdd} 5550.1n {1*vdd} 5649.9n {1*vdd} 5650.1n {0*vdd} 5949.9n {0*vdd} 5950.1n {1*vdd} 6049.9n {1*vdd} 6050.1n {0*vdd} 6349.9n {0*vdd} 6350.1n {1*vdd} 6449.9n {1*vdd} 6450.1n {0*vdd} 6849.9n {0*vdd} 6850.1n {1*vdd} 6949.9n {1*vdd} 6950.1n {0*vdd} 7249.9n {0*vdd} 7250.1n {1*vdd} 7349.9n {1*vdd} 7350.1n {0*vdd} 7649.9n {0*vdd} 7650.1n {1*vdd} 7749.9n {1*vdd} 7750.1n {0*vdd} 8049.9n {0*vdd} 8050.1n {1*vdd} 8149.9n {1*vdd} 8150.1n {0*vdd} 8449.9n {0*vdd} 8450.1n {1*vdd} 8549.9n {1*vdd} 8550.1n {0*vdd} 8849.9n {0*vdd} 8850.1n {1*vdd} 8949.9n {1*vdd} 8950.1n {0*vdd} 9249.9n {0*vdd} 9250.1n {1*vdd} 9349.9n {1*vdd} 9350.1n {0*vdd} 9649.9n {0*vdd} 9650.1n {1*vdd} 9749.9n {1*vdd} 9750.1n {0*vdd})
-Rdin4 din4_s din4 1k
 Vdin5 din5_s 0 PWL(0n {0*vdd} 349.9n {0*vdd} 350.1n {1*vdd} 449.9n {1*vdd} 450.1n {0*vdd} 749.9n {0*vdd} 750.1n {1*vdd} 849.9n {1*vdd} 850.1n {0*vdd} 1149.9n {0*vdd} 1150.1n {1*vdd} 1249.9n {1*vdd} 1250.1n {0*vdd} 1549.9n {0*vdd} 1550.1n {1*vdd} 1649.9n {1*vdd} 1650.1n {0*vdd} 1949.9n {0*vdd} 1950.1n {1*vdd} 2049.9n {1*vdd} 2050.1n {0*vdd} 2349.9n {0*vdd} 2350.1n {1*vdd} 2449.9n {1*vdd} 2450.1n {0*vdd} 2749.9n {0*vdd} 2750.1n {1*vdd} 2849.9n {1*vdd} 2850.1n {0*vdd} 3149.9n {0*vdd} 3150.1n {1*vdd} 3249.9n {1*vdd} 3250.1n {0*vdd} 3349.9n {0*vdd} 3350.1n {1*vdd} 3449.9n {1*vdd} 3450.1n {0*vdd} 3749.9n {0*vdd} 3750.1n {1*vdd} 3849.9n {1*vdd} 3850.1n {0*vdd} 4149.9n {0*vdd} 4150.1n {1*vdd} 4249.9n {1*vdd} 4250.1n {0*vdd} 4549.9n {0*vdd} 4550.1n {1*vdd} 4649.9n {1*vdd} 4650.1n {0*vdd} 4949.9n {0*vdd} 4950.1n {1*vdd} 5049.9n {1*vdd} 5050.1n {0*vdd} 5349.9n {0*vdd} 5350.1n {1*vdd} 5449.9n {1*vdd} 5450.1n {0*vdd} 5749.9n {0*vdd} 5750.1n {1*vdd} 5849.9n {1*vdd} 5850.1n {0*vdd} 6149.9n {0*vdd} 6150.1n {1*vdd} 6249.9n {1*vdd} 6250.1n {0*vdd} 7049.9n {0*vdd} 7050.1n {1*vdd} 7149.9n {1*vdd} 7150.1n {0*vdd} 7249.9n {0*vdd} 7250.1n {1*vdd} 7349.9n {1*vdd} 7350.1n {0*vdd} 7849.9n {0*vdd} 7850.1n {1*vdd} 7949.9n {1*vdd} 7950.1n {0*vdd} 8049.9n {0*vdd} 8050.1n {1*vdd} 8149.9n {1*vdd} 8150.1n {0*vdd} 8649.9n {0*vdd} 8650.1n {1*vdd} 8749.9n {1*vdd} 8750.1n {0*vdd} 8849.9n {0*vdd} 8850.1n {1*vdd} 8949.9n {1*vdd} 8950.1n {0*vdd} 9449.9n {0*vdd} 9450.1n {1*vdd} 9549.9n {1*vdd} 9550.1n {0*vdd} 9649.9n {0*vdd} 9650.1n {1*vdd} 9749.9n {1*vdd} 9750.1n {0*vdd})
-Rdin5 din5_s din5 1k
 Vdin6 din6_s 0 PWL(0n {0*vdd} 149.9n {0*vdd} 150.1n {1*vdd} 249.9n {1*vdd} 250.1n {0*vdd} 549.9n {0*vdd} 550.1n {1*vdd} 649.9n {1*vdd} 650.1n {0*vdd} 949.9n {0*vdd} 950.1n {1*vdd} 1049.9n {1*vdd} 1050.1n {0*vdd} 1349.9n {0*vdd} 1350.1n {1*vdd} 1449.9n {1*vdd} 1450.1n {0*vdd} 1749.9n {0*vdd} 1750.1n {1*vdd} 1849.9n {1*vdd} 1850.1n {0*vdd} 2149.9n {0*vdd} 2150.1n {1*vdd} 2249.9n {1*vdd} 2250.1n {0*vdd} 2549.9n {0*vdd} 2550.1n {1*vdd} 2649.9n {1*vdd} 2650.1n {0*vdd} 2949.9n {0*vdd} 2950.1n {1*vdd} 3049.9n {1*vdd} 3050.1n {0*vdd} 3549.9n {0*vdd} 3550.1n {1*vdd} 3649.9n {1*vdd} 3650.1n {0*vdd} 3949.9n {0*vdd} 3950.1n {1*vdd} 4049.9n {1*vdd} 4050.1n {0*vdd} 4349.9n {0*vdd} 4350.1n {1*vdd} 4449.9n {1*vdd} 4450.1n {0*vdd} 4749.9n {0*vdd} 4750.1n {1*vdd} 4849.9n {1*vdd} 4850.1n {0*vdd} 5149.9n {0*vdd} 5150.1n {1*vdd} 5249.9n {1*vdd} 5250.1n {0*vdd} 5549.9n {0*vdd} 5550.1n {1*vdd} 5649.9n {1*vdd} 5650.1n {0*vdd} 5949.9n {0*vdd} 5950.1n {1*vdd} 6049.9n {1*vdd} 6050.1n {0*vdd} 6349.9n {0*vdd} 6350.1n {1*vdd} 6449.9n {1*vdd} 6450.1n {0*vdd} 7449.9n {0*vdd} 7450.1n {1*vdd} 7549.9n {1*vdd} 7550.1n {0*vdd} 7649.9n {0*vdd} 7650.1n {1*vdd} 7749.9n {1*vdd} 7750.1n {0*vdd} 7849.9n {0*vdd} 7850.1n {1*vdd} 7949.9n {1*vdd} 7950.1n {0*vdd} 8049.9n {0*vdd} 8050.1n {1*vdd} 8149.9n {1*vdd} 8150.1n {0*vdd} 9049.9n {0*vdd} 9050.1n {1*vdd} 9149.9n {1*vdd} 9150.1n {0*vdd} 9249.9n {0*vdd} 9250.1n {1*vdd} 9349.9n {1*vdd} 9350.1n {0*vdd} 9449.9n {0*vdd} 9450.1n {1*vdd} 9549.9n {1*vdd} 9550.1n {0*vdd} 9649.9n {0*vdd} 9650.1n {1*vdd} 9749.9n {1*vdd} 9750.1n {0*vdd})
-Rdin6 din6_s din6 1k
 Vdin7 din7_s 0 PWL(0n {0*vdd} 349.9n {0*vdd} 350.1n {1*vdd} 449.9n {1*vdd} 450.1n {0*vdd} 749.9n {0*vdd} 750.1n {1*vdd} 849.9n {1*vdd} 850.1n {0*vdd} 1149.9n {0*vdd} 1150.1n {1*vdd} 1249.9n {1*vdd} 1250.1n {0*vdd} 1549.9n {0*vdd} 1550.1n {1*vdd} 1649.9n {1*vdd} 1650.1n {0*vdd} 1949.9n {0*vdd} 1950.1n {1*vdd} 2049.9n {1*vdd} 2050.1n {0*vdd} 2349.9n {0*vdd} 2350.1n {1*vdd} 2449.9n {1*vdd} 2450.1n {0*vdd} 2749.9n {0*vdd} 2750.1n {1*vdd} 2849.9n {1*vdd} 2850.1n {0*vdd} 3149.9n {0*vdd} 3150.1n {1*vdd} 3249.9n {1*vdd} 3250.1n {0*vdd} 3349.9n {0*vdd} 3350.1n {1*vdd} 3449.9n {1*vdd} 3450.1n {0*vdd} 3749.9n {0*vdd} 3750.1n {1*vdd} 3849.9n {1*vdd} 3850.1n {0*vdd} 4149.9n {0*vdd} 4150.1n {1*vdd} 4249.9n {1*vdd} 4250.1n {0*vdd} 4549.9n {0*vdd} 4550.1n {1*vdd} 4649.9n {1*vdd} 4650.1n {0*vdd} 4949.9n {0*vdd} 4950.1n {1*vdd} 5049.9n {1*vdd} 5050.1n {0*vdd} 5349.9n {0*vdd} 5350.1n {1*vdd} 5449.9n {1*vdd} 5450.1n {0*vdd} 5749.9n {0*vdd} 5750.1n {1*vdd} 5849.9n {1*vdd} 5850.1n {0*vdd} 6149.9n {0*vdd} 6150.1n {1*vdd} 6249.9n {1*vdd} 6250.1n {0*vdd} 8249.9n {0*vdd} 8250.1n {1*vdd} 8349.9n {1*vdd} 8350.1n {0*vdd} 8449.9n {0*vdd} 8450.1n {1*vdd} 8549.9n {1*vdd} 8550.1n {0*vdd} 8649.9n {0*vdd} 8650.1n {1*vdd} 8749.9n {1*vdd} 8750.1n {0*vdd} 8849.9n {0*vdd} 8850.1n {1*vdd} 8949.9n {1*vdd} 8950.1n {0*vdd} 9049.9n {0*vdd} 9050.1n {1*vdd} 9149.9n {1*vdd} 9150.1n {0*vdd} 9249.9n {0*vdd} 9250.1n {1*vdd} 9349.9n {1*vdd} 9350.1n {0*vdd} 9449.9n {0*vdd} 9450.1n {1*vdd} 9549.9n {1*vdd} 9550.1n {0*vdd} 9649.9n {0*vdd} 9650.1n {1*vdd} 9749.9n {1*vdd} 9750.1n {0*vdd})
-Rdin7 din7_s din7 1k
 Vdin8 din8_s 0 PWL(0n {0*vdd} 149.9n {0*vdd} 150.1n {1*vdd} 249.9n {1*vdd} 250.1n {0*vdd} 549.9n {0*vdd} 550.1n {1*vdd} 649.9n {1*vdd} 650.1n {0*vdd} 949.9n {0*vdd} 950.1n {1*vdd} 1049.9n {1*vdd} 1050.1n {0*vdd} 1349.9n {0*vdd} 1350.1n {1*vdd} 1449.9n {1*vdd} 1450.1n {0*vdd} 1749.9n {0*vdd} 1750.1n {1*vdd} 1849.9n {1*vdd} 1850.1n {0*vdd} 2149.9n {0*vdd} 2150.1n {1*vdd} 2249.9n {1*vdd} 2250.1n {0*vdd} 2549.9n {0*vdd} 2550.1n {1*vdd} 2649.9n {1*vdd} 2650.1n {0*vdd} 2949.9n {0*vdd} 2950.1n {1*vdd} 3049.9n {1*vdd} 3050.1n {0*vdd} 3549.9n {0*vdd} 3550.1n {1*vdd} 3649.9n {1*vdd} 3650.1n {0*vdd} 3949.9n {0*vdd} 3950.1n {1*vdd} 4049.9n {1*vdd} 4050.1n {0*vdd} 4349.9n {0*vdd} 4350.1n {1*vdd} 4449.9n {1*vdd} 4450.1n {0*vdd} 4749.9n {0*vdd} 4750.1n {1*vdd} 4849.9n {1*vdd} 4850.1n {0*vdd} 5149.9n {0*vdd} 5150.1n {1*vdd} 5249.9n {1*vdd} 5250.1n {0*vdd} 5549.9n {0*vdd} 5550.1n {1*vdd} 5649.9n {1*vdd} 5650.1n {0*vdd} 5949.9n {0*vdd} 5950.1n {1*vdd} 6049.9n {1*vdd} 6050.1n {0*vdd} 6349.9n {0*vdd} 6350.1n {1*vdd} 6449.9n {1*vdd} 6450.1n {0*vdd} 6849.9n {0*vdd} 6850.1n {1*vdd} 6949.9n {1*vdd} 6950.1n {0*vdd} 7249.9n {0*vdd} 7250.1n {1*vdd} 7349.9n {1*vdd} 7350.1n {0*vdd} 7649.9n {0*vdd} 7650.1n {1*vdd} 7749.9n {1*vdd} 7750.1n {0*vdd} 8049.9n {0*vdd} 8050.1n {1*vdd} 8149.9n {1*vdd} 8150.1n {0*vdd} 8449.9n {0*vdd} 8450.1n {1*vdd} 8549.9n {1*vdd} 8550.1n {0*vdd} 8849.9n {0*vdd} 8850.1n {1*vdd} 8949.9n {1*vdd} 8950.1n {0*vdd} 9249.9n {0*vdd} 9250.1n {1*vdd} 9349.9n {1*vdd} 9350.1n {0*vdd} 9649.9n {0*vdd} 9650.1n {1*vdd} 9749.9n {1*vdd} 9750.1n {0*vdd})
-Rdin8 din8_s din8 1k
 Vdin9 din9_s 0 PWL(0n {0*vdd} 349.9n {0*vdd} 350.1n {1*vdd} 449.9n {1*vdd} 450.1n {0*vdd} 749.9n {0*vdd} 750.1n {1*vdd} 849.9n {1*vdd} 850.1n {0*vdd} 1149.9n {0*vdd} 1150.1n {1*vdd} 1249.9n {1*vdd} 1250.1n {0*vdd} 1549.9n {0*vdd} 1550.1n {1*vdd} 1649.9n {1*vdd} 1650.1n {0*vdd} 1949.9n {0*vdd} 1950.1n {1*vdd} 2049.9n {1*vdd} 2050.1n {0*vdd} 2349.9n {0*vdd} 2350.1n {1*vdd} 2449.9n {1*vdd} 2450.1n {0*vdd} 2749.9n {0*vdd} 2750.1n {1*vdd} 2849.9n {1*vdd} 2850.1n {0*vdd} 3149.9n {0*vdd} 3150.1n {1*vdd} 3249.9n {1*vdd} 3250.1n {0*vdd} 3349.9n {0*vdd} 3350.1n {1*vdd} 3449.9n {1*vdd} 3450.1n {0*vdd} 3749.9n {0*vdd} 3750.1n {1*vdd} 3849.9n {1*vdd} 3850.1n {0*vdd} 4149.9n {0*vdd} 4150.1n {1*vdd} 4249.9n {1*vdd} 4250.1n {0*vdd} 4549.9n {0*vdd} 4550.1n {1*vdd} 4649.9n {1*vdd} 4650.1n {0*vdd} 4949.9n {0*vdd} 4950.1n {1*vdd} 5049.9n {1*vdd} 5050.1n {0*vdd} 5349.9n {0*vdd} 5350.1n {1*vdd} 5449.9n {1*vdd} 5450.1n {0*vdd} 5749.9n {0*vdd} 5750.1n {1*vdd} 5849.9n {1*vdd} 5850.1n {0*vdd} 6149.9n {0*vdd} 6150.1n {1*vdd} 6249.9n {1*vdd} 6250.1n {0*vdd} 7049.9n {0*vdd} 7050.1n {1*vdd} 7149.9n {1*vdd} 7150.1n {0*vdd} 7249.9n {0*vdd} 7250.1n {1*vdd} 7349.9n {1*vdd} 7350.1n {0*vdd} 7849.9n {0*vdd} 7850.1n {1*vdd} 7949.9n {1*vdd} 7950.1n {0*vdd} 8049.9n {0*vdd} 8050.1n {1*vdd} 8149.9n {1*vdd} 8150.1n {0*vdd} 8649.9n {0*vdd} 8650.1n {1*vdd} 8749.9n {1*vdd} 8750.1n {0*vdd} 8849.9n {0*vdd} 8850.1n {1*vdd} 8949.9n {1*vdd} 8950.1n {0*vdd} 9449.9n {0*vdd} 9450.1n {1*vdd} 9549.9n {1*vdd} 9550.1n {0*vdd} 9649.9n {0*vdd} 9650.1n {1*vdd} 9749.9n {1*vdd} 9750.1n {0*vdd})
-Rdin9 din9_s din9 1k
 Vdin10 din10_s 0 PWL(0n {0*vdd} 149.9n {0*vdd} 150.1n {1*vdd} 249.9n {1*vdd} 250.1n {0*vdd} 549.9n {0*vdd} 550.1n {1*vdd} 649.9n {1*vdd} 650.1n {0*vdd} 949.9n {0*vdd} 950.1n {1*vdd} 1049.9n {1*vdd} 1050.1n {0*vdd} 1349.9n {0*vdd} 1350.1n {1*vdd} 1449.9n {1*vdd} 1450.1n {0*vdd} 1749.9n {0*vdd} 1750.1n {1*vdd} 1849.9n {1*vdd} 1850.1n {0*vdd} 2149.9n {0*vdd} 2150.1n {1*vdd} 2249.9n {1*vdd} 2250.1n {0*vdd} 2549.9n {0*vdd} 2550.1n {1*vdd} 2649.9n {1*vdd} 2650.1n {0*vdd} 2949.9n {0*vdd} 2950.1n {1*vdd} 3049.9n {1*vdd} 3050.1n {0*vdd} 3549.9n {0*vdd} 3550.1n {1*vdd} 3649.9n {1*vdd} 3650.1n {0*vdd} 3949.9n {0*vdd} 3950.1n {1*vdd} 4049.9n {1*vdd} 4050.1n {0*vdd} 4349.9n {0*vdd} 4350.1n {1*vdd} 4449.9n {1*vdd} 4450.1n {0*vdd} 4749.9n {0*vdd} 4750.1n {1*vdd} 4849.9n {1*vdd} 4850.1n {0*vdd} 5149.9n {0*vdd} 5150.1n {1*vdd} 5249.9n {1*vdd} 5250.1n {0*vdd} 5549.9n {0*vdd} 5550.1n {1*vdd} 5649.9n {1*vdd} 5650.1n {0*vdd} 5949.9n {0*vdd} 5950.1n {1*vdd} 6049.9n {1*vdd} 6050.1n {0*vdd} 6349.9n {0*vdd} 6350.1n {1*vdd} 6449.9n {1*vdd} 6450.1n {0*vdd} 7449.9n {0*vdd} 7450.1n {1*vdd} 7549.9n {1*vdd} 7550.1n {0*vdd} 7649.9n {0*vdd} 7650.1n {1*vdd} 7749.9n {1*vdd} 7750.1n {0*vdd} 7849.9n {0*vdd} 7850.1n {1*vdd} 7949.9n {1*vdd} 7950.1n {0*vdd} 8049.9n {0*vdd} 8050.1n {1*vdd} 8149.9n {1*vdd} 8150.1n {0*vdd} 9049.9n {0*vdd} 9050.1n {1*vdd} 9149.9n {1*vdd} 9150.1n {0*vdd} 9249.9n {0*vdd} 9250.1n {1*vdd} 9349.9n {1*vdd} 9350.1n {0*vdd} 9449.9n {0*vdd} 9450.1n {1*vdd} 9549.9n {1*vdd} 9550.1n {0*vdd} 9649.9n {0*vdd} 9650.1n {1*vdd} 9749.9n {1*vdd} 9750.1n {0*vdd})
-Rdin10 din10_s din10 1k
 Vdin11 din11_s 0 PWL(0n {0*vdd} 349.9n {0*vdd} 350.1n {1*vdd} 449.9n {1*vdd} 450.1n {0*vdd} 749.9n {0*vdd} 750.1n {1*vdd} 849.9n {1*vdd} 850.1n {0*vdd} 1149.9n {0*vdd} 1150.1n {1*vdd} 1249.9n {1*vdd} 1250.1n {0*vdd} 1549.9n {0*vdd} 1550.1n {1*vdd} 1649.9n {1*vdd} 1650.1n {0*vdd} 1949.9n {0*vdd} 1950.1n {1*vdd} 2049.9n {1*vdd} 2050.1n {0*vdd} 2349.9n {0*vdd} 2350.1n {1*vdd} 2449.9n {1*vdd} 2450.1n {0*vdd} 2749.9n {0*vdd} 2750.1n {1*vdd} 2849.9n {1*vdd} 2850.1n {0*vdd} 3149.9n {0*vdd} 3150.1n {1*vdd} 3249.9n {1*vdd} 3250.1n {0*vdd} 3349.9n {0*vdd} 3350.1n {1*vdd} 3449.9n {1*vdd} 3450.1n {0*vdd} 3749.9n {0*vdd} 3750.1n {1*vdd} 3849.9n {1*vdd} 3850.1n {0*vdd} 4149.9n {0*vdd} 4150.1n {1*vdd} 4249.9n {1*vdd} 4250.1n {0*vdd} 4549.9n {0*vdd} 4550.1n {1*vdd} 4649.9n {1*vdd} 4650.1n {0*vdd} 4949.9n {0*vdd} 4950.1n {1*vdd} 5049.9n {1*vdd} 5050.1n {0*vdd} 5349.9n {0*vdd} 5350.1n {1*vdd} 5449.9n {1*vdd} 5450.1n {0*vdd} 5749.9n {0*vdd} 5750.1n {1*vdd} 5849.9n {1*vdd} 5850.1n {0*vdd} 6149.9n {0*vdd} 6150.1n {1*vdd} 6249.9n {1*vdd} 6250.1n {0*vdd} 8249.9n {0*vdd} 8250.1n {1*vdd} 8349.9n {1*vdd} 8350.1n {0*vdd} 8449.9n {0*vdd} 8450.1n {1*vdd} 8549.9n {1*vdd} 8550.1n {0*vdd} 8649.9n {0*vdd} 8650.1n {1*vdd} 8749.9n {1*vdd} 8750.1n {0*vdd} 8849.9n {0*vdd} 8850.1n {1*vdd} 8949.9n {1*vdd} 8950.1n {0*vdd} 9049.9n {0*vdd} 9050.1n {1*vdd} 9149.9n {1*vdd} 9150.1n {0*vdd} 9249.9n {0*vdd} 9250.1n {1*vdd} 9349.9n {1*vdd} 9350.1n {0*vdd} 9449.9n {0*vdd} 9450.1n {1*vdd} 9549.9n {1*vdd} 9550.1n {0*vdd} 9649.9n {0*vdd} 9650.1n {1*vdd} 9749.9n {1*vdd} 9750.1n {0*vdd})
-Rdin11 din11_s din11 1k
 Vdin12 din12_s 0 PWL(0n {0*vdd} 149.9n {0*vdd} 150.1n {1*vdd} 249.9n {1*vdd} 250.1n {0*vdd} 549.9n {0*vdd} 550.1n {1*vdd} 649.9n {1*vdd} 650.1n {0*vdd} 949.9n {0*vdd} 950.1n {1*vdd} 1049.9n {1*vdd} 1050.1n {0*vdd} 1349.9n {0*vdd} 1350.1n {1*vdd} 1449.9n {1*vdd} 1450.1n {0*vdd} 1749.9n {0*vdd} 1750.1n {1*vdd} 1849.9n {1*vdd} 1850.1n {0*vdd} 2149.9n {0*vdd} 2150.1n {1*vdd} 2249.9n {1*vdd} 2250.1n {0*vdd} 2549.9n {0*vdd} 2550.1n {1*vdd} 2649.9n {1*vdd} 2650.1n {0*vdd} 2949.9n {0*vdd} 2950.1n {1*vdd} 3049.9n {1*vdd} 3050.1n {0*vdd} 3549.9n {0*vdd} 3550.1n {1*vdd} 3649.9n {1*vdd} 3650.1n {0*vdd} 3949.9n {0*vdd} 3950.1n {1*vdd} 4049.9n {1*vdd} 4050.1n {0*vdd} 4349.9n {0*vdd} 4350.1n {1*vdd} 4449.9n {1*vdd} 4450.1n {0*vdd} 4749.9n {0*vdd} 4750.1n {1*vdd} 4849.9n {1*vdd} 4850.1n {0*vdd} 5149.9n {0*vdd} 5150.1n {1*vdd} 5249.9n {1*vdd} 5250.1n {0*vdd} 5549.9n {0*vdd} 5550.1n {1*vdd} 5649.9n {1*vdd} 5650.1n {0*vdd} 5949.9n {0*vdd} 5950.1n {1*vdd} 6049.9n {1*vdd} 6050.1n {0*vdd} 6349.9n {0*vdd} 6350.1n {1*vdd} 6449.9n {1*vdd} 6450.1n {0*vdd} 6849.9n {0*vdd} 6850.1n {1*vdd} 6949.9n {1*vdd} 6950.1n {0*vdd} 7249.9n {0*vdd} 7250.1n {1*vdd} 7349.9n {1*vdd} 7350.1n {0*vdd} 7649.9n {0*vdd} 7650.1n {1*vdd} 7749.9n {1*vdd} 7750.1n {0*vdd} 8049.9n {0*vdd} 8050.1n {1*vdd} 8149.9n {1*vdd} 8150.1n {0*vdd} 8449.9n {0*vdd} 8450.1n {1*vdd} 8549.9n {1*vdd} 8550.1n {0*vdd} 8849.9n {0*vdd} 8850.1n {1*vdd} 8949.9n {1*vdd} 8950.1n {0*vdd} 9249.9n {0*vdd} 9250.1n {1*vdd} 9349.9n {1*vdd} 9350.1n {0*vdd} 9649.9n {0*vdd} 9650.1n {1*vdd} 9749.9n {1*vdd} 9750.1n {0*vdd})
-Rdin12 din12_s din12 1k
 Vdin13 din13_s 0 PWL(0n {0*vdd} 349.9n {0*vdd} 350.1n {1*vdd} 449.9n {1*vdd} 450.1n {0*vdd} 749.9n {0*vdd} 750.1n {1*vdd} 849.9n {1*vdd} 850.1n {0*vdd} 1149.9n {0*vdd} 1150.1n {1*vdd} 1249.9n {1*vdd} 1250.1n {0*vdd} 1549.9n {0*vdd} 1550.1n {1*vdd} 1649.9n {1*vdd} 1650.1n {0*vdd} 1949.9n {0*vdd} 1950.1n {1*vdd} 2049.9n {1*vdd} 2050.1n {0*vdd} 2349.9n {0*vdd} 2350.1n {1*vdd} 2449.9n {1*vdd} 2450.1n {0*vdd} 2749.9n {0*vdd} 2750.1n {1*vdd} 2849.9n {1*vdd} 2850.1n {0*vdd} 3149.9n {0*vdd} 3150.1n {1*vdd} 3249.9n {1*vdd} 3250.1n {0*vdd} 3349.9n {0*vdd} 3350.1n {1*vdd} 3449.9n {1*vdd} 3450.1n {0*vdd} 3749.9n {0*vdd} 3750.1n {1*vdd} 3849.9n {1*vdd} 3850.1n {0*vdd} 4149.9n {0*vdd} 4150.1n {1*vdd} 4249.9n {1*vdd} 4250.1n {0*vdd} 4549.9n {0*vdd} 4550.1n {1*vdd} 4649.9n {1*vdd} 4650.1n {0*vdd} 4949.9n {0*vdd} 4950.1n {1*vdd} 5049.9n {1*vdd} 5050.1n {0*vdd} 5349.9n {0*vdd} 5350.1n {1*vdd} 5449.9n {1*vdd} 5450.1n {0*vdd} 5749.9n {0*vdd} 5750.1n {1*vdd} 5849.9n {1*vdd} 5850.1n {0*vdd} 6149.9n {0*vdd} 6150.1n {1*vdd} 6249.9n {1*vdd} 6250.1n {0*vdd} 7049.9n {0*vdd} 7050.1n {1*vdd} 7149.9n {1*vdd} 7150.1n {0*vdd} 7249.9n {0*vdd} 7250.1n {1*vdd} 7349.9n {1*vdd} 7350.1n {0*vdd} 7849.9n {0*vdd} 7850.1n {1*vdd} 7949.9n {1*vdd} 7950.1n {0*vdd} 8049.9n {0*vdd} 8050.1n {1*vdd} 8149.9n {1*vdd} 8150.1n {0*vdd} 8649.9n {0*vdd} 8650.1n {1*vdd} 8749.9n {1*vdd} 8750.1n {0*vdd} 8849.9n {0*vdd} 8850.1n {1*vdd} 8949.9n {1*vdd} 8950.1n {0*vdd} 9449.9n {0*vdd} 9450.1n {1*vdd} 9549.9n {1*vdd} 9550.1n {0*vdd} 9649.9n {0*vdd} 9650.1n {1*vdd} 9749.9n {1*vdd} 9750.1n {0*vdd})
-Rdin13 din13_s din13 1k
 Vdin14 din14_s 0 PWL(0n {0*vdd} 149.9n {0*vdd} 150.1n {1*vdd} 249.9n {1*vdd} 250.1n {0*vdd} 549.9n {0*vdd} 550.1n {1*vdd} 649.9n {1*vdd} 650.1n {0*vdd} 949.9n {0*vdd} 950.1n {1*vdd} 1049.9n {1*vdd} 1050.1n {0*vdd} 1349.9n {0*vdd} 1350.1n {1*vdd} 1449.9n {1*vdd} 1450.1n {0*vdd} 1749.9n {0*vdd} 1750.1n {1*vdd} 1849.9n {1*vdd} 1850.1n {0*vdd} 2149.9n {0*vdd} 2150.1n {1*vdd} 2249.9n {1*vdd} 2250.1n {0*vdd} 2549.9n {0*vdd} 2550.1n {1*vdd} 2649.9n {1*vdd} 2650.1n {0*vdd} 2949.9n {0*vdd} 2950.1n {1*vdd} 3049.9n {1*vdd} 3050.1n {0*vdd} 3549.9n {0*vdd} 3550.1n {1*vdd} 3649.9n {1*vdd} 3650.1n {0*vdd} 3949.9n {0*vdd} 3950.1n {1*vdd} 4049.9n {1*vdd} 4050.1n {0*vdd} 4349.9n {0*vdd} 4350.1n {1*vdd} 4449.9n {1*vdd} 4450.1n {0*vdd} 4749.9n {0*vdd} 4750.1n {1*vdd} 4849.9n {1*vdd} 4850.1n {0*vdd} 5149.9n {0*vdd} 5150.1n {1*vdd} 5249.9n {1*vdd} 5250.1n {0*vdd} 5549.9n {0*vdd} 5550.1n {1*vdd} 5649.9n {1*vdd} 5650.1n {0*vdd} 5949.9n {0*vdd} 5950.1n {1*vdd} 6049.9n {1*vdd} 6050.1n {0*vdd} 6349.9n {0*vdd} 6350.1n {1*vdd} 6449.9n {1*vdd} 6450.1n {0*vdd} 7449.9n {0*vdd} 7450.1n {1*vdd} 7549.9n {1*vdd} 7550.1n {0*vdd} 7649.9n {0*vdd} 7650.1n {1*vdd} 7749.9n {1*vdd} 7750.1n {0*vdd} 7849.9n {0*vdd} 7850.1n {1*vdd} 7949.9n {1*vdd} 7950.1n {0*vdd} 8049.9n {0*vdd} 8050.1n {1*vdd} 8149.9n {1*vdd} 8150.1n {0*vdd} 9049.9n {0*vdd} 9050.1n {1*vdd} 9149.9n {1*vdd} 9150.1n {0*vdd} 9249.9n {0*vdd} 9250.1n {1*vdd} 9349.9n {1*vdd} 9350.1n {0*vdd} 9449.9n {0*vdd} 9450.1n {1*vdd} 9549.9n {1*vdd} 9550.1n {0*vdd} 9649.9n {0*vdd} 9650.1n {1*vdd} 9749.9n {1*vdd} 9750.1n {0*vdd})
-Rdin14 din14_s din14 1k
 Vdin15 din15_s 0 PWL(0n {0*vdd} 349.9n {0*vdd} 350.1n {1*vdd} 449.9n {1*vdd} 450.1n {0*vdd} 749.9n {0*vdd} 750.1n {1*vdd} 849.9n {1*vdd} 850.1n {0*vdd} 1149.9n {0*vdd} 1150.1n {1*vdd} 1249.9n {1*vdd} 1250.1n {0*vdd} 1549.9n {0*vdd} 1550.1n {1*vdd} 1649.9n {1*vdd} 1650.1n {0*vdd} 1949.9n {0*vdd} 1950.1n {1*vdd} 2049.9n {1*vdd} 2050.1n {0*vdd} 2349.9n {0*vdd} 2350.1n {1*vdd} 2449.9n {1*vdd} 2450.1n {0*vdd} 2749.9n {0*vdd} 2750.1n {1*vdd} 2849.9n {1*vdd} 2850.1n {0*vdd} 3149.9n {0*vdd} 3150.1n {1*vdd} 3249.9n {1*vdd} 3250.1n {0*vdd} 3349.9n {0*vdd} 3350.1n {1*vdd} 3449.9n {1*vdd} 3450.1n {0*vdd} 3749.9n {0*vdd} 3750.1n {1*vdd} 3849.9n {1*vdd} 3850.1n {0*vdd} 4149.9n {0*vdd} 4150.1n {1*vdd} 4249.9n {1*vdd} 4250.1n {0*vdd} 4549.9n {0*vdd} 4550.1n {1*vdd} 4649.9n {1*vdd} 4650.1n {0*vdd} 4949.9n {0*vdd} 4950.1n {1*vdd} 5049.9n {1*vdd} 5050.1n {0*vdd} 5349.9n {0*vdd} 5350.1n {1*vdd} 5449.9n {1*vdd} 5450.1n {0*vdd} 5749.9n {0*vdd} 5750.1n {1*vdd} 5849.9n {1*vdd} 5850.1n {0*vdd} 6149.9n {0*vdd} 6150.1n {1*vdd} 6249.9n {1*vdd} 6250.1n {0*vdd} 8249.9n {0*vdd} 8250.1n {1*vdd} 8349.9n {1*vdd} 8350.1n {0*vdd} 8449.9n {0*vdd} 8450.1n {1*vdd} 8549.9n {1*vdd} 8550.1n {0*vdd} 8649.9n {0*vdd} 8650.1n {1*vdd} 8749.9n {1*vdd} 8750.1n {0*vdd} 8849.9n {0*vdd} 8850.1n {1*vdd} 8949.9n {1*vdd} 8950.1n {0*vdd} 9049.9n {0*vdd} 9050.1n {1*vdd} 9149.9n {1*vdd} 9150.1n {0*vdd} 9249.9n {0*vdd} 9250.1n {1*vdd} 9349.9n {1*vdd} 9350.1n {0*vdd} 9449.9n {0*vdd} 9450.1n {1*vdd} 9549.9n {1*vdd} 9550.1n {0*vdd} 9649.9n {0*vdd} 9650.1n {1*vdd} 9749.9n {1*vdd} 9750.1n {0*vdd})
-Rdin15 din15_s din15 1k
 Vsleep sleep_s 0 PWL(0n {0*vdd})
-Rsleep sleep_s sleep 1k
 Vrst_n rst_n_s 0 PWL(0n {0*vdd} 30n {0*vdd} 30.2n {1*vdd})
-Rrst_n rst_n_s rst_n 1k
-
-* output loads
-Cdout0 dout0 0 20f
-Cdout1 dout1 0 20f
-Cdout2 dout2 0 20f
-Cdout3 dout3 0 20f
-Cdout4 dout4 0 20f
-Cdout5 dout5 0 20f
-Cdout6 dout6 0 20f
-Cdout7 dout7 0 20f
-Cdout8 dout8 0 20f
-Cdout9 dout9 0 20f
-Cdout10 dout10 0 20f
-Cdout11 dout11 0 20f
-Cdout12 dout12 0 20f
-Cdout13 dout13 0 20f
-Cdout14 dout14 0 20f
-Cdout15 dout15 0 20f
-Cready ready 0 20f
-Cin_ok in_ok 0 20f
 
 * stored pattern
 .ic v(xdut.xcol0.q0)={0*vdd} v(xdut.xcol0.qb0)={1*vdd}

@@ -1,88 +1,38 @@
 Hoiram power-down and wake
 
-.include ../cells/hoiram.spice
+.include hoiram_macro.sp
 
-* supply
-Vvdd vdd 0 {vdd}
+* clock
+Vclk clk_s clk_s1 PULSE(0 {vdd} 99.9n 200p 200p 49.8n 100n 4)
+Vclk1 clk_s1 0 PULSE(0 {vdd} 10489.9n 200p 200p 49.8n 100n)
 
-* macro
-Xdut clk en we a0 a1 a2 a3 be0 be1 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 sleep rst_n ready in_ok vdd 0 hoiram
-
-* inputs through 1 kOhm with 200 ps edges
-Vclk clk_s 0 PWL(0n {0*vdd} 99.9n {0*vdd} 100.1n {1*vdd} 149.9n {1*vdd} 150.1n {0*vdd} 199.9n {0*vdd} 200.1n {1*vdd} 249.9n {1*vdd} 250.1n {0*vdd} 299.9n {0*vdd} 300.1n {1*vdd} 349.9n {1*vdd} 350.1n {0*vdd} 399.9n {0*vdd} 400.1n {1*vdd} 449.9n {1*vdd} 450.1n {0*vdd} 10489.9n {0*vdd} 10490.1n {1*vdd} 10539.9n {1*vdd} 10540.1n {0*vdd} 10589.9n {0*vdd} 10590.1n {1*vdd} 10639.9n {1*vdd} 10640.1n {0*vdd} 10689.9n {0*vdd} 10690.1n {1*vdd} 10739.9n {1*vdd} 10740.1n {0*vdd} 10789.9n {0*vdd} 10790.1n {1*vdd} 10839.9n {1*vdd} 10840.1n {0*vdd} 10889.9n {0*vdd} 10890.1n {1*vdd} 10939.9n {1*vdd} 10940.1n {0*vdd} 10989.9n {0*vdd} 10990.1n {1*vdd} 11039.9n {1*vdd} 11040.1n {0*vdd} 11089.9n {0*vdd} 11090.1n {1*vdd} 11139.9n {1*vdd} 11140.1n {0*vdd} 11189.9n {0*vdd} 11190.1n {1*vdd} 11239.9n {1*vdd} 11240.1n {0*vdd} 11289.9n {0*vdd} 11290.1n {1*vdd} 11339.9n {1*vdd} 11340.1n {0*vdd} 11389.9n {0*vdd} 11390.1n {1*vdd} 11439.9n {1*vdd} 11440.1n {0*vdd} 11489.9n {0*vdd} 11490.1n {1*vdd} 11539.9n {1*vdd} 11540.1n {0*vdd} 11589.9n {0*vdd} 11590.1n {1*vdd} 11639.9n {1*vdd} 11640.1n {0*vdd} 11689.9n {0*vdd} 11690.1n {1*vdd} 11739.9n {1*vdd} 11740.1n {0*vdd} 11789.9n {0*vdd} 11790.1n {1*vdd} 11839.9n {1*vdd} 11840.1n {0*vdd} 11889.9n {0*vdd} 11890.1n {1*vdd} 11939.9n {1*vdd} 11940.1n {0*vdd} 11989.9n {0*vdd} 11990.1n {1*vdd} 12039.9n {1*vdd} 12040.1n {0*vdd})
-Rclk clk_s clk 1k
+* inputs with 200 ps edges
 Ven en_s 0 PWL(0n {0*vdd} 149.9n {0*vdd} 150.1n {1*vdd} 5450n {1*vdd} 5450.2n {0*vdd} 10449.9n {0*vdd} 10450.1n {1*vdd})
-Ren en_s en 1k
 Vwe we_s 0 PWL(0n {0*vdd} 149.9n {0*vdd} 150.1n {1*vdd} 249.9n {1*vdd} 250.1n {0*vdd} 349.9n {0*vdd} 350.1n {1*vdd} 5450n {1*vdd} 5450.2n {0*vdd})
-Rwe we_s we 1k
 Va0 a0_s 0 PWL(0n {0*vdd} 149.9n {0*vdd} 150.1n {1*vdd} 5450n {1*vdd} 5450.2n {0*vdd} 10539.9n {0*vdd} 10540.1n {1*vdd} 10639.9n {1*vdd} 10640.1n {0*vdd} 10739.9n {0*vdd} 10740.1n {1*vdd} 10839.9n {1*vdd} 10840.1n {0*vdd} 10939.9n {0*vdd} 10940.1n {1*vdd} 11039.9n {1*vdd} 11040.1n {0*vdd} 11139.9n {0*vdd} 11140.1n {1*vdd} 11239.9n {1*vdd} 11240.1n {0*vdd} 11339.9n {0*vdd} 11340.1n {1*vdd} 11439.9n {1*vdd} 11440.1n {0*vdd} 11539.9n {0*vdd} 11540.1n {1*vdd} 11639.9n {1*vdd} 11640.1n {0*vdd} 11739.9n {0*vdd} 11740.1n {1*vdd} 11839.9n {1*vdd} 11840.1n {0*vdd} 11939.9n {0*vdd} 11940.1n {1*vdd})
-Ra0 a0_s a0 1k
 Va1 a1_s 0 PWL(0n {0*vdd} 149.9n {0*vdd} 150.1n {1*vdd} 5450n {1*vdd} 5450.2n {0*vdd} 10639.9n {0*vdd} 10640.1n {1*vdd} 10839.9n {1*vdd} 10840.1n {0*vdd} 11039.9n {0*vdd} 11040.1n {1*vdd} 11239.9n {1*vdd} 11240.1n {0*vdd} 11439.9n {0*vdd} 11440.1n {1*vdd} 11639.9n {1*vdd} 11640.1n {0*vdd} 11839.9n {0*vdd} 11840.1n {1*vdd})
-Ra1 a1_s a1 1k
 Va2 a2_s 0 PWL(0n {0*vdd} 550n {0*vdd} 550.2n {1*vdd} 5450n {1*vdd} 5450.2n {0*vdd} 10839.9n {0*vdd} 10840.1n {1*vdd} 11239.9n {1*vdd} 11240.1n {0*vdd} 11639.9n {0*vdd} 11640.1n {1*vdd})
-Ra2 a2_s a2 1k
 Va3 a3_s 0 PWL(0n {0*vdd} 550n {0*vdd} 550.2n {1*vdd} 5450n {1*vdd} 5450.2n {0*vdd} 11239.9n {0*vdd} 11240.1n {1*vdd})
-Ra3 a3_s a3 1k
 Vbe0 be0_s 0 PWL(0n {1*vdd} 5450n {1*vdd} 5450.2n {0*vdd} 10449.9n {0*vdd} 10450.1n {1*vdd})
-Rbe0 be0_s be0 1k
 Vbe1 be1_s 0 PWL(0n {1*vdd} 5450n {1*vdd} 5450.2n {0*vdd} 10449.9n {0*vdd} 10450.1n {1*vdd})
-Rbe1 be1_s be1 1k
 Vdin0 din0_s 0 PWL(0n {0*vdd} 349.9n {0*vdd} 350.1n {1*vdd} 5450n {1*vdd} 5450.2n {0*vdd})
-Rdin0 din0_s din0 1k
 Vdin1 din1_s 0 PWL(0n {0*vdd} 349.9n {0*vdd} 350.1n {1*vdd} 5450n {1*vdd} 5450.2n {0*vdd})
-Rdin1 din1_s din1 1k
 Vdin2 din2_s 0 PWL(0n {0*vdd} 349.9n {0*vdd} 350.1n {1*vdd} 5450n {1*vdd} 5450.2n {0*vdd})
-Rdin2 din2_s din2 1k
 Vdin3 din3_s 0 PWL(0n {0*vdd} 349.9n {0*vdd} 350.1n {1*vdd} 5450n {1*vdd} 5450.2n {0*vdd})
-Rdin3 din3_s din3 1k
 Vdin4 din4_s 0 PWL(0n {0*vdd} 149.9n {0*vdd} 150.1n {1*vdd} 249.9n {1*vdd} 250.1n {0*vdd} 550n {0*vdd} 550.2n {1*vdd} 5450n {1*vdd} 5450.2n {0*vdd})
-Rdin4 din4_s din4 1k
 Vdin5 din5_s 0 PWL(0n {0*vdd} 149.9n {0*vdd} 150.1n {1*vdd} 249.9n {1*vdd} 250.1n {0*vdd} 550n {0*vdd} 550.2n {1*vdd} 5450n {1*vdd} 5450.2n {0*vdd})
-Rdin5 din5_s din5 1k
 Vdin6 din6_s 0 PWL(0n {0*vdd} 149.9n {0*vdd} 150.1n {1*vdd} 249.9n {1*vdd} 250.1n {0*vdd} 550n {0*vdd} 550.2n {1*vdd} 5450n {1*vdd} 5450.2n {0*vdd})
-Rdin6 din6_s din6 1k
 Vdin7 din7_s 0 PWL(0n {0*vdd} 149.9n {0*vdd} 150.1n {1*vdd} 249.9n {1*vdd} 250.1n {0*vdd} 550n {0*vdd} 550.2n {1*vdd} 5450n {1*vdd} 5450.2n {0*vdd})
-Rdin7 din7_s din7 1k
 Vdin8 din8_s 0 PWL(0n {0*vdd} 149.9n {0*vdd} 150.1n {1*vdd} 249.9n {1*vdd} 250.1n {0*vdd} 550n {0*vdd} 550.2n {1*vdd} 5450n {1*vdd} 5450.2n {0*vdd})
-Rdin8 din8_s din8 1k
 Vdin9 din9_s 0 PWL(0n {0*vdd} 149.9n {0*vdd} 150.1n {1*vdd} 249.9n {1*vdd} 250.1n {0*vdd} 550n {0*vdd} 550.2n {1*vdd} 5450n {1*vdd} 5450.2n {0*vdd})
-Rdin9 din9_s din9 1k
 Vdin10 din10_s 0 PWL(0n {0*vdd} 149.9n {0*vdd} 150.1n {1*vdd} 249.9n {1*vdd} 250.1n {0*vdd} 550n {0*vdd} 550.2n {1*vdd} 5450n {1*vdd} 5450.2n {0*vdd})
-Rdin10 din10_s din10 1k
 Vdin11 din11_s 0 PWL(0n {0*vdd} 149.9n {0*vdd} 150.1n {1*vdd} 249.9n {1*vdd} 250.1n {0*vdd} 550n {0*vdd} 550.2n {1*vdd} 5450n {1*vdd} 5450.2n {0*vdd})
-Rdin11 din11_s din11 1k
 Vdin12 din12_s 0 PWL(0n {0*vdd} 349.9n {0*vdd} 350.1n {1*vdd} 5450n {1*vdd} 5450.2n {0*vdd})
-Rdin12 din12_s din12 1k
 Vdin13 din13_s 0 PWL(0n {0*vdd} 349.9n {0*vdd} 350.1n {1*vdd} 5450n {1*vdd} 5450.2n {0*vdd})
-Rdin13 din13_s din13 1k
 Vdin14 din14_s 0 PWL(0n {0*vdd} 349.9n {0*vdd} 350.1n {1*vdd} 5450n {1*vdd} 5450.2n {0*vdd})
-Rdin14 din14_s din14 1k
 Vdin15 din15_s 0 PWL(0n {0*vdd} 349.9n {0*vdd} 350.1n {1*vdd} 5450n {1*vdd} 5450.2n {0*vdd})
-Rdin15 din15_s din15 1k
 Vsleep sleep_s 0 PWL(0n {0*vdd} 349.9n {0*vdd} 350.1n {1*vdd} 10449.9n {1*vdd} 10450.1n {0*vdd})
-Rsleep sleep_s sleep 1k
 Vrst_n rst_n_s 0 PWL(0n {0*vdd} 30n {0*vdd} 30.2n {1*vdd})
-Rrst_n rst_n_s rst_n 1k
-
-* output loads
-Cdout0 dout0 0 20f
-Cdout1 dout1 0 20f
-Cdout2 dout2 0 20f
-Cdout3 dout3 0 20f
-Cdout4 dout4 0 20f
-Cdout5 dout5 0 20f
-Cdout6 dout6 0 20f
-Cdout7 dout7 0 20f
-Cdout8 dout8 0 20f
-Cdout9 dout9 0 20f
-Cdout10 dout10 0 20f
-Cdout11 dout11 0 20f
-Cdout12 dout12 0 20f
-Cdout13 dout13 0 20f
-Cdout14 dout14 0 20f
-Cdout15 dout15 0 20f
-Cready ready 0 20f
-Cin_ok in_ok 0 20f
 
 * stored pattern
 .ic v(xdut.xcol0.q0)={1*vdd} v(xdut.xcol0.qb0)={0*vdd}

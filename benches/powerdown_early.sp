@@ -1,88 +1,37 @@
 Hoiram early wake edge from a discharged rail
 
-.include ../cells/hoiram.spice
+.include hoiram_macro.sp
 
-* supply
-Vvdd vdd 0 {vdd}
+* clock
+Vclk clk_s 0 PULSE(0 {vdd} 99.9n 200p 200p 49.8n 100n)
 
-* macro
-Xdut clk en we a0 a1 a2 a3 be0 be1 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 sleep rst_n ready in_ok vdd 0 hoiram
-
-* inputs through 1 kOhm with 200 ps edges
-Vclk clk_s 0 PWL(0n {0*vdd} 99.9n {0*vdd} 100.1n {1*vdd} 149.9n {1*vdd} 150.1n {0*vdd} 199.9n {0*vdd} 200.1n {1*vdd} 249.9n {1*vdd} 250.1n {0*vdd} 299.9n {0*vdd} 300.1n {1*vdd} 349.9n {1*vdd} 350.1n {0*vdd} 399.9n {0*vdd} 400.1n {1*vdd} 449.9n {1*vdd} 450.1n {0*vdd} 499.9n {0*vdd} 500.1n {1*vdd} 549.9n {1*vdd} 550.1n {0*vdd} 599.9n {0*vdd} 600.1n {1*vdd} 649.9n {1*vdd} 650.1n {0*vdd} 699.9n {0*vdd} 700.1n {1*vdd} 749.9n {1*vdd} 750.1n {0*vdd} 799.9n {0*vdd} 800.1n {1*vdd} 849.9n {1*vdd} 850.1n {0*vdd} 899.9n {0*vdd} 900.1n {1*vdd} 949.9n {1*vdd} 950.1n {0*vdd} 999.9n {0*vdd} 1000.1n {1*vdd} 1049.9n {1*vdd} 1050.1n {0*vdd} 1099.9n {0*vdd} 1100.1n {1*vdd} 1149.9n {1*vdd} 1150.1n {0*vdd} 1199.9n {0*vdd} 1200.1n {1*vdd} 1249.9n {1*vdd} 1250.1n {0*vdd} 1299.9n {0*vdd} 1300.1n {1*vdd} 1349.9n {1*vdd} 1350.1n {0*vdd} 1399.9n {0*vdd} 1400.1n {1*vdd} 1449.9n {1*vdd} 1450.1n {0*vdd} 1499.9n {0*vdd} 1500.1n {1*vdd} 1549.9n {1*vdd} 1550.1n {0*vdd} 1599.9n {0*vdd} 1600.1n {1*vdd} 1649.9n {1*vdd} 1650.1n {0*vdd} 1699.9n {0*vdd} 1700.1n {1*vdd} 1749.9n {1*vdd} 1750.1n {0*vdd} 1799.9n {0*vdd} 1800.1n {1*vdd} 1849.9n {1*vdd} 1850.1n {0*vdd})
-Rclk clk_s clk 1k
+* inputs with 200 ps edges
 Ven en_s 0 PWL(0n {0*vdd} 49.9n {0*vdd} 50.1n {1*vdd})
-Ren en_s en 1k
 Vwe we_s 0 PWL(0n {0*vdd} 49.9n {0*vdd} 50.1n {1*vdd} 249.9n {1*vdd} 250.1n {0*vdd})
-Rwe we_s we 1k
 Va0 a0_s 0 PWL(0n {0*vdd} 49.9n {0*vdd} 50.1n {1*vdd} 249.9n {1*vdd} 250.1n {0*vdd} 349.9n {0*vdd} 350.1n {1*vdd} 449.9n {1*vdd} 450.1n {0*vdd} 549.9n {0*vdd} 550.1n {1*vdd} 649.9n {1*vdd} 650.1n {0*vdd} 749.9n {0*vdd} 750.1n {1*vdd} 849.9n {1*vdd} 850.1n {0*vdd} 949.9n {0*vdd} 950.1n {1*vdd} 1049.9n {1*vdd} 1050.1n {0*vdd} 1149.9n {0*vdd} 1150.1n {1*vdd} 1249.9n {1*vdd} 1250.1n {0*vdd} 1349.9n {0*vdd} 1350.1n {1*vdd} 1449.9n {1*vdd} 1450.1n {0*vdd} 1549.9n {0*vdd} 1550.1n {1*vdd} 1649.9n {1*vdd} 1650.1n {0*vdd} 1749.9n {0*vdd} 1750.1n {1*vdd})
-Ra0 a0_s a0 1k
 Va1 a1_s 0 PWL(0n {0*vdd} 149.9n {0*vdd} 150.1n {1*vdd} 249.9n {1*vdd} 250.1n {0*vdd} 449.9n {0*vdd} 450.1n {1*vdd} 649.9n {1*vdd} 650.1n {0*vdd} 849.9n {0*vdd} 850.1n {1*vdd} 1049.9n {1*vdd} 1050.1n {0*vdd} 1249.9n {0*vdd} 1250.1n {1*vdd} 1449.9n {1*vdd} 1450.1n {0*vdd} 1649.9n {0*vdd} 1650.1n {1*vdd})
-Ra1 a1_s a1 1k
 Va2 a2_s 0 PWL(0n {0*vdd} 49.9n {0*vdd} 50.1n {1*vdd} 149.9n {1*vdd} 150.1n {0*vdd} 649.9n {0*vdd} 650.1n {1*vdd} 1049.9n {1*vdd} 1050.1n {0*vdd} 1449.9n {0*vdd} 1450.1n {1*vdd})
-Ra2 a2_s a2 1k
 Va3 a3_s 0 PWL(0n {0*vdd} 1049.9n {0*vdd} 1050.1n {1*vdd})
-Ra3 a3_s a3 1k
 Vbe0 be0_s 0 PWL(0n {1*vdd})
-Rbe0 be0_s be0 1k
 Vbe1 be1_s 0 PWL(0n {1*vdd})
-Rbe1 be1_s be1 1k
 Vdin0 din0_s 0 PWL(0n {0*vdd} 49.9n {0*vdd} 50.1n {1*vdd} 249.9n {1*vdd} 250.1n {0*vdd})
-Rdin0 din0_s din0 1k
 Vdin1 din1_s 0 PWL(0n {0*vdd})
-Rdin1 din1_s din1 1k
 Vdin2 din2_s 0 PWL(0n {0*vdd} 49.9n {0*vdd} 50.1n {1*vdd} 249.9n {1*vdd} 250.1n {0*vdd})
-Rdin2 din2_s din2 1k
 Vdin3 din3_s 0 PWL(0n {0*vdd})
-Rdin3 din3_s din3 1k
 Vdin4 din4_s 0 PWL(0n {0*vdd} 49.9n {0*vdd} 50.1n {1*vdd} 249.9n {1*vdd} 250.1n {0*vdd})
-Rdin4 din4_s din4 1k
 Vdin5 din5_s 0 PWL(0n {0*vdd})
-Rdin5 din5_s din5 1k
 Vdin6 din6_s 0 PWL(0n {0*vdd} 49.9n {0*vdd} 50.1n {1*vdd} 249.9n {1*vdd} 250.1n {0*vdd})
-Rdin6 din6_s din6 1k
 Vdin7 din7_s 0 PWL(0n {0*vdd})
-Rdin7 din7_s din7 1k
 Vdin8 din8_s 0 PWL(0n {0*vdd} 49.9n {0*vdd} 50.1n {1*vdd} 249.9n {1*vdd} 250.1n {0*vdd})
-Rdin8 din8_s din8 1k
 Vdin9 din9_s 0 PWL(0n {0*vdd})
-Rdin9 din9_s din9 1k
 Vdin10 din10_s 0 PWL(0n {0*vdd} 49.9n {0*vdd} 50.1n {1*vdd} 249.9n {1*vdd} 250.1n {0*vdd})
-Rdin10 din10_s din10 1k
 Vdin11 din11_s 0 PWL(0n {0*vdd})
-Rdin11 din11_s din11 1k
 Vdin12 din12_s 0 PWL(0n {0*vdd} 49.9n {0*vdd} 50.1n {1*vdd} 249.9n {1*vdd} 250.1n {0*vdd})
-Rdin12 din12_s din12 1k
 Vdin13 din13_s 0 PWL(0n {0*vdd})
-Rdin13 din13_s din13 1k
 Vdin14 din14_s 0 PWL(0n {0*vdd} 49.9n {0*vdd} 50.1n {1*vdd} 249.9n {1*vdd} 250.1n {0*vdd})
-Rdin14 din14_s din14 1k
 Vdin15 din15_s 0 PWL(0n {0*vdd})
-Rdin15 din15_s din15 1k
 Vsleep sleep_s 0 PWL(0n {1*vdd} 90n {1*vdd} 90.2n {0*vdd})
-Rsleep sleep_s sleep 1k
 Vrst_n rst_n_s 0 PWL(0n {1*vdd})
-Rrst_n rst_n_s rst_n 1k
-
-* output loads
-Cdout0 dout0 0 20f
-Cdout1 dout1 0 20f
-Cdout2 dout2 0 20f
-Cdout3 dout3 0 20f
-Cdout4 dout4 0 20f
-Cdout5 dout5 0 20f
-Cdout6 dout6 0 20f
-Cdout7 dout7 0 20f
-Cdout8 dout8 0 20f
-Cdout9 dout9 0 20f
-Cdout10 dout10 0 20f
-Cdout11 dout11 0 20f
-Cdout12 dout12 0 20f
-Cdout13 dout13 0 20f
-Cdout14 dout14 0 20f
-Cdout15 dout15 0 20f
-Cready ready 0 20f
-Cin_ok in_ok 0 20f
 
 * stored pattern
 .ic v(xdut.xcol0.q0)={1*vdd} v(xdut.xcol0.qb0)={0*vdd}

@@ -3,10 +3,12 @@
 .subckt hoiram_bitcell wbl rbl wwl rwl fcs1 fcs2 q qb vdd vss
 
 * QB side: M1 pull-up, M2 feedback cut, M4 pull-down
-* M1 is kept at minimum area, because its gate loads Q, which only M7 charges during write 1
+* M1 minimum width and 0.5 um long: weak, so M2 and M4 take QB low early in write 1 and M8 then lifts Q;
+* its gate, 0.21 um2 on Q, which only M7 charges during write 1, stays small at that width
 XM1 qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1 ps=1
-* M2 lvt and short: it only switches, so its threshold and its shift matter little
-XM2 qb fcs2 vqb vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.29 as=0.105 pd=1.58 ps=0.21
+* M2 lvt and short: it only switches, so its threshold and its shift matter little; 0.45 um wide, because
+* its 16 gates are most of FCS2, which every read and every write of 0 swings (doc/notes/active_power.rst)
+XM2 qb fcs2 vqb vss sky130_fd_pr__nfet_01v8_lvt w=0.45 l=0.15 ad=0.1305 as=0.0473 pd=1.03 ps=0.21
 * M4 lvt, wide and long: Q reaches only VDD minus the M7 threshold during write 1
 XM4 vqb q vss vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.5 ad=0.21 as=0.58 pd=0.21 ps=2.58
 

@@ -40,7 +40,7 @@ XMwbl_nb wbl_x db vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 XMfcs1_pr fcs1 run_col vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMfcs1_pw fcs1 wr_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMfcs1_pd fcs1 d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 2 um pull-downs discharge the 16 M6 gates of 2 um by 0.5 um
+* 2 um pull-downs discharge the 16 M6 gates of 2 um by 0.35 um
 XMfcs1_nd fcs1 d fcs1_x vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMfcs1_nw fcs1_x wr_en fcs1_y vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMfcs1_nr fcs1_y run_col vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -3,7 +3,7 @@
 .subckt hoiram_header hdr_off iso rail_good in_iso iso_row run_col out_open_b dq_open dq_open_b vdd vddp vss
 
 * header
-* L = 0.18 because L = 0.15 leaks about 250 times more at ff_hot. W sets about 30 mV at 1 mA at sf_cold.
+* L = 0.18 because L = 0.15 leaks about 6.5 times more at ff_hot (2.4 against 0.37 nA/um). W sets about 30 mV at 1 mA at sf_cold.
 XMhdr vddp hdr_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1000 l=0.18 nf=100 ad=290 as=290 pd=1058 ps=1058
 
 * header gate driver
@@ -47,7 +47,8 @@ XMgood_p rail_good good_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.243
 XMgood_n rail_good good_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * input isolation, high while the rail is not good
-* drives 25 NOR inputs and the line across the array
+* drives 26 NORs, two gates each (16 in the columns, 6 in the control block with its release replica,
+* 4 in the row decoder), and the line across the array
 XMin_iso_p in_iso rail_good vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMin_iso_n in_iso rail_good vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 

@@ -349,6 +349,18 @@ block simulations.
      - 3.62
      - macro
 
+Hoiram's power-down current is that of a 10 us sleep. The powerdown bench
+turns the header off at 0.45 us and takes the current over the 2 us before
+the middle of the sleep with every pin high (3.45 to 5.45 us) and over the
+last 2 us before SLEEP falls with the pins low (8.45 to 10.45 us). At ff_hot
+VDDP is still falling through both windows, from 1.00 V at 3.45 us to 0.81 V
+at 10.45 us in the run named above, so a longer sleep settles at a different
+current; at tt and ss_cold VDDP stays within 30 mV of VDD over the sleep.
+The 1-kbit version's banks_sleep bench takes its figure with the gated rails
+settled instead: 0.180 uA at ff_hot for four banks and the bank block, every
+bank asleep for 400 us from rails at 0 V, the rails at 509 mV (see the
+1-kbit section below).
+
 Curves
 ------
 

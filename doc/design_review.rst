@@ -18,10 +18,8 @@ header. That review gave D1 to D4. The second landing was read and partly
 rerun, which gave S1 to S5, and the plan for the 1-kbit version was reviewed
 by one fresh reviewer with the specification, the plan, the lock, the built
 macro and the kit's Liberty, before the 1-kbit version was built, which gave
-K1 to K4. This file carries S1, S4 and K1 to K4, the findings that the 1-kbit
-version answers; S2, S3 and S5, on the 256-bit macro's margin and records,
-are not answered here (S5's settled power-down current is measured for the
-1-kbit version by its banks_sleep bench). Each entry names
+K1 to K4. This file carries S1 to S5 and K1 to K4; S3, the crossings and
+the early-edge sweep run again on the final tree, is open. Each entry names
 the test or run that covers it, or says that it is pending. Figures name their
 run.
 
@@ -452,6 +450,40 @@ Findings on the second landing that the 1-kbit version answers
        inside the budget; 3,473 s wall on eight cores, two 1-kbit runs side
        by side. The run at commit 82e226c, before the last three cuts, had
        spent 10,562 s. No two-core run was made of this tree.
+   * - S2
+     - Active power met its limit by 0.07 uW (29.93 uW against 30 uW at
+       tt), so any added switched capacitance fails the row.
+     - degrades margin
+     - The energy of a write and of a read cycle by block, from a copy of
+       the march deck with every block, every section of the control block
+       and every stage of one column on its own supply source
+       (scripts/power_split.py): the 16 columns take 19.6 uW, the control
+       block 7.7 uW, the row decoder 2.0 uW; the largest single term is
+       FCS2, about 6.4 uW over the 16 columns. One attempt on it: M2, whose
+       16 gates load FCS2, narrowed from 1.0 to 0.45 um in the netlist and
+       the drawn cell, which saved about 1.4 uW over the 16 cycles with
+       every cell figure and the read access where they were
+       (doc/notes/active_power.rst).
+     - active_power at tt in the clean-clone CI run named in the README;
+       the cell rows at their corners in the same run.
+   * - S3
+     - doc/crossings.rst and the early-edge sweep ran on trees before the
+       extracted column loads and the 12 um read wordline stack.
+     - degrades margin
+     - Open: ``make crossings`` and ``make early-edge-sweep`` are not run
+       again yet on the final tree, which now also has M2 at 0.45 um.
+     - pending
+   * - S5
+     - At ff_hot VDDP is still falling when the power-down current is taken
+       within the 10 us sleep, so a longer sleep settles at a different
+       current.
+     - minor
+     - The datasheet says that Hoiram's figure is for a 10 us sleep, gives
+       the windows and VDDP at ff_hot through them (1.00 V to 0.81 V), and
+       gives beside it the 1-kbit figure with the rails settled, from the
+       banks_sleep bench (0.180 uA at ff_hot, rails at 509 mV after 400 us).
+     - The powerdown bench at every corner and banks_sleep.idd_ua at
+       ff_hot, in the clean-clone CI run named in the README.
 
 Findings on the plan for the 1-kbit version
 -------------------------------------------

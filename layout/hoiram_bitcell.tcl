@@ -66,7 +66,7 @@ proc bitcell::draw {} {
     rect ndiff 1.4 1.645 2.6 2.645
     # Paint QB-side stack M4, M2 and the M3 read island
     rect ndiff 5.11 -0.145 7.11 1.19
-    rect ndiff 5.11 1.19 6.11 1.70
+    rect ndiff 5.11 1.19 5.56 1.70
     rect ndiff 6.38 1.925 7.22 2.645
     # Paint pull-ups M8 and M1
     rect pdiff 3.2 0.135 3.62 1.30
@@ -75,7 +75,7 @@ proc bitcell::draw {} {
     # Mark low-Vt gates M7, M4 and M2
     rect nfetlvt 1.4 1.86 2.6 2.36
     rect nfetlvt 5.11 0.42 7.11 0.92
-    rect nfetlvt 5.11 1.265 6.11 1.415
+    rect nfetlvt 5.11 1.265 5.56 1.415
 
     # Add well and taps
     rect nwell 3.02 -0.05 4.69 [expr {$h + 0.05}]

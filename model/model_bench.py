@@ -14,7 +14,7 @@ sys.path[:0] = [str(ROOT / "model"), str(ROOT / "scripts")]
 
 import hoiram_model as model  # noqa: E402
 import macro_measure  # noqa: E402
-from benches import CHECKERBOARD  # noqa: E402
+from benches import CHECKERBOARD, inline_shared  # noqa: E402
 
 READ_DECK = ROOT / "benches/model_read.sp"
 READ_SCHEDULE = ROOT / "benches/model_read.json"
@@ -291,7 +291,11 @@ def main():
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
     netlist, top = Path(environment["SIGNOFF_NETLIST"]).read_text(), TOP.read_text()
     schedule = json.loads(READ_SCHEDULE.read_text())
-    deck_text = READ_DECK.read_text()
+    # The deck's shared include written out, so that the macro's instance and its include line can be swapped
+    try:
+        deck_text = inline_shared(READ_DECK.read_text())
+    except ValueError as error:
+        raise BenchError(f"the short read's deck: {error}") from None
 
     # Column line loads, then the periphery driving them
     loads = pin_loads(run(pin_deck(environment, netlist, vdd), "pins", folder), vdd)

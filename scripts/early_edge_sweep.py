@@ -165,6 +165,10 @@ def bench_name(lead):
 
 def write_bench(lead):
     text, schedule = benches.powerdown_early(lead, PROBES, trtol=4, reltol=None)
+    try:
+        text = benches.inline_shared(text)
+    except (ValueError, OSError) as error:
+        raise SweepError(f"the early-edge deck's shared include: {error}") from None
     if text.count(INCLUDE + "\n") != 1:
         raise SweepError(f"the early-edge deck no longer holds the line '{INCLUDE}'")
 

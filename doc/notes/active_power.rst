@@ -56,3 +56,86 @@ drawn column with more wire, must be weighed against it. The next step, if
 one is needed, is the width of M6 (2.0 um), which the hold SNM at sf_cold
 (255.8 mV against 250 mV of stretch) leaves little room to cut, or a lower
 swing on FCS1.
+
+The energy of a cycle by block
+------------------------------
+
+The margin of 0.07 uW (29.93 uW in the clean-clone CI run at commit dcd91f9)
+left no room for the drawn blocks that follow. ``scripts/power_split.py``
+takes the run folder of ``signoff sim signoff/hoiram.toml march --corner
+tt --out OUT`` (the run was stopped once its deck was written) and runs a
+copy of the deck in which every block draws from a source of its own: the
+sequencer, the header, the row decoder, columns 1 to 14 and the far column
+on VDD, each with its share of VDDP through a 0 V source from the header,
+the control block one pair of sources for each section of its netlist, and
+column 0 one pair for each of its stages. The copy runs the march's first
+16 cycles of its power window (8 writes and 8 reads, from 200 ns) and gives
+the mean energy of a write cycle and of a read cycle, and the mean power over
+the 16 cycles, with each block's VDDP counted at VDD. On the tree of commit
+d33107e at tt:
+
+================================  ===========  ==========  =========
+Block                             Write, pJ    Read, pJ    Power, uW
+================================  ===========  ==========  =========
+16 columns, VDD and VDDP          2.002        1.907       19.55
+control block                     0.890        0.651       7.70
+row decoder                       0.210        0.200       2.05
+header's own share                0.000        0.113       0.56
+sequencer                         0.020        0.020       0.20
+all sources                       3.122        2.891       30.07
+================================  ===========  ==========  =========
+
+The 16 cycles give 30.07 uW against the whole window's 29.93 uW. Column 0 by
+stage, in uW over the same cycles: FCS2 clamp 0.403 (55 fJ a read, 26 fJ a
+write), FCS1 clamp 0.263 (writes only), RBL precharge 0.146, WBL driver
+0.118, DOUT driver 0.108, data latch 0.062, cells 0.060, output latch 0.052,
+sense inverter 0.050 and the DIN isolation 0.022, 1.28 uW in all, as for
+the far column (1.22 uW). The control block by section: write controls 2.56
+(wr_en, wr0 and wwl_en into 8 or 16 columns and the row decoder), latch
+enables 1.36, read controls 1.31 (rd_cut, rwl_en, out_open_b), the delay
+chain 0.78, precharge 0.52, clock buffer 0.38, column window 0.37, access
+logic 0.29 and the input latches 0.10.
+
+The largest single term is FCS2: each column's FCS2 line falls and is
+restored on every read and every write of 0, and across the 16 columns it
+takes about 6.4 uW. Its load is the 16 gates of M2, 1.0 by 0.15 um, the
+15.7 fF of extracted wire and the clamp stage's drains.
+
+Attempt: M2 narrowed
+--------------------
+
+M2 only switches the QB feedback, with its gate at a rail, and in series with
+M4, which is 0.5 um long and sets the strength of that side's pull-down. It
+was narrowed from 1.0 um to 0.6 um and then to 0.45 um, in
+cells/hoiram_bitcell.spice and in the drawn cell (layout/hoiram_bitcell.tcl,
+the M2 diffusion strip and its lvt mark); the column stays clean in DRC and
+LVS at both widths (``signoff run signoff/column.toml``). Each figure below
+is from ``signoff sim`` at the corner named, 40 samples for the cell benches,
+on the working tree of 2026-12-26, against the CI run at commit dcd91f9:
+
+===================================  ==========  ==========  ==========
+Figure                               M2 1.0 um   M2 0.6 um   M2 0.45 um
+===================================  ==========  ==========  ==========
+power, 16 cycles of the march, tt    30.07 uW    29.03 uW    28.63 uW
+FCS2 of column 0, tt                 0.403 uW    0.340 uW    0.317 uW
+write time, fs_cold, worst sample    17.22 ns    16.61 ns    16.42 ns
+write time, ss_cold, worst sample    13.02 ns                12.41 ns
+half-select, unselected rows,        1021.8 mV   1038.9 mV   1039.0 mV
+ss_cold
+half-select, masked columns,         891.3 mV    891.3 mV    891.3 mV
+ss_cold
+hold SNM, sf_cold, 0 C, mean less    255.8 mV    255.8 mV    255.8 mV
+three sigma
+pattern read access, ss_cold         11.81 ns    11.84 ns    11.83 ns
+===================================  ==========  ==========  ==========
+
+The 0.45 um power run and read access also ran with the macro decks' PULSE
+clock, which gave the same read access at ss_cold as the older
+piecewise-linear clock on the same netlist (11.8254 ns both). Narrowing M2
+saves about 1.4 uW over the 16 cycles, a little less than the 1.5 uW sought,
+because M2's gates are only about 40 % of FCS2's load (FCS2's power fell by
+21 % for 55 % less gate width). It makes write 1 faster, probably because QB
+carries less junction, and leaves the half-select margins, the
+hold SNM and the read access where they were. M2 stays at 0.45 um; the
+figure of the whole march, with every row of both configurations, comes from
+the clean-clone CI run named in the README.

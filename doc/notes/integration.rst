@@ -280,3 +280,39 @@ as before. The clean-clone CI run at commit dcd91f9, with all three cuts,
 spent 10,099 CPU seconds in all, inside the 10,500 s budget; its model bench's
 decks took 239 s over the five corners against 387 s in the run at commit
 82e226c.
+
+One include and a PULSE clock for the macro decks
+-------------------------------------------------
+
+The macro decks (march, pattern, powerdown, powerdown_early, coverage and the
+model's short read) now read one include written by ``scripts/benches.py``,
+``benches/hoiram_macro.sp``, with the macro, VDD, the pins through 1 kOhm and
+the output loads, as the 1-kbit decks read ``benches/hoiram1k_macro.sp``.
+Each deck keeps its own stored pattern, because the decks start from
+different words. CLK was a piecewise-linear source and is now PULSE sources:
+one free-running PULSE where the clock runs to the end, and in the powerdown
+deck a PULSE of four periods in series with a free one that starts after the
+10 us sleep. The edges are where they were: the rise starts 100 ps before the
+edge, lasts 200 ps, and the clock is high for 50 ns at half swing. The model
+bench and the early-edge sweep write the include out in place before they
+edit the deck's lines.
+
+The same netlist (M2 at 0.45 um, working tree of 2026-12-26) under the old
+and the new deck, from ``signoff sim signoff/hoiram.toml BENCH --corner
+ss_cold``, the old deck restored from commit d33107e for its run:
+
+==================  ================================================  ======  =========
+Deck, ss_cold       Figures                                           Points  Analysis,
+                                                                              s
+==================  ================================================  ======  =========
+pattern, PWL        errors 0, access 11.8254 ns                       4,542   276
+pattern, PULSE      errors 0, access 11.8254 ns                       4,536   279
+powerdown, PWL      errors 0, wake 55.482 ns, idd 0.0057195 uA,       4,786   235
+                    first read 15.481 ns
+powerdown, PULSE    errors 0, wake 55.480 ns, idd 0.0057255 uA,       4,703   226
+                    first read 15.479 ns
+==================  ================================================  ======  =========
+
+The figures move by 0.1 % or less, inside the run-to-run spread of the
+integration settings. The other decks, and every corner, ran with the new
+decks in the clean-clone CI run named in the README.

@@ -71,6 +71,17 @@ are its schematic with the extracted wire loads of the drawn column added
 are schematics, and the sequencer is its netlist synthesized from the RTL. The
 Source column says which. The worst value over the corners is shown.
 
+The sign-off's own table (`build/signoff/hoiram/spec/table.md`, and
+`signoff run`'s output) says "met on the schematic", not "met", for every row
+whose decks hold the macro, its header or the 1-kbit macro. It says so when a
+leaf block of the row's decks is simulated from its schematic rather than from
+its layout, and its output names them ("hoiram_header, hoiram_control,
+hoiram_rowdec, hoiram_column_load: simulated from the SPICE netlist, with no
+layout extracted"): four of the macro's five analog leaf blocks are still
+schematics, and only the far column, `hoiram_column`, is simulated as its
+extraction. The cell rows (write, half-select, hold SNM) and the logic rows
+say "met".
+
 | Row | Limit | Result | Worst corner | Source | Status |
 |---|---|---|---|---|---|
 | Checkerboard march and its inverse, errors (function_tt) | 0 | 0 | tt | macro | met |
@@ -191,7 +202,7 @@ QB through M2 against M1.
 | Device | Role | W/L (um) | Model |
 |---|---|---|---|
 | M1 | QB pull-up | 0.42/0.5 | pfet_01v8 |
-| M2 | QB feedback cut (FCS2) | 1.0/0.15 | nfet_01v8_lvt |
+| M2 | QB feedback cut (FCS2) | 0.45/0.15 | nfet_01v8_lvt |
 | M4 | QB pull-down, read stack | 2.0/0.5 | nfet_01v8_lvt |
 | M8 | Q pull-up | 0.42/0.5 | pfet_01v8 |
 | M6 | Q feedback cut (FCS1) | 2.0/0.35 | nfet_01v8 |
@@ -200,7 +211,9 @@ QB through M2 against M1.
 | M3 | read port | 0.84/0.15 | nfet_01v8 |
 
 The sizing attempts and their runs are in `doc/notes/write_sizing.rst`; M6 was
-shortened from 0.5 um to cut the write energy (`doc/notes/active_power.rst`).
+shortened from 0.5 um to cut the write energy, and M2 narrowed from 1.0 um to
+cut the energy of FCS2, which every read and every write of 0 swings
+(`doc/notes/active_power.rst`).
 
 ## The drawn column
 
@@ -450,7 +463,12 @@ These targets run outside CI and record what the documents cite:
 
 `make netlists` types out the periphery netlists (`scripts/periphery.py`) and
 the macro decks (`scripts/benches.py`) again; both outputs are committed, and a
-test fails if they are stale. `make layout` draws the column's GDS. `make
+test fails if they are stale. Every macro deck reads the shared
+`benches/hoiram_macro.sp` (the macro, VDD, the pins through 1 kOhm and the
+20 fF output loads) and runs CLK as PULSE sources, a counted one in series
+with a free one where the clock stops for power-down, so that each deck shows
+only its stimulus, its stored pattern and what it saves; the 1-kbit decks read
+`benches/hoiram1k_macro.sp` in the same way. `make layout` draws the column's GDS. `make
 crossings` runs the corner crossings outside CI on four cores; the recorded
 set ran with `--cores 6` in 28 minutes.
 
