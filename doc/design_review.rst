@@ -219,8 +219,10 @@ Findings on the changed plan
      - Always-on PMOS outside the cell are pfet_01v8 with L of 0.18 um or
        more, which leaks about 0.37 nA/um at ff_hot. pfet_01v8_hvt is used
        only where one device alone holds off a path in power-down: the
-       series devices of the row drivers, two inverters of the rail-good
-       detector, and the top device of each input isolation gate. An earlier
+       top devices of the write wordline drivers, two inverters of the
+       rail-good detector, and the top device of each input isolation gate.
+       The read wordline drivers' top devices are regular pfet_01v8 0.18 um
+       long, because their rise sets the access. An earlier
        version of this entry said that every such PMOS is hvt, which the
        netlists never were. The powerdown bench holds 0x0FF0 on DOUT, so both
        output states leak.
