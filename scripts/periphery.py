@@ -99,8 +99,9 @@ class Block:
 
 
 # Wire loads of the drawn column's extraction, in fF, for the columns that stay schematic: each net's
-# extracted capacitance to every other net, summed (sign-off extraction with M6 0.35 um long)
-COLUMN_WIRES = {"wbl": 9.9, "rbl": 14.5, "fcs1": 15.2, "fcs2": 15.7}
+# extracted capacitance to every other net, summed (sign-off extraction with M6 0.35 um long and M2
+# 0.45 um wide; M2's poly bar, no longer gate where the diffusion was cut back, added 1.2 fF to FCS2)
+COLUMN_WIRES = {"wbl": 9.9, "rbl": 14.5, "fcs1": 15.2, "fcs2": 16.9}
 # Each wordline's extracted capacitance in one column, in fF
 ROW_WIRES_PER_COLUMN = {"wwl": 2.0, "rwl": 2.2}
 
