@@ -134,7 +134,7 @@ t_CH      Clock high time                                   45 ns     50 ns     
 t_CL      Clock low time                                    50 ns               benches
 t_IS      Setup of EN, WE, A, BE, DIN, SLEEP to CLK rise    t_CL                inputs change at the falling edge
 t_IH      Hold of the same inputs after CLK rise            t_CH                inputs change at the falling edge
-t_ACC     CLK rise to DOUT valid                                      12.70 ns  pattern bench, sf_cold
+t_ACC     CLK rise to DOUT valid                                      12.65 ns  pattern bench, sf_cold
 t_OH      DOUT held after the next read's CLK rise          0.79 ns             model bench, ff_hot
 t_WS      SLEEP fall to the first access edge, CLK low      40 ns               powerdown benches
 t_WAKE    SLEEP fall to the first read's DOUT valid                   55.5 ns   powerdown bench, ss_cold
@@ -153,7 +153,7 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from the clean-clone run of ``.ci/run`` named in the
-README (commit dcd91f9, 2026-12-26). "Macro" means the whole macro on
+README (commit 9e6e844, 2026-12-26). "Macro" means the whole macro on
 transistors with the drawn column extracted from its layout, the other
 fifteen columns as schematics with the extracted wire loads, and the
 periphery as schematics. "Cell" means the bitcell's schematic with mismatch,
@@ -191,24 +191,24 @@ block simulations.
    * - Read access, ns
      - 20 at ss_cold
      - 4.09
-     - 11.81
+     - 11.84
      - 2.21
      - 6.94
-     - 12.70
+     - 12.65
      - macro
    * - Write time, worst of 40 samples, ns
      - 40
      - 
-     - 13.02
-     - 0.53
-     - 17.22
+     - 12.41
+     - 0.42
+     - 16.42
      - 
      - cell
    * - Half-select, unselected rows, least of 40, mV
      - above 0
      - 
-     - 1021.8
-     - 1275.7
+     - 1039.0
+     - 1280.2
      - 
      - 
      - cell
@@ -222,10 +222,10 @@ block simulations.
      - cell
    * - Hold SNM at 1.08 V, mean less 3 sigma, mV
      - 200
-     - 308.7
-     - 316.7
-     - 301.1
-     - 361.7
+     - 309.0
+     - 317.1
+     - 301.3
+     - 361.9
      - 255.8
      - cell
    * - Wake after 10 us power-down, ns
@@ -234,7 +234,7 @@ block simulations.
      - 55.5
      - 43.9
      - 50.3
-     - 54.4
+     - 54.3
      - macro
    * - Power-down errors, array and held DOUT
      - 0
@@ -246,23 +246,23 @@ block simulations.
      - macro
    * - Power-down current, pins high, uA
      - 3 at ff_hot
-     - 0.0124
-     - 0.0058
+     - 0.0123
+     - 0.0057
      - 0.0920
-     - 0.0098
-     - 0.0069
+     - 0.0097
+     - 0.0068
      - macro
    * - Power-down current, pins low, uA
      - 3 at ff_hot
      - 0.0076
-     - 0.0034
+     - 0.0033
      - 0.0621
-     - 0.0058
-     - 0.0038
+     - 0.0057
+     - 0.0037
      - macro
    * - Active power, reads and writes at 10 MHz, uW
      - 30 at tt
-     - 29.93
+     - 28.69
      - 
      - 
      - 
@@ -318,34 +318,34 @@ block simulations.
      - extracted column
    * - Model read access, ns
      - 
-     - 3.85
+     - 3.89
      - 10.97
      - 2.15
      - 6.52
-     - 11.95
+     - 11.96
      - model
    * - Short read on transistors, ns
      - 
      - 4.07
-     - 11.72
+     - 11.76
      - 2.21
      - 6.90
-     - 12.60
+     - 12.56
      - macro
    * - Model against transistors, %
      - 15
-     - 5.3
-     - 6.4
-     - 2.7
+     - 4.4
+     - 6.7
+     - 2.9
      - 5.5
-     - 5.2
+     - 4.7
      - model
    * - Output hold t_OH, ns
      - 
      - 1.40
      - 3.74
      - 0.79
-     - 2.31
+     - 2.30
      - 3.62
      - macro
 
@@ -481,13 +481,13 @@ Symbol    Parameter                                        Min       Max       S
 ========= ================================================ ========= ========= =====================================
 t_CYC     Clock period, high and low times, input setup    as Hoiram           banks bench at 10 MHz, inputs
           and hold                                                             changing at the falling edge
-t_ACC     CLK rise to DOUT valid, every read but the first           17.17 ns  banks bench, ss_cold
+t_ACC     CLK rise to DOUT valid, every read but the first           17.18 ns  banks bench, ss_cold
           after a wake
-t_ACC1    CLK rise to DOUT valid, first read after a wake            20.81 ns  banks bench, ss_cold
+t_ACC1    CLK rise to DOUT valid, first read after a wake            20.86 ns  banks bench, ss_cold
 t_OH      DOUT held after a read's CLK rise                1.00 ns             banks bench, ff_hot
 t_WS      SLEEP[b] fall to the bank's first access edge,   t_CL                banks bench: SLEEP[3] and SLEEP[1]
           CLK low                                                              fall at a falling edge
-t_WAKE    SLEEP[b] fall to the first read's DOUT valid,              70.8 ns   banks bench, ss_cold
+t_WAKE    SLEEP[b] fall to the first read's DOUT valid,              70.9 ns   banks bench, ss_cold
           the bank's rail from 0 V, the others working
 ========= ================================================ ========= ========= =====================================
 
@@ -516,32 +516,32 @@ Electrical characteristics of the 1-kbit version, same run:
    * - Read access, every read but the first after a wake, ns
      - 20 at ss_cold (stretch 12)
      - 5.32
-     - 17.17
+     - 17.18
      - 2.85
      - banks
    * - First read after a wake, CLK rise to DOUT valid, ns
      - inside wake
      - 7.61
-     - 20.81
-     - 4.46
+     - 20.86
+     - 4.45
      - banks
    * - Wake of a bank, rail from 0 V, others working, ns
      - 100
      - 57.6
-     - 70.8
+     - 70.9
      - 54.5
      - banks
    * - Output hold t_OH, ns
      - 
      - 1.93
-     - 7.27
+     - 7.28
      - 1.00
      - banks
    * - Active power, writes and reads alternating at 10 MHz, every bank awake, uW
      - reported
-     - 38.03
-     - 29.63
-     - 60.76
+     - 36.80
+     - 28.64
+     - 59.23
      - banks
    * - Power-down current, every bank asleep, rails settled, pins high, uA
      - 3 at ff_hot

@@ -451,7 +451,9 @@ Findings on the second landing that the 1-kbit version answers
        dcd91f9: 10,099 CPU seconds (9,868 s user, 230 s system), 401 s
        inside the budget; 3,473 s wall on eight cores, two 1-kbit runs side
        by side. The run at commit 82e226c, before the last three cuts, had
-       spent 10,562 s. No two-core run was made of this tree.
+       spent 10,562 s, and the run at commit 9e6e844, with the macro decks
+       on their shared include and M2 at 0.45 um, spent 9,602 s. No two-core
+       run was made of these trees.
    * - S2
      - Active power met its limit by 0.07 uW (29.93 uW against 30 uW at
        tt), so any added switched capacitance fails the row.
@@ -465,9 +467,11 @@ Findings on the second landing that the 1-kbit version answers
        16 gates load FCS2, narrowed from 1.0 to 0.45 um in the netlist and
        the drawn cell, which saved about 1.4 uW over the 16 cycles with
        every cell figure and the read access where they were
-       (doc/notes/active_power.rst).
-     - active_power at tt in the clean-clone CI run named in the README;
-       the cell rows at their corners in the same run.
+       (doc/notes/active_power.rst). The extraction then put 1.2 fF more
+       wire on FCS2, which the schematic columns carry. The margin sought
+       was 1.5 uW; the attempt left 1.31 uW.
+     - active_power at tt, 28.69 uW, in the clean-clone CI run at commit
+       9e6e844; the cell rows at their corners in the same run.
    * - S3
      - doc/crossings.rst and the early-edge sweep ran on trees before the
        extracted column loads and the 12 um read wordline stack.

@@ -136,6 +136,19 @@ saves about 1.4 uW over the 16 cycles, a little less than the 1.5 uW sought,
 because M2's gates are only about 40 % of FCS2's load (FCS2's power fell by
 21 % for 55 % less gate width). It makes write 1 faster, probably because QB
 carries less junction, and leaves the half-select margins, the
-hold SNM and the read access where they were. M2 stays at 0.45 um; the
-figure of the whole march, with every row of both configurations, comes from
-the clean-clone CI run named in the README.
+hold SNM and the read access where they were. M2 stays at 0.45 um.
+
+The drawn column's extraction with M2 at 0.45 um gives FCS2 16.9 fF of wire
+in place of 15.7 fF: the part of M2's poly bar that was gate over the cut-back
+diffusion now lies over field and counts as wire. The schematic columns carry
+16.9 fF on FCS2 from then on; the 16-cycle runs above still had 15.7 fF.
+
+The whole march in the clean-clone CI run at commit 9e6e844, with M2 at
+0.45 um and 16.9 fF on FCS2, gave 28.69 uW at tt: 1.31 uW of margin to the
+30 uW limit, against 0.07 uW before. That is short of the 1.5 uW sought. The
+same tree with 15.7 fF on FCS2 gave 28.50 uW in a clean-clone run of the
+commit before it (eda5ab8, whose CI stopped on a planted fault's patch, not
+on a figure), so the extra wire on FCS2 costs about 0.19 uW. Every other row
+of the macro was met in the run at 9e6e844. The next terms, if more margin
+is needed, are the control block's write controls (2.6 uW) and FCS1 (about
+4 uW over the 16 columns).

@@ -63,8 +63,8 @@ periphery off while the others work.
 ## Results
 
 Every figure below comes from the clean-clone run of `.ci/run` at commit
-dcd91f9 on 2026-12-26 (SIGNOFF PASS for the column, for the macro and for the
-1-kbit version, 10,099 CPU seconds, 3,473 s wall on 8 cores). The far column (bit 15) of every macro bench is the drawn
+9e6e844 on 2026-12-26 (SIGNOFF PASS for the column, for the macro and for the
+1-kbit version, 9,602 CPU seconds, 3,405 s wall on 8 cores). The far column (bit 15) of every macro bench is the drawn
 column, extracted by the sign-off from its layout; the other fifteen columns
 are its schematic with the extracted wire loads of the drawn column added
 (`cells/hoiram_column_load.spice`). The header, control block and row decoder
@@ -86,17 +86,17 @@ say "met".
 |---|---|---|---|---|---|
 | Checkerboard march and its inverse, errors (function_tt) | 0 | 0 | tt | macro | met |
 | Pattern, errors, every corner (function) | 0 | 0 | all five | macro | met |
-| Read access, 1.08 V, slow, 0 C (read_access) | at most 20 ns | 11.81 ns | ss_cold | macro | met |
-| Read access, stretch (read_access_12ns) | at most 12 ns | 11.81 ns | ss_cold | macro | stretch met |
-| Write 1 and 0, 40 samples (write) | at most 40 ns | 13.02 ns | ss_cold | bitcell schematic | met |
-| Write 1 and 0 at fs_cold, 40 samples (project row write_fs_cold) | at most 40 ns | 17.22 ns | fs_cold | bitcell schematic | met |
-| Half-select, unselected rows, 40 samples (halfselect_column) | at least 0 mV | 1021.8 mV | ss_cold | bitcell schematic | met |
+| Read access, 1.08 V, slow, 0 C (read_access) | at most 20 ns | 11.84 ns | ss_cold | macro | met |
+| Read access, stretch (read_access_12ns) | at most 12 ns | 11.84 ns | ss_cold | macro | stretch met |
+| Write 1 and 0, 40 samples (write) | at most 40 ns | 12.41 ns | ss_cold | bitcell schematic | met |
+| Write 1 and 0 at fs_cold, 40 samples (project row write_fs_cold) | at most 40 ns | 16.42 ns | fs_cold | bitcell schematic | met |
+| Half-select, unselected rows, 40 samples (halfselect_column) | at least 0 mV | 1039.0 mV | ss_cold | bitcell schematic | met |
 | Half-select, masked columns, 40 samples (halfselect_row) | at least 0 mV | 891.3 mV | ss_cold | bitcell schematic | met |
 | Hold SNM, mean minus 3 sigma, 1.08 V, 0 and 70 C (hold_snm) | at least 200 mV (stretch 250 mV) | 255.8 mV | sf_cold, 0 C | bitcell schematic | met, stretch met |
 | Wake after 10 us power-down (wake) | at most 100 ns | 55.5 ns | ss_cold | macro | met |
 | Power-down current, VDD and every input source (sleep_current) | at most 3 uA | 0.0920 uA | ff_hot | macro | met |
-| Active power, reads and writes at 10 MHz (active_power) | at most 30 uW | 29.93 uW | tt | macro | met |
-| Model against transistors, read access (model_access) | at most 15 % | 6.4 % | ss_cold | model and macro | met |
+| Active power, reads and writes at 10 MHz (active_power) | at most 30 uW | 28.69 uW | tt | macro | met |
+| Model against transistors, read access (model_access) | at most 15 % | 6.7 % | ss_cold | model and macro | met |
 | Model read access (project row model_read_access) | at most 20 ns | 10.97 ns | ss_cold | model | met |
 | Sequencer bench, failures (sequencer_bench) | 0 | 0 | | Icarus, RTL and netlist | met |
 | Sequencer reset test, unknowns (sequencer_reset) | 0 | 0 | | Icarus, RTL and netlist | met |
@@ -113,9 +113,9 @@ say "met".
 | Planted faults | caught | all five caught: M7 drawn without its lvt implant, by LVS; the input isolation fed from the rail-good latch's inverted node, by header_states; the clock delay chain drawn with 0.7 um inverters, by model_read_access; iso released without rail-good and the header gate without its SLEEP pin term, by sequencer_bench | | | met |
 | 1-kbit: banks written, read, put to sleep and woken while the others work, errors, tt (hoiram1k function_tt) | 0 | 0 | tt | 1-kbit macro | met |
 | 1-kbit: the same at every corner (hoiram1k function) | 0 | 0 | tt, ss_cold, ff_hot | 1-kbit macro | met |
-| 1-kbit read access, 1.08 V, slow, 0 C (hoiram1k read_access) | at most 20 ns | 17.17 ns | ss_cold | 1-kbit macro | met |
-| 1-kbit read access, stretch (hoiram1k read_access_12ns) | at most 12 ns | 17.17 ns | ss_cold | 1-kbit macro | stretch missed, pending |
-| 1-kbit wake of a bank from its rail at 0 V while the others work (hoiram1k wake) | at most 100 ns | 70.8 ns | ss_cold | 1-kbit macro | met |
+| 1-kbit read access, 1.08 V, slow, 0 C (hoiram1k read_access) | at most 20 ns | 17.18 ns | ss_cold | 1-kbit macro | met |
+| 1-kbit read access, stretch (hoiram1k read_access_12ns) | at most 12 ns | 17.18 ns | ss_cold | 1-kbit macro | stretch missed, pending |
+| 1-kbit wake of a bank from its rail at 0 V while the others work (hoiram1k wake) | at most 100 ns | 70.9 ns | ss_cold | 1-kbit macro | met |
 | 1-kbit power-down current, every bank asleep, rails settled, VDD and every input source (hoiram1k sleep_current) | at most 3 uA | 0.180 uA | ff_hot | 1-kbit macro | met |
 | Bank block bench, failures (bank_logic_bench) | 0 | 0, in 67,513 checks on the RTL and 67,513 on the netlist | | Icarus, RTL and netlist | met |
 | Bank block reset test, unknowns (bank_logic_reset) | 0 | 0 | | Icarus, RTL and netlist | met |
@@ -132,26 +132,28 @@ address-in-data pass and the lone 0 run at ff_hot only, in the coverage bench.
 
 Every row of both configurations is built and every limit of a row is met.
 `signoff/pending`, which CI prints, holds the one figure not met: the 1-kbit
-version's read access stretch target of 12 ns (17.17 ns; its 20 ns limit is
-met). One whole CI run spent 10,099 CPU seconds of the 10,500 that it may
+version's read access stretch target of 12 ns (17.18 ns; its 20 ns limit is
+met). One whole CI run spent 9,602 CPU seconds of the 10,500 that it may
 spend (see Run time). The read wordline's last stage was widened
 to meet the 256-bit macro's 12 ns stretch target; the attempts and their runs are in
-`doc/notes/read_access_stretch.rst`. Active power meets its limit by only
-0.07 uW (`doc/notes/active_power.rst`, and the attempt 2 of the stretch note,
-which missed it).
+`doc/notes/read_access_stretch.rst`. Active power is 28.69 uW against 30 uW,
+1.31 uW of margin: M2 of the cell was narrowed from 1.0 to 0.45 um to cut the
+energy of FCS2, the largest single term of a cycle, which the attempt sought
+to bring to 1.5 uW of margin and left 0.19 uW short
+(`doc/notes/active_power.rst`, with the energy of a cycle by block).
 
 The macro benches of the same run give these figures at each corner:
 
 | Corner | Pattern access, ns | Wake, ns | First read after wake, ns | Power-down current, pins high / low, uA | Early-edge bench: VDDP when SLEEP falls, mV; SLEEP's fall to first read, ns | Column alone, wordline to DOUT, ns |
 |---|---|---|---|---|---|---|
-| tt | 4.09 | 46.4 | 6.42 | 0.0124 / 0.0076 | | 1.18 |
-| ss_cold | 11.81 | 55.5 | 15.49 | 0.0058 / 0.0034 | | 2.91 |
+| tt | 4.09 | 46.4 | 6.42 | 0.0123 / 0.0076 | | 1.18 |
+| ss_cold | 11.84 | 55.5 | 15.48 | 0.0057 / 0.0033 | | 2.91 |
 | ff_hot | 2.21 | 43.9 | 3.87 | 0.0920 / 0.0621 | 7.95; 212.1 | 0.66 |
-| fs_cold | 6.94 | 50.3 | 10.34 | 0.0098 / 0.0058 | | 2.03 |
-| sf_cold | 12.70 | 54.4 | 14.36 | 0.0069 / 0.0038 | 1.62; 223.1 | 2.63 |
+| fs_cold | 6.94 | 50.3 | 10.34 | 0.0097 / 0.0057 | | 2.03 |
+| sf_cold | 12.65 | 54.3 | 14.30 | 0.0068 / 0.0037 | 1.62; 222.7 | 2.63 |
 
 So sf_cold, with its slow PMOS, is slower than the ss_cold corner of the
-locked row (12.70 ns against 11.81 ns), and still inside 20 ns. The early-edge bench's wake figure runs
+locked row (12.65 ns against 11.84 ns), and still inside 20 ns. The early-edge bench's wake figure runs
 from SLEEP's fall to the first read, which comes on the third edge after it
 (the first two edges write), so it is not a wake time in the sense of the
 wake row.
@@ -168,11 +170,12 @@ summed per net) gives:
 | RBL | 6 fF | 14.5 fF | 14.5 fF |
 | WBL | 6 fF | 9.9 fF | 9.9 fF |
 | FCS1 | 6 fF | 15.2 fF | 15.2 fF |
-| FCS2 | 6 fF | 15.7 fF | 15.7 fF |
+| FCS2 | 6 fF | 16.9 fF (15.7 fF before M2 was narrowed) | 16.9 fF |
 | WWL, across the 16 columns | 10 fF | 2.0 fF a column, 32 fF in all | 30 fF at the top level for the 15 schematic columns |
 | RWL, across the 16 columns | 10 fF | 2.2 fF a column, 35 fF in all | 33 fF at the top level for the 15 schematic columns |
 
-The column's wiring adds up to 168.2 fF (the sign-off's extraction figure).
+The column's wiring adds up to 169.2 fF (the sign-off's extraction figure), 168.2 fF
+before M2 was narrowed.
 
 These figures hold only the wire. The junctions of the read ports on RBL,
 and of every other device, are not in them: the extracted netlist carries them
@@ -269,26 +272,26 @@ The CI run named under Results gives, at each corner:
 
 | Figure | tt | ss_cold | ff_hot | fs_cold | sf_cold |
 |---|---|---|---|---|---|
-| t_wordline, ns | 2.76 | 8.15 | 1.54 | 4.60 | 9.38 |
+| t_wordline, ns | 2.79 | 8.15 | 1.54 | 4.60 | 9.39 |
 | t_bitline, ns | 0.32 | 0.77 | 0.17 | 0.68 | 0.45 |
 | t_output, ns | 0.77 | 2.05 | 0.44 | 1.24 | 2.12 |
 | C_RBL, fF | 27.6 | 27.3 | 28.3 | 28.0 | 25.9 |
 | dV_trip, mV | 786 | 910 | 636 | 741 | 932 |
-| I_read, uA | 68.0 | 32.7 | 109.3 | 30.9 | 53.7 |
+| I_read, uA | 68.0 | 32.7 | 109.3 | 30.9 | 53.8 |
 | I_leak, uA | 0.97 | 0.29 | 1.94 | 0.56 | 0.17 |
-| Model access, ns | 3.85 | 10.97 | 2.15 | 6.52 | 11.95 |
-| Transistor access, short read, ns | 4.07 | 11.72 | 2.21 | 6.90 | 12.60 |
-| Error, % (model_access, at most 15) | 5.3 | 6.4 | 2.7 | 5.5 | 5.2 |
-| Output hold t_OH, ns | 1.40 | 3.74 | 0.79 | 2.31 | 3.62 |
+| Model access, ns | 3.89 | 10.97 | 2.15 | 6.52 | 11.96 |
+| Transistor access, short read, ns | 4.07 | 11.76 | 2.21 | 6.90 | 12.56 |
+| Error, % (model_access, at most 15) | 4.4 | 6.7 | 2.9 | 5.5 | 4.7 |
+| Output hold t_OH, ns | 1.40 | 3.74 | 0.79 | 2.30 | 3.62 |
 
-The error is largest at ss_cold, 6.4 % against the specification's 15 %. The
-model runs short by 0.06 to 0.75 ns at every corner, mostly because its bitline
+The error is largest at ss_cold, 6.7 % against the specification's 15 %. The
+model runs short by 0.06 to 0.79 ns at every corner, mostly because its bitline
 equation takes the full read current from the moment the wordline passes half
 swing, while the macro's wordline still takes a nanosecond or more to rise
 (`doc/notes/model_first_runs.rst`). The extracted capacitors of the read
 bitline hold 14.5 fF of wire, and C_RBL, charge over swing, is about twice
 that, because the sixteen read ports' junctions are on the line. The model
-bench's decks take 43 to 53 s a corner (ngspice's elapsed time, one thread),
+bench's decks take 40 to 54 s a corner (ngspice's elapsed time, one thread),
 most of it in the short read.
 
 `make model-sweep` runs the write, halfselect and snm benches with their 40
@@ -387,9 +390,9 @@ The CI run named under Results gives, at each corner:
 
 | Corner | Errors | Read access, ns | First read after a wake, ns | Wake of bank 3 from 0 V, ns | t_OH, ns | Active power, uW | VDDP of bank 3 when SLEEP[3] falls, mV |
 |---|---|---|---|---|---|---|---|
-| tt | 0 | 5.32 | 7.61 | 57.6 | 1.93 | 38.03 | 2.4 |
-| ss_cold | 0 | 17.17 | 20.81 | 70.8 | 7.27 | 29.63 | 1.8 |
-| ff_hot | 0 | 2.85 | 4.46 | 54.5 | 1.00 | 60.76 | 29.4 |
+| tt | 0 | 5.32 | 7.61 | 57.6 | 1.93 | 36.80 | 2.4 |
+| ss_cold | 0 | 17.18 | 20.86 | 70.9 | 7.28 | 28.64 | 1.8 |
+| ff_hot | 0 | 2.85 | 4.45 | 54.5 | 1.00 | 59.23 | 29.4 |
 
 Read access is the worst of every read but the first after a wake, from the
 CLK pin to the last DOUT bit at half swing. At ss_cold the clock gate takes
@@ -475,62 +478,62 @@ set ran with `--cores 6` in 28 minutes.
 ## Run time
 
 CPU time and peak size as ngspice reports them (`rusage all` in each deck),
-from the same clean-clone run of `.ci/run` at commit dcd91f9, tabulated by
+from the same clean-clone run of `.ci/run` at commit 9e6e844, tabulated by
 `python3 scripts/runtime_table.py` for each configuration, as CI prints them.
 The table counts ngspice's analysis time, not the reading and expansion of
-the netlist before it, which is about 10 s a macro run and 96 to 182 s a
+the netlist before it, which is about 10 s a macro run and 112 to 136 s a
 1-kbit run in this run (ngspice's elapsed time less its analysis time). The
 snm bench prints no usage report (its 400 runs take about half a second
 each), and the model, sequencer, seqflow, bank_logic and bankflow benches are
-commands, so they are not in the table. The model bench's decks took 239 s of
-ngspice time over the five corners (43 to 53 s a corner), and each flow about
+commands, so they are not in the table. The model bench's decks took 227 s of
+ngspice time over the five corners (40 to 54 s a corner), and each flow about
 50 s.
 
 | Configuration | Bench | Runs | CPU time a run, s (largest) | CPU time, all runs, s | Peak size, MB |
 |---|---|---|---|---|---|
-| column | column | 5 | 6 | 29 | 149 |
-| hoiram | coverage | 1 | 482 | 482 | 2526 |
-| hoiram | halfselect | 80 | 5 | 228 | 125 |
+| column | column | 5 | 5 | 26 | 149 |
+| hoiram | coverage | 1 | 463 | 463 | 2525 |
+| hoiram | halfselect | 80 | 3 | 226 | 125 |
 | hoiram | header | 5 | 6 | 27 | 141 |
-| hoiram | march | 1 | 1243 | 1243 | 2530 |
-| hoiram | pattern | 5 | 321 | 1379 | 2524 |
-| hoiram | powerdown | 5 | 266 | 1215 | 2527 |
-| hoiram | powerdown_early | 2 | 173 | 311 | 2523 |
-| hoiram | write | 120 | 2 | 113 | 109 |
-| hoiram1k | banks | 3 | 1220 | 3050 | 11219 |
-| hoiram1k | banks_sleep | 1 | 99 | 99 | 11218 |
-| all three | total | 228 | | 8176 | 11219 |
+| hoiram | march | 1 | 1169 | 1169 | 2529 |
+| hoiram | pattern | 5 | 289 | 1208 | 2524 |
+| hoiram | powerdown | 5 | 244 | 1149 | 2527 |
+| hoiram | powerdown_early | 2 | 164 | 302 | 2524 |
+| hoiram | write | 120 | 1 | 96 | 109 |
+| hoiram1k | banks | 3 | 1202 | 3058 | 11219 |
+| hoiram1k | banks_sleep | 1 | 95 | 95 | 11218 |
+| all three | total | 228 | | 7819 | 11219 |
 
 The whole `make test` of that run, as `/usr/bin/time` measured it around
-`make`, took 10,099 CPU seconds (9,868 s user and 230 s system), faults,
+`make`, took 9,602 CPU seconds (9,386 s user and 216 s system), faults,
 layout, DRC, LVS, extraction, the flows, the model and the 1-kbit version
-included, and 3,473 s (57.9 minutes) of wall time on this eight-core machine
+included, and 3,405 s (56.8 minutes) of wall time on this eight-core machine
 with 24 GB, where `.ci/run` set eight parallel 256-bit runs and two parallel
-1-kbit runs. That is 401 s inside the 10,500 CPU seconds that one CI run may
+1-kbit runs. That is 898 s inside the 10,500 CPU seconds that one CI run may
 spend. On a two-core machine with 24 GB `.ci/run` sets two parallel runs of
 each kind. A two-core run was not made for this tree; the kit's notes give a
 two-core clean-clone run of 10,650 CPU seconds that took 97.8 minutes, and
 about half a second of two-core wall time for each CPU second, so this run
-should take about 93 minutes of the 120.
+should take about 89 minutes of the 120.
 
-The 1-kbit configuration's four ngspice runs took 3,696 s of ngspice's
-elapsed time with their netlist expansion (banks 1,096 s at tt, 1,316 s at
-ss_cold and 1,012 s at ff_hot; banks_sleep 272 s); its bank_logic and
-bankflow commands, its column checks and its fault were not timed apart. The
-256-bit configuration came down against the run at commit 82e226c (5,729 s of
-analysis there, 4,998 s here) through three changes
-(`doc/notes/integration.rst`): the power-down, early-edge and coverage decks
-run at reltol = 2e-3, the macro decks end 10 ns after their last read's latch
-closes, 40 ns sooner (with both, powerdown 1,655 s to 1,215 s,
-powerdown_early 444 s to 311 s, coverage 654 s to 482 s), and the model's
-short read starts ACTIVE from initial conditions without its idle first edge
-(the model bench's decks 387 s to 239 s). The decks of the march and the pattern did not change in
-length by more than their last 40 ns, and their CPU seconds moved by the
-run-to-run spread of this machine (march 1,304 s to 1,243 s, pattern 1,322 s
-to 1,379 s). Running eight ngspice runs side by side on this machine's eight
-cores, each on one thread, cost about 6 % more CPU a run than one run alone
-(a 450 ns copy of the pattern deck at ff_hot: 48.5 s user alone, 51.2 s on
-average with eight at once).
+The 1-kbit configuration's four ngspice runs took 3,654 s of ngspice's
+elapsed time with their netlist expansion (banks 1,136 s at tt, 1,338 s at
+ss_cold and 973 s at ff_hot; banks_sleep 207 s); its bank_logic and bankflow
+commands, its column checks and its fault were not timed apart. Against the
+run at commit 82e226c (10,562 CPU seconds, 5,729 s of 256-bit analysis) three
+cuts brought the whole run down (`doc/notes/integration.rst`): the
+power-down, early-edge and coverage decks run at reltol = 2e-3; the macro
+decks end 10 ns after their last read's latch closes, 40 ns sooner; and the
+model's short read starts ACTIVE from initial conditions without its idle
+first edge. The run at commit dcd91f9, the first with all three, spent 10,099
+CPU seconds (4,998 s of 256-bit analysis); this run, whose decks differ from
+it only by their shared include and PULSE clock and whose cell has M2 at
+0.45 um, spent 9,602 s (4,640 s). CPU seconds vary from run to run on this
+machine by several percent (the kit's notes saw 15 % on one tree), so part of
+that last difference is spread. Running eight ngspice runs side by side on
+this machine's eight cores, each on one thread, cost about 6 % more CPU a run
+than one run alone (a 450 ns copy of the pattern deck at ff_hot: 48.5 s user
+alone, 51.2 s on average with eight at once).
 
 ## Documents
 
