@@ -111,7 +111,9 @@ cells/hoiram_bitcell.spice and in the drawn cell (layout/hoiram_bitcell.tcl,
 the M2 diffusion strip and its lvt mark); the column stays clean in DRC and
 LVS at both widths (``signoff run signoff/column.toml``). Each figure below
 is from ``signoff sim`` at the corner named, 40 samples for the cell benches,
-on the working tree of 2026-12-26, against the CI run at commit dcd91f9:
+on the working tree of 2026-12-26. In the M2 1.0 um column, the two 16-cycle
+figures are those of the split above and the others those of the CI run at
+commit dcd91f9; blank cells were not run:
 
 ===================================  ==========  ==========  ==========
 Figure                               M2 1.0 um   M2 0.6 um   M2 0.45 um
@@ -146,9 +148,9 @@ diffusion now lies over field and counts as wire. The schematic columns carry
 The whole march in the clean-clone CI run at commit 9e6e844, with M2 at
 0.45 um and 16.9 fF on FCS2, gave 28.69 uW at tt: 1.31 uW of margin to the
 30 uW limit, against 0.07 uW before. That is short of the 1.5 uW sought. The
-same tree with 15.7 fF on FCS2 gave 28.50 uW in a clean-clone run of the
-commit before it (eda5ab8, whose CI stopped on a planted fault's patch, not
-on a figure), so the extra wire on FCS2 costs about 0.19 uW. Every other row
+same cell with 15.7 fF on FCS2 gave 28.50 uW in a clean-clone run of commit
+eda5ab8 (whose CI stopped on a planted fault's patch that no longer applied,
+not on a figure), so the extra wire on FCS2 costs about 0.19 uW. Every other row
 of the macro was met in the run at 9e6e844. The next terms, if more margin
 is needed, are the control block's write controls (2.6 uW) and FCS1 (about
 4 uW over the 16 columns).

@@ -473,7 +473,12 @@ with a free one where the clock stops for power-down, so that each deck shows
 only its stimulus, its stored pattern and what it saves; the 1-kbit decks read
 `benches/hoiram1k_macro.sp` in the same way. `make layout` draws the column's GDS. `make
 crossings` runs the corner crossings outside CI on four cores; the recorded
-set ran with `--cores 6` in 28 minutes.
+set ran with `--cores 6` in 28 minutes. `python3 scripts/power_split.py
+OUT/spec/march/tt` runs a copy of the march deck from a run folder of
+`signoff sim signoff/hoiram.toml march --corner tt --out OUT` with every
+block, every section of the control block and every stage of column 0 on a
+supply source of its own, and prints the energy of a write and of a read
+cycle by source (`doc/notes/active_power.rst`).
 
 ## Run time
 
