@@ -189,48 +189,98 @@ existing runs without simulating with ``--report``.
 Results
 -------
 
-Every figure below comes from one invocation on 2026-12-25, from 11:46 to
-12:15 UTC, of ``python3 scripts/crossings.py --cores 6`` on the working
-tree that was then committed with this document: M6 of the bitcell 0.35 um
-long, the release chain's inverters 0.3 um long, and the column drawn and
-extracted. The set ran beside two other single-core simulations on an
-eight-core machine. Each run folder keeps the netlists that it simulated.
-The fifteen schematic columns then carried wire loads of 10, 15, 16 and
-16 fF on WBL, RBL, FCS1 and FCS2 and 2.1 fF of each wordline per column,
-taken from the extraction before M6 was shortened. They were later set to
-the extraction with M6 0.35 um long (9.9, 14.5, 15.2 and 15.7 fF, and 2.0 fF
-of WWL and 2.2 fF of RWL per column); the crossings were not run again after
-that change, which lowers FCS1's load by 0.8 fF and changes the others by
-less than 0.5 fF.
+Every figure below comes from one invocation on 2026-12-26, from 11:19 to
+11:47 UTC, of ``python3 scripts/crossings.py --cores 6`` on the tree of commit
+9e6e844 (the commits after it change only documents): M2 of the bitcell 0.45
+um wide, M6 0.35 um long, the read wordline's last stage 12 um wide, and the
+fifteen schematic columns with the drawn column's extracted wire loads (9.9,
+14.5, 15.2 and 16.9 fF on WBL, RBL, FCS1 and FCS2, 2.0 fF of WWL and 2.2 fF of
+RWL a column). Nothing else ran on the eight-core machine. Each run folder
+keeps the netlists that it simulated.
 
 The resistor and capacitor corners change none of these figures. The
 write, halfselect, snm and header benches simulate schematics that contain no
 resistor or capacitor devices, and the extracted column is a netlist of plain
-capacitors (about 1050, no resistors) that the kit's corner files do not
-scale. The figures at ss_cold_rc_low and ff_hot_rc_high are therefore those of
-ss at 1.08 V and 0 C and ff at 1.32 V and 70 C, which are the sign-off corners
-ss_cold and ff_hot. The passive crossings can only tell you more once the
-extraction carries resistance or device-based capacitance.
+capacitors that the kit's corner files do not scale. The figures at
+ss_cold_rc_low and ff_hot_rc_high are therefore those of ss at 1.08 V and
+0 C and ff at 1.32 V and 70 C, which are the sign-off corners ss_cold and
+ff_hot.
 
-Every run of the set ran, every expected figure was read, and every
-figure met the limit of its row at all twelve crossings. Nothing failed, so
-nothing was mended and no crossing became a row or a pending item. Three
-further observations are worth your attention:
+Every run of the set ran, every expected figure was read, and every figure
+met the limit of its row at all twelve crossings. Nothing failed, so nothing
+was mended and no crossing became a row or a pending item. Three further
+observations:
 
-- The read access misses the 12 ns stretch target at ss_cold_rc_low
-  (14.76 ns), as it does at the sign-off corner ss_cold, and meets the
-  20 ns limit. Every other crossing reads within 7.8 ns (ss_hot, 7.78 ns).
-  Only ss_cold_rc_low combines 1.08 V with 0 C on the slow process.
+- The read access meets the 12 ns stretch target at every crossing: 11.84 ns
+  at ss_cold_rc_low, as at the sign-off corner ss_cold, and at most 7.09 ns
+  elsewhere (ss_hot). The earlier set, before the read wordline's last stage
+  was widened, read 14.76 ns at ss_cold_rc_low.
 - The half-select trip margin (``trip_margin_mv``) has no limit. It is
-  smallest at sf_hot, where the least of 40 samples is 81.8 mV, and
-  stays below 125 mV at every sf crossing (116.6 mV at sf_cold_1v32,
-  121.3 mV at sf_hot_1v32). With M6 0.5 um long the earlier set gave
-  63.9 mV at sf_hot.
+  smallest at sf_hot, where the least of 40 samples is 81.8 mV, as in the
+  earlier set, and stays below 125 mV at the other sf crossings (116.9 mV at
+  sf_cold_1v32, 121.6 mV at sf_hot_1v32). The table below gives it beside
+  the figures of the two locked half-select rows.
 - The hold SNM's mean minus three sigma is lowest at sf_hot, 267.1 mV,
   above both the 200 mV limit and the 250 mV stretch at that crossing.
 
-Nothing in the list above was left out. The other macro benches (march,
-powerdown, powerdown_early, coverage) were not run at the crossings.
+The other macro benches (march, powerdown, powerdown_early, coverage) were
+not run at the crossings.
+
+.. list-table:: Half-select: least of 40 samples at each crossing, mV
+   :header-rows: 1
+
+   * - Corner
+     - Unselected rows, column_mv (at least 0)
+     - Masked columns, row_mv (at least 0)
+     - Trip margin, trip_margin_mv (no limit)
+   * - ss_hot
+     - 1042.0
+     - 883.0
+     - 148.0
+   * - ff_cold
+     - 1278.8
+     - 1079.3
+     - 166.5
+   * - ff_hot_1v08
+     - 1040.8
+     - 877.7
+     - 130.2
+   * - ss_cold_1v32
+     - 1278.7
+     - 1084.5
+     - 185.9
+   * - sf_hot
+     - 1037.8
+     - 877.2
+     - 81.8
+   * - sf_cold_1v32
+     - 1275.2
+     - 1076.9
+     - 116.9
+   * - sf_hot_1v32
+     - 1277.3
+     - 1063.0
+     - 121.6
+   * - fs_hot
+     - 1044.4
+     - 880.0
+     - 194.7
+   * - fs_cold_1v32
+     - 1281.7
+     - 1085.7
+     - 234.9
+   * - fs_hot_1v32
+     - 1283.0
+     - 1074.3
+     - 237.7
+   * - ss_cold_rc_low
+     - 1039.0
+     - 891.3
+     - 146.8
+   * - ff_hot_rc_high
+     - 1280.2
+     - 1067.0
+     - 170.3
 
 Worst figures
 ~~~~~~~~~~~~~
@@ -249,17 +299,17 @@ Read access is compared with the 20 ns limit that sign-off sets at ss_cold.
      - Limit
      - Status
    * - write.time_ns
-     - 13.02
+     - 12.41
      - ss_cold_rc_low
      - at most 40
      - met
    * - halfselect.column_mv
-     - 1022
-     - ss_cold_rc_low
+     - 1038
+     - sf_hot
      - at least 0
      - met
    * - halfselect.row_mv
-     - 877.4
+     - 877.2
      - sf_hot
      - at least 0
      - met
@@ -289,7 +339,7 @@ Read access is compared with the 20 ns limit that sign-off sets at ss_cold.
      - at most 0
      - met
    * - pattern.access_ns
-     - 14.76
+     - 11.84
      - ss_cold_rc_low
      - at most 20
      - met
@@ -330,18 +380,18 @@ write
      - 7.211e-08
      - 7.211e-08
    * - open1
-     - 6.435e-08 to 6.585e-08
-     - 6.165e-08 to 6.172e-08
-     - 6.232e-08 to 6.285e-08
+     - 6.412e-08 to 6.555e-08
+     - 6.153e-08 to 6.165e-08
+     - 6.232e-08 to 6.273e-08
+     - 6.202e-08 to 6.243e-08
      - 6.213e-08 to 6.243e-08
-     - 6.213e-08 to 6.255e-08
      - 6.153e-08 to 6.165e-08
    * - open0
-     - 6.192e-08 to 6.232e-08
+     - 6.182e-08 to 6.209e-08
      - 6.149e-08 to 6.16e-08
-     - 6.175e-08 to 6.195e-08
-     - 6.161e-08 to 6.172e-08
-     - 6.194e-08 to 6.243e-08
+     - 6.164e-08 to 6.183e-08
+     - 6.154e-08 to 6.17e-08
+     - 6.183e-08 to 6.224e-08
      - 6.161e-08 to 6.172e-08
    * - final1
      - 1.079 to 1.08
@@ -351,19 +401,19 @@ write
      - 1.079 to 1.08
      - 1.32
    * - finalb1
-     - 2.277e-06 to 2.495e-06
-     - 8.038e-07 to 8.426e-07
-     - 1.749e-06 to 1.868e-06
-     - 9.661e-07 to 1.027e-06
-     - 1.908e-06 to 2.04e-06
-     - 8.369e-07 to 8.781e-07
+     - 3.729e-06 to 4.474e-06
+     - 1.253e-06 to 1.344e-06
+     - 2.654e-06 to 2.922e-06
+     - 1.635e-06 to 1.848e-06
+     - 2.861e-06 to 3.159e-06
+     - 1.313e-06 to 1.415e-06
    * - final0
-     - 3.794e-06 to 4.353e-06
-     - 1.382e-06 to 1.474e-06
-     - 3.149e-06 to 3.512e-06
-     - 1.587e-06 to 1.723e-06
-     - 3.126e-06 to 3.441e-06
-     - 1.374e-06 to 1.462e-06
+     - 3.786e-06 to 4.342e-06
+     - 1.444e-06 to 1.543e-06
+     - 3.314e-06 to 3.697e-06
+     - 1.585e-06 to 1.72e-06
+     - 3.187e-06 to 3.509e-06
+     - 1.399e-06 to 1.49e-06
    * - finalb0
      - 1.08
      - 1.32
@@ -372,26 +422,26 @@ write
      - 1.08
      - 1.32
    * - write1_ns
-     - 3.234 to 4.734
-     - 0.5341 to 0.6092
-     - 1.209 to 1.734
-     - 1.021 to 1.32
-     - 1.022 to 1.434
-     - 0.4217 to 0.5343
+     - 3.009 to 4.434
+     - 0.4217 to 0.5342
+     - 1.209 to 1.621
+     - 0.9088 to 1.319
+     - 1.022 to 1.322
+     - 0.4217 to 0.5342
    * - write0_ns
-     - 0.8073 to 1.207
-     - 0.3762 to 0.4909
-     - 0.6401 to 0.8345
-     - 0.4954 to 0.6104
-     - 0.8283 to 1.318
-     - 0.4924 to 0.609
+     - 0.7049 to 0.9816
+     - 0.3739 to 0.489
+     - 0.53 to 0.7196
+     - 0.426 to 0.5903
+     - 0.7155 to 1.13
+     - 0.4917 to 0.6071
    * - time_ns
-     - 3.234 to 4.734
-     - 0.5341 to 0.6092
-     - 1.209 to 1.734
-     - 1.021 to 1.32
-     - 1.022 to 1.434
-     - 0.4928 to 0.609
+     - 3.009 to 4.434
+     - 0.4217 to 0.5342
+     - 1.209 to 1.621
+     - 0.9088 to 1.319
+     - 1.022 to 1.322
+     - 0.4931 to 0.6071
 
 .. list-table:: write, sf_hot_1v32 to ff_hot_rc_high
    :header-rows: 1
@@ -419,17 +469,17 @@ write
      - 7.211e-08
    * - open1
      - 6.153e-08
-     - 6.502e-08 to 6.682e-08
-     - 6.224e-08 to 6.273e-08
-     - 6.195e-08 to 6.213e-08
-     - 6.915e-08 to 7.413e-08
-     - 6.153e-08 to 6.165e-08
+     - 6.483e-08 to 6.663e-08
+     - 6.224e-08 to 6.262e-08
+     - 6.183e-08 to 6.213e-08
+     - 6.873e-08 to 7.352e-08
+     - 6.153e-08
    * - open0
      - 6.152e-08 to 6.164e-08
-     - 6.181e-08 to 6.192e-08
-     - 6.149e-08 to 6.161e-08
-     - 6.151e-08 to 6.163e-08
-     - 6.227e-08 to 6.318e-08
+     - 6.169e-08 to 6.182e-08
+     - 6.149e-08 to 6.155e-08
+     - 6.154e-08 to 6.156e-08
+     - 6.208e-08 to 6.269e-08
      - 6.152e-08
    * - final1
      - 1.32
@@ -439,47 +489,47 @@ write
      - 1.079
      - 1.32
    * - finalb1
-     - 1.302e-06 to 1.361e-06
-     - 2.125e-06 to 2.34e-06
-     - 9.312e-07 to 9.916e-07
-     - 1.444e-06 to 1.532e-06
-     - 1.65e-06 to 1.873e-06
-     - 1.255e-06 to 1.313e-06
+     - 2.012e-06 to 2.159e-06
+     - 3.478e-06 to 4.221e-06
+     - 1.546e-06 to 1.741e-06
+     - 2.354e-06 to 2.629e-06
+     - 2.681e-06 to 3.301e-06
+     - 1.919e-06 to 2.048e-06
    * - final0
-     - 2.194e-06 to 2.336e-06
-     - 3.875e-06 to 4.546e-06
-     - 1.596e-06 to 1.741e-06
-     - 2.499e-06 to 2.712e-06
-     - 2.611e-06 to 3.061e-06
-     - 2.194e-06 to 2.34e-06
+     - 2.239e-06 to 2.383e-06
+     - 3.966e-06 to 4.652e-06
+     - 1.621e-06 to 1.768e-06
+     - 2.552e-06 to 2.771e-06
+     - 2.61e-06 to 3.056e-06
+     - 2.312e-06 to 2.469e-06
    * - finalb0
      - 1.32
      - 1.08
      - 1.32
      - 1.32
-     - 1.079 to 1.08
+     - 1.08
      - 1.32
    * - write1_ns
      - 0.4218 to 0.4219
-     - 3.909 to 5.709
-     - 1.131 to 1.616
-     - 0.834 to 1.021
-     - 8.033 to 13.02
-     - 0.4218 to 0.5343
+     - 3.721 to 5.521
+     - 1.131 to 1.504
+     - 0.7216 to 1.021
+     - 7.621 to 12.41
+     - 0.4218
    * - write0_ns
-     - 0.4081 to 0.5232
-     - 0.6932 to 0.8104
-     - 0.3793 to 0.4983
-     - 0.3994 to 0.5138
-     - 1.162 to 2.071
-     - 0.4049 to 0.4079
+     - 0.4073 to 0.5217
+     - 0.5804 to 0.7045
+     - 0.3817 to 0.4354
+     - 0.424 to 0.4444
+     - 0.9717 to 1.58
+     - 0.4022 to 0.4054
    * - time_ns
-     - 0.4219 to 0.5232
-     - 3.909 to 5.709
-     - 1.131 to 1.616
-     - 0.834 to 1.021
-     - 8.033 to 13.02
-     - 0.4218 to 0.5343
+     - 0.4218 to 0.5217
+     - 3.721 to 5.521
+     - 1.131 to 1.504
+     - 0.7216 to 1.021
+     - 7.621 to 12.41
+     - 0.4218
 
 halfselect
 ~~~~~~~~~~
@@ -495,110 +545,110 @@ halfselect
      - sf_hot
      - sf_cold_1v32
    * - held
-     - 1.03 to 1.044
-     - 1.273 to 1.28
-     - 1.031 to 1.043
-     - 1.27 to 1.281
-     - 1.024 to 1.04
-     - 1.266 to 1.278
+     - 1.042 to 1.06
+     - 1.279 to 1.301
+     - 1.041 to 1.061
+     - 1.279 to 1.3
+     - 1.038 to 1.058
+     - 1.275 to 1.299
    * - peak2
-     - 0.03424 to 0.03917
-     - 0.03858 to 0.04124
-     - 0.0374 to 0.04114
-     - 0.03931 to 0.04232
-     - 0.04033 to 0.04391
-     - 0.04128 to 0.04386
+     - 0.03432 to 0.0392
+     - 0.03866 to 0.04128
+     - 0.03749 to 0.04119
+     - 0.03925 to 0.04225
+     - 0.04043 to 0.04398
+     - 0.04136 to 0.04394
    * - peak4
-     - 0.03479 to 0.03885
-     - 0.03891 to 0.04105
-     - 0.03763 to 0.04116
-     - 0.0395 to 0.04261
-     - 0.0404 to 0.04402
-     - 0.04164 to 0.04373
+     - 0.03487 to 0.03889
+     - 0.03897 to 0.0411
+     - 0.0377 to 0.04122
+     - 0.03944 to 0.04254
+     - 0.04049 to 0.04409
+     - 0.04172 to 0.04381
    * - peak6
-     - 0.03483 to 0.03955
-     - 0.03871 to 0.04146
-     - 0.03711 to 0.04206
-     - 0.03899 to 0.04266
-     - 0.03988 to 0.04495
-     - 0.04127 to 0.0442
+     - 0.0349 to 0.03959
+     - 0.03878 to 0.04151
+     - 0.03718 to 0.04212
+     - 0.03893 to 0.04259
+     - 0.03996 to 0.04502
+     - 0.04134 to 0.04428
    * - peak8
-     - 0.03493 to 0.03905
-     - 0.039 to 0.04113
-     - 0.03759 to 0.04107
-     - 0.03948 to 0.04239
-     - 0.04042 to 0.04386
-     - 0.04168 to 0.0438
+     - 0.035 to 0.03909
+     - 0.03907 to 0.04119
+     - 0.03767 to 0.04112
+     - 0.03942 to 0.04232
+     - 0.04052 to 0.04394
+     - 0.04177 to 0.04388
    * - peak10
-     - 0.0351 to 0.03937
-     - 0.0391 to 0.0411
-     - 0.0376 to 0.04088
-     - 0.03967 to 0.04236
-     - 0.04036 to 0.04375
-     - 0.04174 to 0.04363
+     - 0.03517 to 0.0394
+     - 0.03917 to 0.04114
+     - 0.03767 to 0.04094
+     - 0.03962 to 0.0423
+     - 0.04045 to 0.04383
+     - 0.0418 to 0.0437
    * - peak12
-     - 0.03556 to 0.03961
-     - 0.03923 to 0.04148
-     - 0.03764 to 0.04134
-     - 0.03953 to 0.04263
-     - 0.04036 to 0.04404
-     - 0.04175 to 0.04409
+     - 0.03563 to 0.03964
+     - 0.03928 to 0.04154
+     - 0.03771 to 0.04139
+     - 0.03947 to 0.04256
+     - 0.04044 to 0.0441
+     - 0.04182 to 0.04414
    * - peak14
-     - 0.03505 to 0.03958
-     - 0.03908 to 0.04137
-     - 0.03771 to 0.04144
-     - 0.03972 to 0.04236
-     - 0.04051 to 0.04421
-     - 0.04172 to 0.04402
+     - 0.03513 to 0.03961
+     - 0.03914 to 0.04141
+     - 0.03779 to 0.04149
+     - 0.03967 to 0.04229
+     - 0.04059 to 0.04427
+     - 0.04181 to 0.0441
    * - masked0
      - 0.883 to 0.9054
      - 1.079 to 1.095
-     - 0.8778 to 0.8968
+     - 0.8777 to 0.8968
      - 1.085 to 1.103
-     - 0.8774 to 0.8956
+     - 0.8772 to 0.8955
      - 1.077 to 1.092
    * - peakm0
      - 0.1747 to 0.1971
-     - 0.228 to 0.242
+     - 0.2278 to 0.2418
      - 0.1834 to 0.2022
-     - 0.2186 to 0.2355
+     - 0.2183 to 0.2356
      - 0.1844 to 0.2019
-     - 0.2301 to 0.2438
+     - 0.2298 to 0.2434
    * - masked1
      - 1.057 to 1.058
      - 1.294 to 1.295
      - 1.056 to 1.057
-     - 1.295
+     - 1.295 to 1.296
      - 1.055 to 1.056
-     - 1.292 to 1.294
+     - 1.293 to 1.294
    * - column_mv
-     - 1030 to 1032
-     - 1273 to 1275
-     - 1031 to 1034
-     - 1270 to 1272
-     - 1024 to 1026
-     - 1266 to 1268
+     - 1042 to 1043
+     - 1279 to 1280
+     - 1041 to 1042
+     - 1279 to 1280
+     - 1038 to 1039
+     - 1275 to 1276
    * - row_mv
      - 883 to 905.4
      - 1079 to 1095
-     - 877.8 to 896.8
+     - 877.7 to 896.8
      - 1085 to 1103
-     - 877.4 to 895.6
+     - 877.2 to 895.5
      - 1077 to 1092
    * - trip
-     - 0.3349 to 0.3714
+     - 0.3349 to 0.3716
      - 0.4011 to 0.4375
      - 0.3238 to 0.3603
-     - 0.4127 to 0.4494
+     - 0.4128 to 0.4495
      - 0.2757 to 0.3123
      - 0.3531 to 0.3896
    * - trip_margin_mv
-     - 148 to 183.1
-     - 166.3 to 200.8
+     - 148 to 183.3
+     - 166.5 to 201
      - 130.2 to 165.4
      - 185.9 to 221
-     - 81.82 to 117.4
-     - 116.6 to 151.1
+     - 81.81 to 117.4
+     - 116.9 to 151.4
 
 .. list-table:: halfselect, sf_hot_1v32 to ff_hot_rc_high
    :header-rows: 1
@@ -611,110 +661,110 @@ halfselect
      - ss_cold_rc_low
      - ff_hot_rc_high
    * - held
-     - 1.27 to 1.279
-     - 1.036 to 1.046
-     - 1.276 to 1.282
-     - 1.278 to 1.283
-     - 1.022 to 1.041
-     - 1.276 to 1.281
+     - 1.277 to 1.3
+     - 1.044 to 1.062
+     - 1.282 to 1.302
+     - 1.283 to 1.302
+     - 1.039 to 1.058
+     - 1.28 to 1.3
    * - peak2
-     - 0.05116 to 0.05457
-     - 0.03127 to 0.03634
-     - 0.03749 to 0.04049
-     - 0.04387 to 0.04724
-     - 0.02915 to 0.03383
-     - 0.04741 to 0.0507
+     - 0.05134 to 0.05472
+     - 0.03132 to 0.03635
+     - 0.03744 to 0.04043
+     - 0.04385 to 0.04721
+     - 0.02922 to 0.03383
+     - 0.04758 to 0.05084
    * - peak4
-     - 0.05116 to 0.05448
-     - 0.03178 to 0.03589
-     - 0.03768 to 0.04073
-     - 0.04408 to 0.04727
-     - 0.02941 to 0.03331
-     - 0.04741 to 0.05058
+     - 0.05133 to 0.05464
+     - 0.03182 to 0.03591
+     - 0.03762 to 0.04067
+     - 0.04405 to 0.04724
+     - 0.02947 to 0.03332
+     - 0.04757 to 0.05074
    * - peak6
-     - 0.05091 to 0.05514
-     - 0.03193 to 0.03661
-     - 0.03718 to 0.0408
-     - 0.04353 to 0.0477
-     - 0.02986 to 0.03404
-     - 0.04721 to 0.05119
+     - 0.05108 to 0.05531
+     - 0.03197 to 0.03663
+     - 0.03712 to 0.04073
+     - 0.0435 to 0.04767
+     - 0.0299 to 0.03405
+     - 0.04737 to 0.05135
    * - peak8
-     - 0.0511 to 0.05428
-     - 0.03203 to 0.03612
-     - 0.03766 to 0.04054
-     - 0.04412 to 0.04723
-     - 0.03002 to 0.034
-     - 0.04737 to 0.05043
+     - 0.05127 to 0.05444
+     - 0.03208 to 0.03613
+     - 0.03761 to 0.04048
+     - 0.0441 to 0.0472
+     - 0.03007 to 0.03401
+     - 0.04751 to 0.05058
    * - peak10
-     - 0.05115 to 0.05389
-     - 0.0322 to 0.03655
-     - 0.03785 to 0.04048
-     - 0.04421 to 0.04711
-     - 0.0302 to 0.03408
-     - 0.04745 to 0.05014
+     - 0.05134 to 0.05406
+     - 0.03225 to 0.03657
+     - 0.0378 to 0.04041
+     - 0.04418 to 0.04707
+     - 0.03024 to 0.03408
+     - 0.04761 to 0.05028
    * - peak12
-     - 0.05126 to 0.05423
-     - 0.0326 to 0.03682
-     - 0.03773 to 0.04082
-     - 0.04414 to 0.04753
-     - 0.03037 to 0.03438
-     - 0.0476 to 0.05037
+     - 0.05142 to 0.05438
+     - 0.03264 to 0.03684
+     - 0.03768 to 0.04075
+     - 0.04411 to 0.04749
+     - 0.03041 to 0.03438
+     - 0.04775 to 0.05051
    * - peak14
-     - 0.0512 to 0.05453
-     - 0.03214 to 0.03671
-     - 0.03791 to 0.04051
-     - 0.04433 to 0.04734
-     - 0.03015 to 0.03415
-     - 0.0475 to 0.05069
+     - 0.05137 to 0.05468
+     - 0.03219 to 0.03672
+     - 0.03785 to 0.04044
+     - 0.0443 to 0.0473
+     - 0.03019 to 0.03416
+     - 0.04766 to 0.05084
    * - masked0
      - 1.063 to 1.079
      - 0.88 to 0.9054
      - 1.086 to 1.105
-     - 1.074 to 1.093
+     - 1.074 to 1.092
      - 0.8913 to 0.9168
      - 1.067 to 1.083
    * - peakm0
-     - 0.2415 to 0.255
+     - 0.2413 to 0.2547
      - 0.1746 to 0.2
-     - 0.217 to 0.2344
-     - 0.2285 to 0.2458
+     - 0.2168 to 0.2344
+     - 0.2284 to 0.2458
      - 0.1632 to 0.1887
-     - 0.2393 to 0.2531
+     - 0.2392 to 0.2529
    * - masked1
      - 1.293 to 1.294
      - 1.058 to 1.059
-     - 1.295 to 1.296
+     - 1.296
      - 1.296 to 1.297
      - 1.056 to 1.057
      - 1.294 to 1.295
    * - column_mv
-     - 1270 to 1272
-     - 1036 to 1038
-     - 1276 to 1278
-     - 1278 to 1280
-     - 1022 to 1026
-     - 1276 to 1277
+     - 1277 to 1278
+     - 1044 to 1045
+     - 1282
+     - 1283 to 1284
+     - 1039 to 1040
+     - 1280 to 1281
    * - row_mv
      - 1063 to 1079
      - 880 to 905.4
      - 1086 to 1105
-     - 1074 to 1093
+     - 1074 to 1092
      - 891.3 to 916.8
      - 1067 to 1083
    * - trip
-     - 0.3691 to 0.4047
-     - 0.3834 to 0.4194
-     - 0.4603 to 0.497
-     - 0.4746 to 0.5094
-     - 0.3241 to 0.3593
+     - 0.3691 to 0.4048
+     - 0.3836 to 0.4195
+     - 0.4603 to 0.4977
+     - 0.4746 to 0.5095
+     - 0.3242 to 0.3594
      - 0.4159 to 0.4506
    * - trip_margin_mv
-     - 121.3 to 154.8
-     - 194.1 to 229.6
-     - 234.9 to 269.7
-     - 237.7 to 269.7
-     - 146.6 to 181
-     - 170.1 to 201.8
+     - 121.6 to 155.1
+     - 194.7 to 229.8
+     - 234.9 to 270.7
+     - 237.7 to 270
+     - 146.8 to 181.1
+     - 170.3 to 202.1
 
 snm
 ~~~
@@ -730,26 +780,26 @@ snm
      - sf_hot
      - sf_cold_1v32
    * - lobe_low_mv
-     - 329.4 to 365.8
-     - 395.1 to 432
-     - 317.7 to 354.1
-     - 407.4 to 444.2
-     - 269.3 to 306.4
-     - 347 to 384.1
+     - 329.9 to 366.1
+     - 395.4 to 432.1
+     - 317.9 to 354.4
+     - 407.9 to 444.5
+     - 269.4 to 306.5
+     - 347 to 384.2
    * - lobe_high_mv
      - 406.4 to 463.8
      - 454.1 to 508.7
      - 376 to 429.9
      - 484.1 to 542.3
-     - 320.5 to 376.2
+     - 320.5 to 376.1
      - 398.2 to 454.8
    * - hold_mv
-     - 329.4 to 365.8
-     - 395.1 to 432
-     - 317.7 to 354.1
-     - 407.4 to 444.2
-     - 269.3 to 306.4
-     - 347 to 384.1
+     - 329.9 to 366.1
+     - 395.4 to 432.1
+     - 317.9 to 354.4
+     - 407.9 to 444.5
+     - 269.4 to 306.5
+     - 347 to 384.2
 
 .. list-table:: snm, sf_hot_1v32 to ff_hot_rc_high
    :header-rows: 1
@@ -762,26 +812,26 @@ snm
      - ss_cold_rc_low
      - ff_hot_rc_high
    * - lobe_low_mv
-     - 362.4 to 398.2
-     - 375.4 to 409.1
-     - 455.2 to 491.5
-     - 465.8 to 495.6
-     - 318.8 to 354.2
-     - 408.6 to 442
+     - 362.5 to 398.3
+     - 376.3 to 409.6
+     - 455.8 to 491.7
+     - 466.4 to 496.3
+     - 319.2 to 354.4
+     - 409.3 to 442.6
    * - lobe_high_mv
      - 412.9 to 468.6
-     - 459.9 to 514.6
-     - 538.2 to 594.5
-     - 552.3 to 607.2
+     - 459.8 to 514.5
+     - 538.2 to 594.4
+     - 552.1 to 606.9
      - 400 to 457.6
-     - 471.6 to 526.4
+     - 471.6 to 526.3
    * - hold_mv
-     - 362.4 to 398.2
-     - 375.4 to 409.1
-     - 455.2 to 491.5
-     - 465.8 to 495.6
-     - 318.8 to 354.2
-     - 408.6 to 442
+     - 362.5 to 398.3
+     - 376.3 to 409.6
+     - 455.8 to 491.7
+     - 466.4 to 496.3
+     - 319.2 to 354.4
+     - 409.3 to 442.6
 
 header
 ~~~~~~
@@ -1725,12 +1775,12 @@ column
      - 0
      - 0
    * - delay0
-     - 1.935e-09
-     - 6.764e-10
+     - 1.936e-09
+     - 6.766e-10
      - 1.151e-09
      - 1.091e-09
      - 1.54e-09
-     - 8.876e-10
+     - 8.875e-10
    * - delay15
      - 2.036e-09
      - 6.951e-10
@@ -1746,12 +1796,12 @@ column
      - 1.606
      - 0.9147
    * - read0_ns
-     - 1.935
-     - 0.6764
+     - 1.936
+     - 0.6766
      - 1.151
      - 1.091
      - 1.54
-     - 0.8876
+     - 0.8875
    * - read15_ns
      - 2.036
      - 0.6951
@@ -1806,40 +1856,40 @@ column
      - 0
      - 0
    * - delay0
-     - 7.794e-10
-     - 1.578e-09
-     - 8.787e-10
-     - 8.34e-10
+     - 7.791e-10
+     - 1.58e-09
+     - 8.8e-10
+     - 8.253e-10
      - 2.806e-09
-     - 6.375e-10
+     - 6.378e-10
    * - delay15
-     - 8.085e-10
+     - 8.086e-10
      - 1.66e-09
      - 9.04e-10
-     - 8.597e-10
-     - 2.91e-09
-     - 6.598e-10
+     - 8.598e-10
+     - 2.909e-09
+     - 6.599e-10
    * - read_ns
-     - 0.8085
+     - 0.8086
      - 1.66
      - 0.904
-     - 0.8597
-     - 2.91
-     - 0.6598
+     - 0.8598
+     - 2.909
+     - 0.6599
    * - read0_ns
-     - 0.7794
-     - 1.578
-     - 0.8787
-     - 0.834
+     - 0.7791
+     - 1.58
+     - 0.88
+     - 0.8253
      - 2.806
-     - 0.6375
+     - 0.6378
    * - read15_ns
-     - 0.8085
+     - 0.8086
      - 1.66
      - 0.904
-     - 0.8597
-     - 2.91
-     - 0.6598
+     - 0.8598
+     - 2.909
+     - 0.6599
 
 pattern
 ~~~~~~~
@@ -1862,12 +1912,12 @@ pattern
      - 0
      - 0
    * - access_ns
-     - 7.782
-     - 2.685
-     - 4.6
-     - 4.162
-     - 6.935
-     - 3.743
+     - 7.092
+     - 2.433
+     - 4.202
+     - 3.811
+     - 6.224
+     - 3.371
 
 .. list-table:: pattern, sf_hot_1v32 to ff_hot_rc_high
    :header-rows: 1
@@ -1887,19 +1937,19 @@ pattern
      - 0
      - 0
    * - access_ns
-     - 3.003
-     - 5.607
-     - 3.084
-     - 2.844
-     - 14.76
-     - 2.378
+     - 2.792
+     - 5.341
+     - 2.911
+     - 2.712
+     - 11.84
+     - 2.215
 
 Run time
 ~~~~~~~~
 
-The whole set took 1690 s of wall time with ``--cores 6``: two pattern runs
+The whole set took 1,637 s of wall time with ``--cores 6``: two pattern runs
 at a time on one core each, and the short benches one after another with
-``-j 4``. The runs' CPU time adds up to 5827 s. The table gives the CPU time
+``-j 4``. The runs' CPU time adds up to 6,997 s. The table gives the CPU time
 of each run, all samples included.
 
 .. list-table:: CPU time (s)
@@ -1913,93 +1963,93 @@ of each run, all samples included.
      - column
      - pattern
    * - ss_hot
-     - 44
-     - 157
-     - 22
-     - 5
-     - 6
-     - 288
+     - 51
+     - 196
+     - 30
+     - 7
+     - 8
+     - 247
    * - ff_cold
-     - 41
-     - 161
-     - 24
-     - 5
-     - 6
-     - 246
+     - 50
+     - 238
+     - 31
+     - 8
+     - 8
+     - 255
    * - ff_hot_1v08
-     - 42
-     - 154
-     - 22
-     - 6
-     - 5
-     - 230
+     - 49
+     - 190
+     - 28
+     - 7
+     - 9
+     - 261
    * - ss_cold_1v32
-     - 38
-     - 163
-     - 23
-     - 6
-     - 5
-     - 289
+     - 53
+     - 240
+     - 30
+     - 8
+     - 9
+     - 293
    * - sf_hot
-     - 37
-     - 139
-     - 18
-     - 6
-     - 5
-     - 300
-   * - sf_cold_1v32
-     - 41
-     - 162
-     - 24
-     - 6
-     - 6
-     - 289
-   * - sf_hot_1v32
-     - 41
-     - 124
-     - 23
-     - 5
-     - 5
-     - 257
-   * - fs_hot
-     - 37
-     - 142
-     - 20
-     - 5
-     - 5
+     - 54
+     - 214
+     - 29
+     - 7
+     - 8
      - 263
-   * - fs_cold_1v32
-     - 37
-     - 158
-     - 22
-     - 5
-     - 5
-     - 284
-   * - fs_hot_1v32
-     - 41
-     - 132
-     - 21
-     - 5
-     - 5
-     - 225
-   * - ss_cold_rc_low
-     - 46
-     - 148
-     - 18
-     - 5
-     - 6
-     - 291
-   * - ff_hot_rc_high
-     - 43
-     - 118
-     - 17
-     - 6
-     - 6
+   * - sf_cold_1v32
+     - 52
+     - 269
+     - 32
+     - 7
+     - 8
+     - 268
+   * - sf_hot_1v32
+     - 57
+     - 182
+     - 25
+     - 7
+     - 8
+     - 244
+   * - fs_hot
+     - 61
      - 234
-   * - total
-     - 488
-     - 1759
-     - 253
-     - 66
+     - 32
+     - 7
+     - 9
+     - 266
+   * - fs_cold_1v32
+     - 62
+     - 285
+     - 32
+     - 8
+     - 8
+     - 250
+   * - fs_hot_1v32
      - 65
-     - 3196
+     - 209
+     - 28
+     - 8
+     - 8
+     - 230
+   * - ss_cold_rc_low
+     - 62
+     - 228
+     - 28
+     - 8
+     - 8
+     - 316
+   * - ff_hot_rc_high
+     - 47
+     - 179
+     - 29
+     - 8
+     - 8
+     - 231
+   * - total
+     - 661
+     - 2665
+     - 356
+     - 91
+     - 99
+     - 3125

@@ -18,8 +18,8 @@ header. That review gave D1 to D4. The second landing was read and partly
 rerun, which gave S1 to S5, and the plan for the 1-kbit version was reviewed
 by one fresh reviewer with the specification, the plan, the lock, the built
 macro and the kit's Liberty, before the 1-kbit version was built, which gave
-K1 to K4. This file carries S1 to S5 and K1 to K4; S3, the crossings and
-the early-edge sweep run again on the final tree, is open. Each entry names
+K1 to K4. This file carries S1 to S5 and K1 to K4; S3 is open for the
+early-edge sweep, which has not run again on the final tree. Each entry names
 the test or run that covers it, or says that it is pending. Figures name their
 run.
 
@@ -476,9 +476,12 @@ Findings on the second landing that the 1-kbit version answers
      - doc/crossings.rst and the early-edge sweep ran on trees before the
        extracted column loads and the 12 um read wordline stack.
      - degrades margin
-     - Open: ``make crossings`` and ``make early-edge-sweep`` are not run
-       again yet on the final tree, which now also has M2 at 0.45 um.
-     - pending
+     - The crossings ran again on the tree of commit 9e6e844 (M2 at
+       0.45 um, FCS2 at 16.9 fF) and give the half-select trip margin beside
+       the locked half-select figures; every limit is met at every crossing.
+       Open: the early-edge sweep has not run again on that tree.
+     - ``python3 scripts/crossings.py --cores 6`` on 2026-12-26, 11:19 to
+       11:47 UTC (doc/crossings.rst); the early-edge sweep is pending.
    * - S5
      - At ff_hot VDDP is still falling when the power-down current is taken
        within the 10 us sleep, so a longer sleep settles at a different

@@ -108,9 +108,11 @@ commit c60fe24, as ``python3 scripts/early_edge_sweep.py --resume``. No earlier
 run matched its netlists and leads, so every run was simulated afresh. The 50
 runs took 15,774 s of CPU time, 103 minutes on three cores. Every run simulated
 the same netlists. The read wordline's last stage was widened
-after the sweep (from 8 to 12 um, doc/notes/read_access_stretch.rst). The
-sweep was not run again on that tree, and the CI runs the early-edge bench on
-it at its 10 ns lead only. The tables below were read back from those runs with
+after the sweep (from 8 to 12 um, doc/notes/read_access_stretch.rst), and
+later the schematic columns took the extracted wire loads and the cell's M2
+was narrowed to 0.45 um (doc/notes/active_power.rst). The sweep was not run
+again on those trees, and the CI runs the early-edge bench on them at its
+10 ns lead only. The tables below were read back from those runs with
 ``--report``.
 
 In the probes, ``in_ok`` crossed VDD/2 25.14 ns after SLEEP fell at ss_cold and

@@ -187,13 +187,17 @@ Twelve further corners inside the specification's ranges (slow and hot, fast
 and cold, fast and hot at 1.08 V, slow and cold at 1.32 V, sf and fs at both
 ends of supply and temperature, and the passives against the transistors) were
 run outside CI with each block's shortest bench: write, halfselect and snm with
-40 samples, header, column and pattern. Every limit was met at every crossing.
-The lowest margins were a half-select trip margin of 81.8 mV (sf_hot) and a
-hold SNM of 267.1 mV (mean minus three sigma, sf_hot). `doc/crossings.rst`
-gives each corner, the commands and every figure, from the run of
-`python3 scripts/crossings.py --cores 6` on 2026-12-25, 11:46 to 12:15 UTC. They ran on the tree of commit 2009d4e and
-were not run again after the column's wire loads and the read wordline
-driver changed.
+40 samples, header, column and pattern. Every limit was met at every crossing,
+and the read access met the 12 ns stretch target at every crossing (11.84 ns
+at ss_cold_rc_low, at most 7.09 ns elsewhere). The lowest margins were a
+half-select trip margin of 81.8 mV (sf_hot), which has no limit, and a hold
+SNM of 267.1 mV (mean minus three sigma, sf_hot). `doc/crossings.rst` gives
+each corner, the commands and every figure, with the trip margin beside the
+locked half-select figures, from the run of `python3 scripts/crossings.py
+--cores 6` on 2026-12-26, 11:19 to 11:47 UTC, on the tree of commit 9e6e844.
+The early-edge sweep (`doc/early_edge_sweep.rst`) still records a tree before
+the column's wire loads, the read wordline driver and M2 changed; it was not
+run again.
 
 ## Bitcell
 
@@ -473,7 +477,7 @@ with a free one where the clock stops for power-down, so that each deck shows
 only its stimulus, its stored pattern and what it saves; the 1-kbit decks read
 `benches/hoiram1k_macro.sp` in the same way. `make layout` draws the column's GDS. `make
 crossings` runs the corner crossings outside CI on four cores; the recorded
-set ran with `--cores 6` in 28 minutes. `python3 scripts/power_split.py
+set ran with `--cores 6` in 27 minutes. `python3 scripts/power_split.py
 OUT/spec/march/tt` runs a copy of the march deck from a run folder of
 `signoff sim signoff/hoiram.toml march --corner tt --out OUT` with every
 block, every section of the control block and every stage of column 0 on a
