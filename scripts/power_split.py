@@ -28,6 +28,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import macro_measure
+
 PERIOD = 100e-9
 
 # Block instance in the hoiram subcircuit -> name of its supply in the split copy
@@ -260,64 +262,36 @@ def split_deck(deck, subckt, pins, stop, columns="", control=()):
 
 
 def read_table(path):
-    """wrdata's table (wr_singlescale, wr_vecnames) as a dict of columns."""
-    lines = Path(path).read_text().split("\n")
-    names = lines[0].split()
-    columns = {name: [] for name in names}
-    for number, line in enumerate(lines[1:], start=2):
-        if not line.strip():
-            continue
-        values = line.split()
-        if len(values) != len(names):
-            raise SplitError(f"{path}, line {number}: {len(values)} values for {len(names)} names")
-        try:
-            for name, value in zip(names, values):
-                columns[name].append(float(value))
-        except ValueError as error:
-            raise SplitError(f"{path}, line {number}: {error}") from None
-    if not columns or not columns[names[0]]:
-        raise SplitError(f"{path} holds no data")
-    return columns
+    """wrdata's table (wr_singlescale, wr_vecnames), read as the macro benches' measure reads it."""
+    try:
+        return macro_measure.load(path)
+    except macro_measure.MeasureError as error:
+        raise SplitError(str(error)) from None
 
 
-def integral(time, values, start, stop):
-    """Trapezoid integral of a piecewise-linear signal over [start, stop]."""
-    if start < time[0] or stop > time[-1] or stop <= start:
-        raise SplitError(f"window {start:.4g} to {stop:.4g} s is not inside the run")
-    total = 0.0
-
-    def at(t):
-        for k in range(1, len(time)):
-            if time[k] >= t:
-                span = time[k] - time[k - 1]
-                share = (t - time[k - 1]) / span if span > 0 else 1.0
-                return values[k - 1] + share * (values[k] - values[k - 1])
-        return values[-1]
-
-    points = [(start, at(start))]
-    points += [(t, v) for t, v in zip(time, values) if start < t < stop]
-    points.append((stop, at(stop)))
-    for (t0, v0), (t1, v1) in zip(points, points[1:]):
-        total += 0.5 * (v0 + v1) * (t1 - t0)
-    return total
+def integral(table, name, start, stop):
+    """Integral of a trace over [start, stop], from the macro benches' window average."""
+    try:
+        return macro_measure.average(table, name, start, stop) * (stop - start)
+    except macro_measure.MeasureError as error:
+        raise SplitError(str(error)) from None
 
 
 def energies(table, vdd, edges, reads):
     """Mean energy in pJ of a write cycle and of a read cycle for each current, and the mean power in uW."""
-    time = table.get("time")
-    if time is None:
+    if "time" not in table:
         raise SplitError("the table has no time column")
     kinds = {"write": [e for e in edges if e not in reads], "read": [e for e in edges if e in reads]}
     if not kinds["write"] or not kinds["read"]:
         raise SplitError("the cycles hold no write or no read")
     result = {}
-    for name, current in table.items():
+    for name in table:
         if not name.startswith("i("):
             continue
         # A supply source's current is negative while it delivers; a 0 V source on VDDP carries its
         # block's current from its + node (the header's side) to its - node, positive
         sign = 1.0 if name.startswith("i(vp_") else -1.0
-        per = {kind: [sign * vdd * integral(time, current, e, e + PERIOD) * 1e12 for e in cycle]
+        per = {kind: [sign * vdd * integral(table, name, e, e + PERIOD) * 1e12 for e in cycle]
                for kind, cycle in kinds.items()}
         mean = {kind: sum(values) / len(values) for kind, values in per.items()}
         power = sum(sum(values) for values in per.values()) / (len(edges) * PERIOD * 1e12) * 1e6

@@ -23,7 +23,7 @@ def table(currents, stop=400e-9):
     data = {"time": time, "v(clk)": np.zeros_like(time)}
     for name in NAMES:
         data[name] = currents[name](time) if name in currents else np.zeros_like(time)
-    return {name: list(values) for name, values in data.items()}
+    return data
 
 
 def test_constant_current_gives_its_energy():
