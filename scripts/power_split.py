@@ -76,9 +76,7 @@ def split_subckt(deck, control=()):
     pins = header[2:]
     if pins[-2:] != ["vdd", "vss"]:
         raise SplitError(f"the hoiram subcircuit's pins end {pins[-2:]}, not vdd vss")
-    new_pins = pins[:-2] + [f"vdd_{s}" for s in SUPPLIES] + ["vddp_hdr"] + [f"vddp_{s}" for s in GATED]
-    new_pins += stage_pins("c0") + list(control) + ["vss"]
-    out = [".subckt hoiram_split " + " ".join(new_pins)]
+    out = [".subckt hoiram_split " + " ".join(pins[:-2] + top_rails(control) + ["vss"])]
     for line in body:
         tokens = line.split()
         if not tokens or line.startswith("*"):
@@ -110,6 +108,13 @@ def split_subckt(deck, control=()):
             out.append(line)
     out.append(".ends hoiram_split")
     return "\n".join(out) + "\n", pins
+
+
+def top_rails(control):
+    """The split macro's supply pins in order: each block's VDD, the header's VDDP, each block's share of
+    VDDP, column 0's stages and the control block's sections."""
+    return ([f"vdd_{s}" for s in SUPPLIES] + ["vddp_hdr"] + [f"vddp_{s}" for s in GATED] + stage_pins("c0") +
+            list(control))
 
 
 def stage_pins(prefix):
@@ -212,13 +217,19 @@ def source_of(rail):
     raise SplitError(f"{rail} is not a rail of the split")
 
 
+def source_line(rail):
+    """The source of a rail: VDD from ground, a share of VDDP through 0 V from the header's VDDP."""
+    name = "V" + source_of(rail)[1:]
+    return f"{name} vddp_hdr {rail} 0" if rail.startswith("vddp_") else f"{name} {rail} 0 {{vdd}}"
+
+
 def split_deck(deck, subckt, pins, stop, columns="", control=()):
     """run.sp with the macro on split supplies, stopped at stop, saving every supply current; columns is the
     text of hoiram_column_stages and hoiram_control_sections, control the control block's rails."""
-    currents = [f"i(vs_{s})" for s in SUPPLIES] + [f"i(vp_{s})" for s in GATED]
-    currents += [f"i(vs_c0_{stage})" for stage in STAGES] + [f"i(vp_c0_{stage})" for stage in STAGES]
-    currents += [f"i({source_of(rail)})" for rail in control]
-    saved = "v(clk) " + " ".join(currents)
+    # Every rail but the header's own VDDP has a source: VDD from 0 V, a share of VDDP from the header's
+    rails = [rail for rail in top_rails(control) if rail != "vddp_hdr"]
+    sources = [source_line(rail) for rail in rails]
+    saved = "v(clk) " + " ".join(f"i({source_of(rail)})" for rail in rails)
     out, seen = [], {"xdut": 0, "vvdd": 0, "tran": 0, "include": 0}
     for line in deck.splitlines():
         low = line.lower()
@@ -232,17 +243,10 @@ def split_deck(deck, subckt, pins, stop, columns="", control=()):
             nodes = tokens[1:-1]
             if nodes[-2:] != ["vdd", "0"]:
                 raise SplitError("the deck's Xdut does not end on vdd 0")
-            out.append(" ".join(["Xdut", *nodes[:-2], *[f"vdd_{s}" for s in SUPPLIES], "vddp_hdr",
-                                 *[f"vddp_{s}" for s in GATED], *stage_pins("c0"), *control, "0",
-                                 "hoiram_split"]))
+            out.append(" ".join(["Xdut", *nodes[:-2], *top_rails(control), "0", "hoiram_split"]))
             seen["xdut"] += 1
         elif low.startswith("vvdd "):
-            out += [f"Vs_{s} vdd_{s} 0 {{vdd}}" for s in SUPPLIES]
-            out += [f"Vp_{s} vddp_hdr vddp_{s} 0" for s in GATED]
-            out += [f"Vs_c0_{stage} vdd_c0_{stage} 0 {{vdd}}" for stage in STAGES]
-            out += [f"Vp_c0_{stage} vddp_hdr vddp_c0_{stage} 0" for stage in STAGES]
-            out += [f"V{source_of(rail)[1:]} {rail} 0 {{vdd}}" for rail in control if rail.startswith("vdd_")]
-            out += [f"V{source_of(rail)[1:]} vddp_hdr {rail} 0" for rail in control if rail.startswith("vddp_")]
+            out += sources
             seen["vvdd"] += 1
         elif low.startswith(".save"):
             out.append(".save " + saved)
