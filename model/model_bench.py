@@ -294,7 +294,7 @@ def main():
     # The deck's shared include written out, so that the macro's instance and its include line can be swapped
     try:
         deck_text = inline_shared(READ_DECK.read_text())
-    except ValueError as error:
+    except (ValueError, OSError) as error:
         raise BenchError(f"the short read's deck: {error}") from None
 
     # Column line loads, then the periphery driving them

@@ -6,6 +6,7 @@ import csv
 import hashlib
 import json
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -30,7 +31,8 @@ OUT = Path("build/early_edge")
 CONFIG = OUT / "early_edge.toml"
 BASE = "signoff/hoiram.toml"
 CORNERS = ("ss_cold", "sf_cold")
-JOBS = 3
+# Peak resident size of one macro run, as .ci/run counts it
+RUN_MB = 2660
 TIME = "/usr/bin/time"
 
 # Leads of the early edge over SLEEP's fall
@@ -57,6 +59,17 @@ FIGURE_LINE = re.compile(rf"^([a-z_][a-z0-9_]*) = ({NUMBER})$")
 
 class SweepError(Exception):
     pass
+
+
+def machine_jobs(meminfo="/proc/meminfo", cores=None):
+    """Macro runs at a time that the machine holds: one a core, and RUN_MB of memory each."""
+    cores = os.cpu_count() if cores is None else cores
+    try:
+        with open(meminfo) as handle:
+            total = next(int(line.split()[1]) for line in handle if line.startswith("MemTotal:"))
+    except (OSError, StopIteration, IndexError, ValueError) as error:
+        raise SweepError(f"no MemTotal in {meminfo}: {error}")
+    return max(1, min(cores or 1, total // 1024 // RUN_MB))
 
 
 # Measures
@@ -447,7 +460,7 @@ def summarize(done):
 
 def run_sweep(options, supplies, progress, done):
     """Probe each corner, step the edge across in_ok, then extend; raises SweepError when a run fails."""
-    jobs = max(1, min(options.jobs, JOBS))
+    jobs = max(1, min(options.jobs or machine_jobs(), machine_jobs()))
 
     def launch(runs, netlists=None):
         if options.report:
@@ -501,7 +514,8 @@ def run_sweep(options, supplies, progress, done):
 def main():
     parser = argparse.ArgumentParser(description="Sweep the early wake edge across the rise of in_ok.")
     parser.add_argument("--corners", default=",".join(CORNERS), help="corners, with commas between them")
-    parser.add_argument("--jobs", type=int, default=JOBS, help="macro runs at a time, at most 3")
+    parser.add_argument("--jobs", type=int, default=0,
+                        help="macro runs at a time; at most, and by default, one a core and 2.6 GB each")
     parser.add_argument("--report", action="store_true", help="read back the runs in build/early_edge only")
     parser.add_argument("--resume", action="store_true",
                         help="keep finished runs of the same netlists as this invocation's probes")

@@ -204,3 +204,23 @@ def test_more_leads_waits_for_failed_runs():
     runs = swept([(24.0, -0.4, 1.1, 2), (24.7, 0.3, 1.1, 2)])
     runs.append(sweep.Run("sf_cold", 24.8e-9, VDD, problem="no CPU time"))
     assert sweep.more_leads(runs) == []
+
+
+def test_machine_jobs_from_cores_and_memory(tmp_path):
+    meminfo = tmp_path / "meminfo"
+    meminfo.write_text("MemTotal:       24000000 kB\nMemFree:        1000 kB\n")
+    assert sweep.machine_jobs(meminfo, cores=8) == 8
+    assert sweep.machine_jobs(meminfo, cores=2) == 2
+    meminfo.write_text("MemTotal:       8000000 kB\n")
+    assert sweep.machine_jobs(meminfo, cores=8) == 2
+    meminfo.write_text("MemTotal:       1000000 kB\n")
+    assert sweep.machine_jobs(meminfo, cores=8) == 1
+
+
+def test_machine_jobs_refuse_missing_or_garbled_meminfo(tmp_path):
+    with pytest.raises(sweep.SweepError):
+        sweep.machine_jobs(tmp_path / "none", cores=8)
+    garbled = tmp_path / "meminfo"
+    garbled.write_text("MemTotal: lots\n")
+    with pytest.raises(sweep.SweepError):
+        sweep.machine_jobs(garbled, cores=8)
