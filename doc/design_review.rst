@@ -18,8 +18,7 @@ header. That review gave D1 to D4. The second landing was read and partly
 rerun, which gave S1 to S5, and the plan for the 1-kbit version was reviewed
 by one fresh reviewer with the specification, the plan, the lock, the built
 macro and the kit's Liberty, before the 1-kbit version was built, which gave
-K1 to K4. This file carries S1 to S5 and K1 to K4; S3 is open for the
-early-edge sweep, which has not run again on the final tree. Each entry names
+K1 to K4. This file carries S1 to S5 and K1 to K4. Each entry names
 the test or run that covers it, or says that it is pending. Figures name their
 run.
 
@@ -394,9 +393,9 @@ Findings on the input isolation
      - The early-edge bench, whose early edge carries a write. The sweep of
        that edge across the in_ok rise (doc/early_edge_sweep.rst) gave errors
        0 at every edge at ss_cold and sf_cold, with word 5 kept or written
-       whole. It showed that over about 3 ns after in_ok rises the control
-       block starts the write and the sequencer's iso alone, through the row
-       clamps, keeps it idle.
+       whole. It showed that over a window of early edges about 2.0 ns
+       (sf_cold) to 3.6 ns (ss_cold) wide the control block starts the write
+       and the sequencer's iso alone, through the row clamps, keeps it idle.
    * - D3
      - With pins low, the 25 NOR gates leak 0.43 uA at ff_hot through their
        in_iso PMOS, which no budget line carries.
@@ -479,9 +478,12 @@ Findings on the second landing that the 1-kbit version answers
      - The crossings ran again on the tree of commit 9e6e844 (M2 at
        0.45 um, FCS2 at 16.9 fF) and give the half-select trip margin beside
        the locked half-select figures; every limit is met at every crossing.
-       Open: the early-edge sweep has not run again on that tree.
+       The early-edge sweep ran again on the same cells: no run had an error,
+       and the early word was always kept or written whole.
      - ``python3 scripts/crossings.py --cores 6`` on 2026-12-26, 11:19 to
-       11:47 UTC (doc/crossings.rst); the early-edge sweep is pending.
+       11:47 UTC (doc/crossings.rst); ``make early-edge-sweep`` on the tree
+       of commit b957f97, 2026-12-26, 53 runs, one of them run again with
+       ``--resume`` after memory ran out (doc/early_edge_sweep.rst).
    * - S5
      - At ff_hot VDDP is still falling when the power-down current is taken
        within the 10 us sleep, so a longer sleep settles at a different

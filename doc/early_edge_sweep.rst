@@ -77,7 +77,8 @@ The target calls ``python3 scripts/early_edge_sweep.py``. It writes one deck
 and schedule for each lead into ``build/early_edge/``, with a configuration
 ``build/early_edge/early_edge.toml`` that includes the sign-off configuration
 and adds one bench for each lead. Each run is one ``signoff sim`` on one core,
-three at a time, for example::
+with as many at a time as the machine has cores and 2.6 GB of memory each
+(``--jobs`` asks for fewer), for example::
 
     signoff sim build/early_edge/early_edge.toml early_25340ps --corner ss_cold --out build/early_edge/runs/early_25340ps_ss_cold -j 1
 
@@ -103,57 +104,53 @@ netlists, or when a run has errors or reads word 5 as neither word.
 Results
 -------
 
-The sweep ran on 2026-12-25 from 17:32 to 19:15 UTC, on the working tree after
-commit c60fe24, as ``python3 scripts/early_edge_sweep.py --resume``. No earlier
-run matched its netlists and leads, so every run was simulated afresh. The 50
-runs took 15,774 s of CPU time, 103 minutes on three cores. Every run simulated
-the same netlists. The read wordline's last stage was widened
-after the sweep (from 8 to 12 um, doc/notes/read_access_stretch.rst), and
-later the schematic columns took the extracted wire loads and the cell's M2
-was narrowed to 0.45 um (doc/notes/active_power.rst). The sweep was not run
-again on those trees, and the CI runs the early-edge bench on them at its
-10 ns lead only. The tables below were read back from those runs with
-``--report``.
+The sweep ran on 2026-12-26 from 12:54 to 14:10 UTC, on the tree of commit
+b957f97 (the cells of commit 9e6e844: the extracted column loads, the 12 um
+read wordline stack and M2 at 0.45 um), as ``make early-edge-sweep`` with
+eight runs at a time. Memory ran out at 13:58, while other simulations shared
+the machine, and one run (28.07 ns at sf_cold) was killed, so the sweep was
+started again as ``python3 scripts/early_edge_sweep.py --resume --jobs 2``,
+which simulated its two probes afresh, kept the 50 finished runs of the same
+netlists and simulated the killed run again. The 53 runs took 16,223 s of CPU
+time in all. Every run simulated the same netlists. The tables below are
+``build/early_edge/table.rst`` of that run.
 
-In the probes, ``in_ok`` crossed VDD/2 25.14 ns after SLEEP fell at ss_cold and
-23.92 ns after it at sf_cold. In the other runs the crossing came at 25.19 to
-25.24 ns and 24.02 to 24.12 ns, so each edge is given against its own run's
-crossing. ``in_ok`` rises over about 1.7 ns (ss_cold) and 2.2 ns (sf_cold)
-from 10 % to 90 % of VDD.
+In the probes, ``in_ok`` crossed VDD/2 25.98 ns after SLEEP fell at ss_cold and
+25.07 ns after it at sf_cold. In the other runs the crossing came at 26.12 to
+26.13 ns and 25.20 to 25.23 ns, so each edge is given against its own run's
+crossing. ``in_ok`` is now a pin of the macro, which the testbench loads with
+20 fF like every output, and it rises over about 3.3 ns (ss_cold) and 4.5 ns
+(sf_cold) from 10 % to 90 % of VDD at the pin, against 1.7 and 2.2 ns in the
+sweep of 2026-12-25, when it had no pin and no load.
 
 ss_cold
 
 =========  ====================  ======  =======  ===============  ==============  ================  =======
 Lead (ns)  Edge from in_ok (ns)  Errors  Word 5   wwl_en peak (V)  WWL5 high (ns)  READY after edge  wake_ns
 =========  ====================  ======  =======  ===============  ==============  ================  =======
-10.00      -15.24                0       kept     0.12             0.0             2                 222.0
-23.74      -1.59                 0       kept     0.00             0.0             2                 235.7
-23.84      -1.49                 0       kept     0.00             0.0             2                 235.8
-23.94      -1.39                 0       kept     0.00             0.0             2                 235.9
-24.04      -1.29                 0       kept     0.00             0.0             2                 236.0
-24.14      -1.18                 0       kept     0.00             0.0             2                 236.1
-24.24      -1.07                 0       kept     1.11             0.0             2                 236.2
-24.74      -0.55                 0       kept     1.11             0.0             2                 236.7
-24.84      -0.47                 0       kept     1.11             0.0             2                 236.8
-24.94      -0.37                 0       kept     1.11             0.0             2                 236.9
-25.04      -0.28                 0       kept     1.11             0.0             2                 237.0
-25.14      -0.19                 0       kept     1.11             0.0             2                 237.1
-25.24      -0.09                 0       kept     1.11             0.0             2                 237.2
-25.34      +0.01                 0       kept     1.11             0.0             2                 237.3
-25.44      +0.11                 0       kept     1.11             0.0             2                 237.4
-25.54      +0.21                 0       kept     1.11             0.0             2                 237.5
-25.64      +0.31                 0       kept     1.11             0.0             2                 237.6
-25.74      +0.41                 0       kept     1.11             0.0             2                 237.7
-25.84      +0.51                 0       kept     1.11             0.0             2                 237.8
-26.34      +1.01                 0       kept     1.11             0.0             2                 238.3
-26.84      +1.51                 0       kept     1.11             0.0             2                 238.8
-27.34      +2.01                 0       kept     1.11             0.0             2                 239.3
-27.84      +2.51                 0       kept     1.11             0.0             2                 239.8
-27.94      +2.61                 0       written  1.11             31.1            1                 239.9
-28.04      +2.71                 0       written  1.11             37.7            1                 240.0
-28.14      +2.81                 0       written  1.11             39.3            1                 240.1
-28.24      +2.91                 0       written  1.11             39.9            1                 240.2
-28.34      +3.01                 0       written  1.11             40.3            1                 240.3
+10.00      -16.08                0       kept     0.12             0.0             2                 221.5
+25.58      -0.64                 0       kept     0.00             0.0             2                 237.1
+25.68      -0.54                 0       kept     0.00             0.0             2                 237.2
+25.78      -0.44                 0       kept     0.00             0.0             2                 237.3
+25.88      -0.34                 0       kept     0.00             0.0             2                 237.4
+25.98      -0.24                 0       kept     1.11             0.0             2                 237.5
+26.08      -0.14                 0       kept     1.11             0.0             2                 237.6
+26.18      -0.04                 0       kept     1.11             0.0             2                 237.7
+26.28      +0.06                 0       kept     1.11             0.0             2                 237.8
+26.38      +0.16                 0       kept     1.11             0.0             2                 237.9
+26.48      +0.26                 0       kept     1.11             0.0             2                 238.0
+26.58      +0.35                 0       kept     1.11             0.0             2                 238.1
+26.68      +0.45                 0       kept     1.11             0.0             2                 238.2
+27.18      +0.95                 0       kept     1.11             0.0             2                 238.7
+27.68      +1.45                 0       kept     1.11             0.0             2                 239.2
+28.18      +1.95                 0       kept     1.11             0.0             2                 239.7
+28.68      +2.45                 0       kept     1.11             0.0             2                 240.2
+29.18      +2.95                 0       kept     1.11             0.0             2                 240.7
+29.28      +3.05                 0       kept     1.11             0.0             2                 240.8
+29.38      +3.15                 0       kept     1.11             0.0             2                 240.9
+29.48      +3.25                 0       kept     1.11             0.0             2                 241.0
+29.58      +3.35                 0       written  1.11             36.0            1                 241.1
+29.68      +3.45                 0       written  1.11             38.5            1                 241.2
 =========  ====================  ======  =======  ===============  ==============  ================  =======
 
 sf_cold
@@ -161,28 +158,36 @@ sf_cold
 =========  ====================  ======  =======  ===============  ==============  ================  =======
 Lead (ns)  Edge from in_ok (ns)  Errors  Word 5   wwl_en peak (V)  WWL5 high (ns)  READY after edge  wake_ns
 =========  ====================  ======  =======  ===============  ==============  ================  =======
-10.00      -14.02                0       kept     0.12             0.0             2                 223.1
-23.52      -0.65                 0       kept     0.00             0.0             2                 236.6
-23.62      -0.57                 0       kept     0.00             0.0             2                 236.7
-23.72      -0.47                 0       kept     1.08             0.0             2                 236.8
-23.82      -0.37                 0       kept     1.10             0.0             2                 236.9
-23.92      -0.28                 0       kept     1.10             0.0             2                 237.0
-24.02      -0.19                 0       kept     1.10             0.0             2                 237.1
-24.12      -0.09                 0       kept     1.10             0.0             2                 237.2
-24.22      +0.01                 0       kept     1.10             0.0             2                 237.3
-24.32      +0.10                 0       kept     1.10             0.0             2                 237.4
-24.42      +0.20                 0       kept     1.10             0.0             2                 237.5
-24.52      +0.30                 0       kept     1.10             0.0             2                 237.6
-24.62      +0.40                 0       kept     1.10             0.0             2                 237.7
-24.72      +0.50                 0       kept     1.10             0.0             2                 237.8
-25.22      +1.00                 0       kept     1.10             0.0             2                 238.3
-25.72      +1.50                 0       kept     1.10             0.0             2                 238.8
-26.22      +2.00                 0       kept     1.10             0.0             2                 239.3
-26.32      +2.10                 0       kept     1.10             0.0             2                 239.4
-26.42      +2.20                 0       written  1.10             38.6            1                 239.5
-26.52      +2.30                 0       written  1.10             39.7            1                 239.6
-26.62      +2.40                 0       written  1.10             40.4            1                 239.7
-26.72      +2.60                 0       written  1.10             40.6            1                 239.8
+10.00      -15.17                0       kept     0.12             0.0             2                 222.4
+23.17      -2.03                 0       kept     0.00             0.0             2                 235.6
+23.67      -1.59                 0       kept     0.00             0.0             2                 236.1
+24.17      -1.12                 0       kept     0.00             0.0             2                 236.6
+24.67      -0.63                 0       kept     0.00             0.0             2                 237.1
+24.77      -0.53                 0       kept     0.00             0.0             2                 237.2
+24.87      -0.43                 0       kept     0.00             0.0             2                 237.3
+24.97      -0.33                 0       kept     0.00             0.0             2                 237.4
+25.07      -0.23                 0       kept     0.00             0.0             2                 237.5
+25.17      -0.13                 0       kept     0.00             0.0             2                 237.6
+25.27      -0.03                 0       kept     0.00             0.0             2                 237.7
+25.37      +0.07                 0       kept     0.00             0.0             2                 237.8
+25.47      +0.16                 0       kept     0.00             0.0             2                 237.9
+25.57      +0.26                 0       kept     0.00             0.0             2                 238.0
+25.67      +0.35                 0       kept     0.00             0.0             2                 238.1
+25.77      +0.45                 0       kept     0.00             0.0             2                 238.3
+25.87      +0.54                 0       kept     0.00             0.0             2                 238.3
+25.97      +0.64                 0       kept     0.00             0.0             2                 238.4
+26.07      +0.74                 0       kept     1.10             0.0             2                 238.4
+26.17      +0.84                 0       kept     1.10             0.0             2                 238.7
+26.27      +0.94                 0       kept     1.10             0.0             2                 238.8
+26.37      +1.04                 0       kept     1.10             0.0             2                 238.7
+26.87      +1.54                 0       kept     1.10             0.0             2                 239.3
+27.37      +2.04                 0       kept     1.10             0.0             2                 239.8
+27.87      +2.54                 0       kept     1.10             0.0             2                 240.4
+27.97      +2.64                 0       kept     1.10             0.0             2                 240.3
+28.07      +2.74                 0       written  1.10             35.2            1                 240.4
+28.17      +2.84                 0       written  1.10             38.7            1                 240.5
+28.27      +2.94                 0       written  1.10             39.5            1                 240.7
+28.37      +3.04                 0       written  1.10             40.0            1                 240.8
 =========  ====================  ======  =======  ===============  ==============  ================  =======
 
 What the sweep shows
@@ -196,43 +201,41 @@ Each corner falls into three ranges of the early edge:
 ========================================  ====================  ====================  ===========================
 Early edge from in_ok                     ss_cold               sf_cold               Outcome
 ========================================  ====================  ====================  ===========================
-before the control block takes in_ok      -1.18 ns or earlier   -0.57 ns or earlier   idle, word 5 kept
-control block only                        -1.07 to +2.51 ns     -0.47 to +2.10 ns     write started, rows clamped,
+before the control block takes in_ok      -0.34 ns or earlier   +0.64 ns or earlier   idle, word 5 kept
+control block only                        -0.24 to +3.25 ns     +0.74 to +2.64 ns     write started, rows clamped,
                                                                                       word 5 kept
-control block and sequencer               +2.61 ns or later     +2.20 ns or later     word 5 written whole
+control block and sequencer               +3.35 ns or later     +2.74 ns or later     word 5 written whole
 ========================================  ====================  ====================  ===========================
 
-The control block takes ``in_ok`` even when it crosses VDD/2 up to 1.07 ns
-(ss_cold) after the clock edge, because its input latch stays transparent
-until the buffered clock closes it. The sequencer needs ``in_ok`` 2.2 to
-2.6 ns ahead of the edge. Its flip-flop samples the output of an o21bai gate,
-and in a run of the sequencer's netlist alone at ss, 1.08 V and 0 C, with a
-ramp of 2.1 ns on ``in_ok``, that output fell only once ``in_ok`` passed about
-0.9 V. Over
-a window of about 3.6 ns at ss_cold and 2.6 ns at sf_cold, the control block
-therefore starts the write (``wwl_en`` reaches 1.1 V) while the sequencer stays
-in OFF. In that window the write is stopped by the row clamps alone: WWL5
-stays below 5 mV, and iso falls only after the next edge. The control block's
-own ``in_ok`` latch is not what keeps such an edge idle.
+The edges are given against ``in_ok`` at the pin, whose 20 fF load slows
+it, while the control block and the sequencer take it nearer its driver. At
+ss_cold the control block takes ``in_ok`` even when the pin crosses VDD/2
+0.24 ns after the clock edge, because its input latch stays transparent until
+the buffered clock closes it, and at sf_cold it needs the pin's crossing
+0.74 ns ahead of the edge. The sequencer needs it 2.7 ns (sf_cold) to 3.4 ns
+(ss_cold) ahead. Its flip-flop samples the output of an o21bai gate, and in a
+run of the sequencer's netlist alone at ss, 1.08 V and 0 C, with a ramp of
+2.1 ns on ``in_ok``, that output fell only once ``in_ok`` passed about 0.9 V.
+Over a window of about 3.6 ns at ss_cold and 2.0 ns at sf_cold, the control
+block therefore starts the write (``wwl_en`` reaches 1.1 V) while the
+sequencer stays in OFF. In that window the write is stopped by the row clamps
+alone: WWL5 never rises above VDD/2, and iso falls only after the next edge.
+The control block's own ``in_ok`` latch is not what keeps such an edge idle.
 
-Both changes of outcome show a slow decision. At the first edge that the
-control block takes at sf_cold (-0.47 ns), its latched ``in_ok`` rose 3.8 ns
-after the edge and fell back 20.3 ns after it, so ``wwl_en`` gave a 13 ns
-pulse with the rows clamped. At the first edge that the sequencer takes at
-ss_cold (+2.61 ns), iso fell 12.3 ns after the edge instead of the 3.1 ns of
-an earlier ``in_ok``, so WWL5 rose 24.4 ns after the edge and was high for
-31.1 ns in place of about 40 ns. The word was still written whole, and a
-write takes at most 13.0 ns at ss_cold over 40 samples (Active power over the
-limit with the extracted column, section Fix). Between the last
-idle and the first written edge, which are 100 ps apart, a later resolution of
-the sequencer's flip-flop would shorten that pulse further. This sweep does
-not resolve that interval more finely.
+At the first edge that the sequencer takes, iso falls later after the edge
+than for an earlier ``in_ok``, so WWL5 was high for 36.0 ns (ss_cold) and
+35.2 ns (sf_cold) in place of about 40 ns. The word was still written whole,
+and a write takes at most 12.41 ns at ss_cold and 16.42 ns at fs_cold over 40
+samples (clean-clone CI run at commit 9e6e844). Between the last kept and
+the first written edge, which are 100 ps apart, a later resolution of the
+sequencer's flip-flop would shorten that pulse further. This sweep does not
+resolve that interval more finely.
 
 What was not run
 ----------------
 
 The sweep ran at ss_cold and sf_cold only, on the nominal devices, with the
-extracted far column that every macro bench simulates. The fast and typical
-corners, fs_cold, mismatch samples and the sign-off itself were not run. The
-edges between the coarse points, such as +0.5 to +2.5 ns at ss_cold, were
-not stepped in 100 ps.
+extracted far column that every macro bench simulates and the row decoder and
+control block as schematics. The fast and typical corners, fs_cold, mismatch
+samples and the sign-off itself were not run. The edges between the coarse
+points, such as +0.5 to +2.5 ns at ss_cold, were not stepped in 100 ps.

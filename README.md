@@ -195,9 +195,10 @@ SNM of 267.1 mV (mean minus three sigma, sf_hot). `doc/crossings.rst` gives
 each corner, the commands and every figure, with the trip margin beside the
 locked half-select figures, from the run of `python3 scripts/crossings.py
 --cores 6` on 2026-12-26, 11:19 to 11:47 UTC, on the tree of commit 9e6e844.
-The early-edge sweep (`doc/early_edge_sweep.rst`) still records a tree before
-the column's wire loads, the read wordline driver and M2 changed; it was not
-run again.
+The early-edge sweep (`doc/early_edge_sweep.rst`) ran again on the same
+cells (commit b957f97, 2026-12-26): in 53 runs at ss_cold and sf_cold every
+word read back correctly, and the early word was either kept or written
+whole.
 
 ## Bitcell
 
