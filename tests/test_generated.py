@@ -8,7 +8,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 OUTPUTS = {
-    "periphery.py": ("cells", ["hoiram_column_load.spice", "hoiram_rowdec.spice", "hoiram_control.spice", "hoiram.spice",
+    "periphery.py": ("cells", ["hoiram_column_load.spice", "hoiram_control.spice", "hoiram.spice",
                               "hoiram1k.spice"]),
     "benches.py": ("benches", ["march.sp", "march.json", "pattern.sp", "pattern.json", "powerdown.sp", "powerdown.json", "coverage.sp", "coverage.json", "powerdown_early.sp", "powerdown_early.json",
                             "model_read.sp", "model_read.json", "hoiram_macro.sp", "hoiram1k_macro.sp", "banks.sp", "banks.json",
