@@ -67,10 +67,11 @@ XMwwl_p wwl wwl_b wwl_x vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 p
 XMwwl_n wwl wwl_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMwwl_clamp wwl iso_row vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * RWL last stage: its rise sets the read access. Top device a regular PMOS with L = 0.18, for its leakage
-* in power-down; both 12 um, the fourth attempt of the read access stretch note (an lvt switching
+* in power-down. Both 8 um, because at 12 um every read's switching energy took active power that the
+* drawn blocks' wiring needs, so the 12 ns read access stretch target is let go (an lvt switching
 * device was faster still but cost 0.5 uW of active power)
-XMrwl_top rwl_x iso_row vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.18 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMrwl_p rwl rwl_b rwl_x vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMrwl_top rwl_x iso_row vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMrwl_p rwl rwl_b rwl_x vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMrwl_n rwl rwl_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMrwl_clamp rwl iso_row vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends

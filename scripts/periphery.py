@@ -158,7 +158,7 @@ def control():
         previous = name
 
     block.comment("column window: either clock high")
-    block.nor(["clk_early", "clk_late"], "col_win_b", wn=0.84, wp=3.36)
+    block.nor(["clk_early", "clk_late"], "col_win_b", wn=0.84, wp=1.68)
     block.inv("col_win_b", "col_win", wn=0.84, wp=1.68)
 
     # Two stages more than the column window: the latches open only after every column line has been gated off
@@ -168,8 +168,6 @@ def control():
     block.inv("open_d2", "lat_open", wn=1.68, wp=3.36)
     block.inv("lat_open", "lat_open_b", wn=1.68, wp=3.36)
 
-    block.comment("precharge")
-    block.inv("col_win_b", "pre_b", wn=1.68, wp=3.36)
 
     # The isolated pins arrive inverted, so the latch outputs swap
     block.comment("input latches")
@@ -191,14 +189,19 @@ def control():
     block.comment("read controls")
     block.nand(["read", "col_win"], "rd_cut_b")
     block.inv("rd_cut_b", "rd_cut", wn=1.68, wp=3.36)
+
+    # Precharge stops only in read cycles: RBL is not read in a write, so there it stays held high
+    block.comment("precharge")
+    block.inv("rd_cut_b", "pre_b", wn=1.68, wp=3.36)
     # Wordline window: clk_late and clk_mid high
     block.nand(["read", "clk_mid", "clk_late"], "rwl_en_b", wn=2.5, wp=1.68)
     block.inv("rwl_en_b", "rwl_en", wn=3.36, wp=6.72)
     block.nand(["read", "clk_early"], "out_open_b", wn=1.68, wp=1.68)
 
     block.comment("write controls")
-    block.nand(["write", "clk_mid", "clk_late"], "wwl_en_b", wn=2.5, wp=1.68)
-    block.inv("wwl_en_b", "wwl_en", wn=3.36, wp=6.72)
+    # Half the read enable's drive: the write wordline window is long, and clk_mid and clk_late switch every cycle
+    block.nand(["write", "clk_mid", "clk_late"], "wwl_en_b", wn=1.26, wp=0.84)
+    block.inv("wwl_en_b", "wwl_en", wn=1.68, wp=3.36)
     for byte in (0, 1):
         block.nand([f"write{byte}", "col_win"], f"wr_en{byte}_b")
         block.inv(f"wr_en{byte}_b", f"wr_en{byte}", wn=1.68, wp=3.36)
