@@ -31,13 +31,19 @@ bank-block: $(BANK_BLOCK:%=build/bank_block/%.spice)
 build/bank_block/%.spice: rtl/%.sv scripts/synth_logic.tcl scripts/logic_spice.py
 	$(PYTHON) scripts/logic_spice.py $* build/bank_block
 
-# Draw the column from its layout script
-layout: build/gds/hoiram_column.gds
+# Draw the column and the row decoder from their layout scripts
+layout: build/gds/hoiram_column.gds build/gds/hoiram_rowdec.gds
 
 build/gds/hoiram_column.gds: layout/hoiram_column.tcl layout/hoiram_bitcell.tcl layout/hoiram_column_periphery.tcl
 	mkdir -p build/gds
 	rm -f $@
 	$(MAGIC) layout/hoiram_column.tcl
+	test -s $@
+
+build/gds/hoiram_rowdec.gds: layout/hoiram_rowdec.tcl layout/hoiram_rowdec_slice.tcl layout/hoiram_rowdec_foot.tcl
+	mkdir -p build/gds
+	rm -f $@
+	$(MAGIC) layout/hoiram_rowdec.tcl
 	test -s $@
 
 march: all
@@ -73,6 +79,7 @@ pytest:
 
 signoff: all
 	$(SIGNOFF) run signoff/column.toml -j $(JOBS)
+	$(SIGNOFF) run signoff/rowdec.toml -j $(JOBS)
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 	$(SIGNOFF) run signoff/hoiram1k.toml -j $(JOBS_1K)
 

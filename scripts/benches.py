@@ -4,7 +4,7 @@
 Types out the whole-macro decks (march, pattern, powerdown, powerdown_early, coverage and the model's
 short read) and the 1-kbit decks, each with the include its decks share (the macro, its supply, pin
 resistors and loads) and CLK as PULSE sources, and the read schedules that scripts/macro_measure.py
-checks them against.
+checks them against, and the row decoder's own deck.
 
 Run from the project root: python3 scripts/benches.py
 """
@@ -522,6 +522,93 @@ def banks_sleep():
                      step="1n", longest="1u"), schedule
 
 
+# Row decoder alone: rows whose wordlines it raises, in 80 ns cycles whose latch closes at 30 ns
+ROWDEC_ROWS = (0, 5, 10, 15)
+ROWDEC_START, ROWDEC_CYCLE, ROWDEC_STOP = 30, 80, 330
+
+
+def rowdec():
+    """The row decoder's deck: each of ROWDEC_ROWS selected from the address pins in turn, its WWL and RWL
+    loaded by sixteen cells' gates and the array's wire, every other wordline by an equal capacitor."""
+    rows, start, cycle, stop = ROWDEC_ROWS, ROWDEC_START, ROWDEC_CYCLE, ROWDEC_STOP
+    others = [r for r in range(WORDS) if r not in rows]
+
+    def address(bit):
+        points, value = ["0 0"], 0
+        for i, row in enumerate(rows):
+            new = (row >> bit) & 1
+            if new != value:
+                when = start + cycle * i - 45
+                points += [f"{when:g}n {'{vdd}' if value else 0}", f"{when + 0.2:g}n {'{vdd}' if new else 0}"]
+                value = new
+        return " ".join(points)
+
+    lines = ["Hoiram row decoder alone, rows 0, 5, 10 and 15 raised and lowered from the address pins", "",
+             ".param vdd=1.2", ".param edge=200p", "", "* supplies, the gated rail fed directly",
+             "vsupply vdd 0 {vdd}", "vgated vddp 0 {vdd}", "", "* row decoder",
+             "xdut a0 a1 a2 a3 in_iso lat_open lat_open_b wwl_en rwl_en iso_row",
+             "+ " + " ".join(f"wwl{r}" for r in range(WORDS)), "+ " + " ".join(f"rwl{r}" for r in range(WORDS)),
+             "+ vdd vddp 0 hoiram_rowdec", "",
+             f"* cycles of {cycle} ns for rows 0, 5, 10 and 15, each timed from its latch closing (first at {start} ns): latch",
+             "* open from -25 to 2 ns, WWL window from 5 to 25 ns, RWL window from 27 to 47 ns, each window shorter than",
+             "* the macro's at 5 MHz",
+             f"vlat lat_src 0 pulse(0 {{vdd}} {start - 25}n {{edge}} {{edge}} 27n {cycle}n)", "rlat lat_src lat_open 1k",
+             f"vlatb latb_src 0 pulse({{vdd}} 0 {start - 25}n {{edge}} {{edge}} 27n {cycle}n)", "rlatb latb_src lat_open_b 1k",
+             f"vwen wen_src 0 pulse(0 {{vdd}} {start + 5}n {{edge}} {{edge}} 20n {cycle}n)", "rwen wen_src wwl_en 1k",
+             f"vren ren_src 0 pulse(0 {{vdd}} {start + 27}n {{edge}} {{edge}} 20n {cycle}n)", "rren ren_src rwl_en 1k", "",
+             "* Change the address 35 ns after its latch closes, in the read window, so the latch must hold the row"]
+    for bit in range(4):
+        lines += [f"va{bit} a{bit}_src 0 pwl({address(bit)})", f"ra{bit} a{bit}_src a{bit} 1k"]
+    lines += ["", "* clamps released, inputs not isolated", "viso iso_src 0 0", "riso iso_src in_iso 1k",
+              "vclamp clamp_src 0 0", "rclamp clamp_src iso_row 1k", "",
+              "* array load at the far end of a wordline: sixteen cells' access gates and the array's extracted wire",
+              "* (2.0 fF of WWL and 2.2 fF of RWL a column)", ".subckt write_row line",
+              "xgate 0 line 0 0 sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.5 ad=0.348 as=0.348 pd=1.78 ps=1.78 m=16",
+              "cwire line 0 32f", ".ends", ".subckt read_row line",
+              "xgate 0 line 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.0882 pd=1.42 ps=0.21 m=16",
+              "cwire line 0 35.2f", ".ends", "", "* selected rows"]
+    lines += [f"xload_wwl{r} wwl{r} write_row" for r in rows] + [f"xload_rwl{r} rwl{r} read_row" for r in rows]
+    lines += ["", "* Load each unselected row with a capacitor equal to the array load: sixteen gates took 57.7 fF (WWL)",
+              "* and 15.3 fF (RWL) of charge over a 0 to 1.2 V step at tt, plus the wire"]
+    for kind, load in (("wwl", "90f"), ("rwl", "50f")):
+        lines += [f"c{kind}{r} {kind}{r} 0 {load}" for r in others]
+    lines += ["", ".option method=gear", ".save v(wwl_en) v(rwl_en) " + " ".join(f"v(wwl{r}) v(rwl{r})" for r in rows),
+              f".tran 10p {stop}n 0 100p uic", "", "* selected rows high 0.2 ns before their enable falls, low 4 ns after it"]
+    terms = []
+    for i, r in enumerate(rows):
+        t0 = start + cycle * i
+        lines += [f".meas tran wwl{r}_high find v(wwl{r}) at={t0 + 24.8:g}n",
+                  f".meas tran wwl{r}_low find v(wwl{r}) at={t0 + 29:g}n",
+                  f".meas tran rwl{r}_high find v(rwl{r}) at={t0 + 46.8:g}n",
+                  f".meas tran rwl{r}_low find v(rwl{r}) at={t0 + 51:g}n"]
+        terms.append(f"(wwl{r}_high<0.9*vdd)+(wwl{r}_low>0.1*vdd)+(rwl{r}_high<0.9*vdd)+(rwl{r}_low>0.1*vdd)")
+    lines += ["", "* selected rows low before their cycle and from 5 ns after their read window"]
+    for i, r in enumerate(rows):
+        t0 = start + cycle * i
+        spans = ([("before", 1, t0)] if i > 0 else []) + ([("after", t0 + 52, stop)] if i < len(rows) - 1 else [])
+        for kind in ("wwl", "rwl"):
+            for name, first, last in spans:
+                lines.append(f".meas tran {kind}{r}_{name} max v({kind}{r}) from={first:g}n to={last:g}n")
+                terms.append(f"({kind}{r}_{name}>0.1*vdd)")
+    lines += ["", "* unselected rows low throughout"]
+    for kind in ("wwl", "rwl"):
+        for r in others:
+            lines.append(f".meas tran {kind}{r}_peak max v({kind}{r}) from=1n to={stop}n")
+            terms.append(f"({kind}{r}_peak>0.1*vdd)")
+    lines += ["", "* errors in groups of eight"]
+    groups = [terms[k:k + 8] for k in range(0, len(terms), 8)]
+    lines += [f".meas tran errors{g} param='{'+'.join(group)}'" for g, group in enumerate(groups)]
+    lines.append(f".meas tran errors param='{'+'.join(f'errors{g}' for g in range(len(groups)))}'")
+    lines += ["", "* enable to wordline, both rising at half swing"]
+    for i, r in enumerate(rows):
+        lines += [f".meas tran wwl{r}_delay trig v(wwl_en) val='vdd/2' rise={i + 1} targ v(wwl{r}) val='vdd/2' rise=1",
+                  f".meas tran rwl{r}_delay trig v(rwl_en) val='vdd/2' rise={i + 1} targ v(rwl{r}) val='vdd/2' rise=1"]
+    for kind in ("wwl", "rwl"):
+        delays = [f"{kind}{r}_delay" for r in rows]
+        lines.append(f".meas tran {kind}_ns param='max(max({delays[0]},{delays[1]}),max({delays[2]},{delays[3]}))*1e9'")
+    return "\n".join(lines + ["", ".end", ""])
+
+
 def main():
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else "benches")
     benches = (("march", march()), ("pattern", pattern()), ("powerdown", powerdown()), ("coverage", coverage()),
@@ -535,6 +622,8 @@ def main():
         (folder / f"{name}.sp").write_text(text)
         (folder / f"{name}.json").write_text(json.dumps(schedule, indent=1) + "\n")
         print(f"wrote {folder / name}.sp and {folder / name}.json, {len(schedule['reads'])} reads")
+    (folder / "rowdec.sp").write_text(rowdec())
+    print(f"wrote {folder / 'rowdec.sp'}")
 
 
 if __name__ == "__main__":

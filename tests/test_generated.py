@@ -12,7 +12,7 @@ OUTPUTS = {
                               "hoiram1k.spice"]),
     "benches.py": ("benches", ["march.sp", "march.json", "pattern.sp", "pattern.json", "powerdown.sp", "powerdown.json", "coverage.sp", "coverage.json", "powerdown_early.sp", "powerdown_early.json",
                             "model_read.sp", "model_read.json", "hoiram_macro.sp", "hoiram1k_macro.sp", "banks.sp", "banks.json",
-                            "banks_sleep.sp", "banks_sleep.json"]),
+                            "banks_sleep.sp", "banks_sleep.json", "rowdec.sp"]),
 }
 
 
