@@ -3,7 +3,9 @@
 
 Reads ngspice's own usage lines (rusage all) from every run log of
 a sign-off folder and prints a Markdown table of CPU time and peak size for
-each bench, with a total line. Usage: runtime_table.py [FOLDER] (default
+each bench, with a total line. With --slots N it also packs the runs' elapsed
+times, longest first, onto N parallel slots and prints the wall time of that
+packing. Usage: runtime_table.py [FOLDER] [--slots N] (default
 build/signoff/hoiram).
 """
 
@@ -14,6 +16,7 @@ from pathlib import Path
 
 TIME = re.compile(r"^Total analysis time \(seconds\) = *([0-9.eE+-]+)", re.M)
 SIZE = re.compile(r"^Maximum ngspice program size = *([0-9.eE+-]+) MB", re.M)
+ELAPSED = re.compile(r"^Total elapsed time \(seconds\) = *([0-9.eE+-]+)", re.M)
 
 
 class TableError(Exception):
@@ -50,6 +53,28 @@ def collect(folder, without=None):
     return found
 
 
+def elapsed(folder):
+    """Elapsed seconds of every run log under folder/spec that has a usage report."""
+    times = []
+    for log in sorted(Path(folder, "spec").glob("*/*/run.log")):
+        found = ELAPSED.findall(log.read_text(errors="replace"))
+        if len(found) == 1:
+            times.append(float(found[0]))
+    if not times:
+        raise TableError(f"no run log under {folder}/spec has an elapsed time")
+    return times
+
+
+def packed(times, slots):
+    """Wall time of the runs placed longest first, each on the slot that frees first."""
+    if slots < 1:
+        raise TableError("at least one slot is needed")
+    loads = [0.0] * slots
+    for seconds in sorted(times, reverse=True):
+        loads[loads.index(min(loads))] += seconds
+    return max(loads)
+
+
 def table(found):
     lines = ["| Bench | Runs | CPU time a run, s (largest) | CPU time, all runs, s | Peak size, MB |", "|---|---|---|---|---|"]
     for bench, runs in sorted(found.items()):
@@ -61,11 +86,23 @@ def table(found):
 
 
 def main(argv):
+    slots = None
+    if "--slots" in argv:
+        at = argv.index("--slots")
+        try:
+            slots = int(argv[at + 1])
+        except (IndexError, ValueError):
+            raise TableError("--slots needs a whole number") from None
+        argv = argv[:at] + argv[at + 2:]
     folder = argv[1] if len(argv) > 1 else "build/signoff/hoiram"
     without = set()
     print(table(collect(folder, without)))
     if without:
         print(f"\nNot in the table, because their logs have no usage report: {', '.join(sorted(without))}.")
+    if slots is not None:
+        times = elapsed(folder)
+        print(f"\n{len(times)} runs, {sum(times):.0f} s of ngspice elapsed time, {packed(times, slots):.0f} s of wall "
+              f"time packed longest first on {slots} slots")
 
 
 if __name__ == "__main__":

@@ -62,3 +62,27 @@ def test_missing_or_garbled_logs_fail(tmp_path):
         runtime_table.collect(tmp_path)
     with pytest.raises(runtime_table.TableError):
         runtime_table.usage(LOG.format(seconds=1, size=2) * 2)
+
+
+def test_packing_known_answers_in_either_order():
+    for order in ([10.0, 1.0, 1.0], [1.0, 1.0, 10.0]):
+        print(f"runs of {order} s on two slots")
+        assert runtime_table.packed(order, 2) == 10.0
+    assert runtime_table.packed([3.0, 3.0, 3.0, 3.0], 2) == 6.0
+    assert runtime_table.packed([3.0, 3.0, 3.0, 3.0], 1) == 12.0
+    assert runtime_table.packed([5.0, 4.0, 3.0, 3.0, 3.0], 2) == 10.0
+
+
+def test_packing_refuses_no_slot():
+    with pytest.raises(runtime_table.TableError):
+        runtime_table.packed([1.0], 0)
+
+
+def test_elapsed_reads_each_log_and_fails_without_any(tmp_path):
+    for point, seconds in (("tt", 100.5), ("ss_cold", 400.25)):
+        path = tmp_path / "spec" / "pattern" / point / "run.log"
+        path.parent.mkdir(parents=True)
+        path.write_text(f"Total elapsed time (seconds) = {seconds} \nTotal analysis time (seconds) = 1\n")
+    assert sorted(runtime_table.elapsed(tmp_path)) == [100.5, 400.25]
+    with pytest.raises(runtime_table.TableError):
+        runtime_table.elapsed(tmp_path / "none")
