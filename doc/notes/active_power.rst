@@ -154,3 +154,41 @@ not on a figure), so the extra wire on FCS2 costs about 0.19 uW. Every other row
 of the macro was met in the run at 9e6e844. The next terms, if more margin
 is needed, are the control block's write controls (2.6 uW) and FCS1 (about
 4 uW over the 16 columns).
+
+Headroom for the drawn blocks
+-----------------------------
+
+Before the row decoder and the control block are drawn, the schematic macro
+must keep at least 1 uW of margin with 1.5 fF of wire on every internal net
+of both blocks. ``scripts/headroom_loads.py`` writes a copy of a march run
+folder with that load on each internal net, the nets of the row decoder's
+slices and foot cells included (264 nets in all), and the copy is run with
+ngspice and measured with ``scripts/macro_measure.py``. The cells of commit
+9e6e844 gave 29.63 uW at tt, a margin of 0.37 uW, and in 16 cycles of the
+split 29.76 uW, of which the control block took 8.34 uW (7.70 uW without the
+loads) and the row decoder 2.33 uW (2.05 uW).
+
+Three changes were made, each measured over 16 cycles of the split with the
+loads:
+
+- The precharge stops only in read cycles. pre_b comes from rd_cut_b, so RBL
+  stays held high through a write, when it is not read. The column window's
+  NOR, whose PMOS loaded clk_early and clk_late every cycle, was halved to
+  1.68 um at the same time. 29.34 uW, 0.42 uW less.
+- The write wordline enable's NAND3 and inverter have half their drive
+  (1.26/0.84 and 1.68/3.36 um), because the write window is long and clk_mid
+  and clk_late, which the NAND3 loads, switch every cycle. 29.18 uW.
+- The read wordline stack is 8 um wide instead of 12 um, which costs read
+  access and lets the 12 ns stretch target go, as the plan allows.
+
+With all three (the cells of commit 2ac9957), the whole march at tt with the
+loads gave 28.77 uW when the
+top level's wwl_en, rwl_en and iso_row loads were already cut to the stretch
+between the blocks (1, 1 and 4 fF), and 28.99 uW with the 15 fF of the
+schematic macro, a margin of 1.01 uW. The run with the loads at 9e6e844
+and the last two ran the whole march deck (10.16 us); the first attempt's whole march
+was killed when the machine ran out of memory and is not given.
+
+The drawn row decoder then took more than that headroom. With its extraction
+in the macro, the march at tt gave 30.03 uW (doc/notes/rowdec_drawn.rst), so
+the macro benches go on simulating its schematic.

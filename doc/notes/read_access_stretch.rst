@@ -50,3 +50,10 @@ limit of 3 uA.
 Any further speed-up of the wordline costs switching energy in every read,
 and active power has no room left. The remaining terms, d and the sense trip,
 are set by the architecture's timing order and by the supply.
+
+Both devices went back to 8 um later, as in attempt 3, to give active power
+the headroom that the drawn blocks need (Active power over the limit with the
+extracted column, section Headroom for the drawn blocks). The pattern bench
+at ss_cold then gave 12.10 ns (``signoff sim`` on the tree of commit
+fd0df10), so the stretch target is missed again and is listed in
+signoff/pending; the plan lets it go before any driver is widened for it.
