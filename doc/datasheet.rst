@@ -134,10 +134,10 @@ t_CH      Clock high time                                   45 ns     50 ns     
 t_CL      Clock low time                                    50 ns               benches
 t_IS      Setup of EN, WE, A, BE, DIN, SLEEP to CLK rise    t_CL                inputs change at the falling edge
 t_IH      Hold of the same inputs after CLK rise            t_CH                inputs change at the falling edge
-t_ACC     CLK rise to DOUT valid                                      12.65 ns  pattern bench, sf_cold
+t_ACC     CLK rise to DOUT valid                                      13.14 ns  pattern bench, sf_cold
 t_OH      DOUT held after the next read's CLK rise          0.79 ns             model bench, ff_hot
 t_WS      SLEEP fall to the first access edge, CLK low      40 ns               powerdown benches
-t_WAKE    SLEEP fall to the first read's DOUT valid                   55.5 ns   powerdown bench, ss_cold
+t_WAKE    SLEEP fall to the first read's DOUT valid                   55.9 ns   powerdown bench, ss_cold
 ========= ================================================ ========= ========= =====================================
 
 The sequencer's own timing was found with the kit's standard-cell Liberty,
@@ -153,7 +153,7 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from the clean-clone run of ``.ci/run`` named in the
-README (commit 9e6e844, 2026-12-26). "Macro" means the whole macro on
+README (commit 271ba6d, 2026-12-26). "Macro" means the whole macro on
 transistors with the drawn column extracted from its layout, the other
 fifteen columns as schematics with the extracted wire loads, and the
 periphery as schematics. "Cell" means the bitcell's schematic with mismatch,
@@ -190,11 +190,11 @@ block simulations.
      - macro
    * - Read access, ns
      - 20 at ss_cold
-     - 4.09
-     - 11.84
+     - 4.10
+     - 12.10
      - 2.21
-     - 6.94
-     - 12.65
+     - 6.97
+     - 13.14
      - macro
    * - Write time, worst of 40 samples, ns
      - 40
@@ -231,10 +231,10 @@ block simulations.
    * - Wake after 10 us power-down, ns
      - 100
      - 46.4
-     - 55.5
+     - 55.9
      - 43.9
-     - 50.3
-     - 54.3
+     - 50.4
+     - 54.9
      - macro
    * - Power-down errors, array and held DOUT
      - 0
@@ -246,23 +246,23 @@ block simulations.
      - macro
    * - Power-down current, pins high, uA
      - 3 at ff_hot
-     - 0.0123
+     - 0.0117
      - 0.0057
-     - 0.0920
-     - 0.0097
-     - 0.0068
+     - 0.0879
+     - 0.0091
+     - 0.0061
      - macro
    * - Power-down current, pins low, uA
      - 3 at ff_hot
-     - 0.0076
-     - 0.0033
-     - 0.0621
-     - 0.0057
-     - 0.0037
+     - 0.0072
+     - 0.0032
+     - 0.0602
+     - 0.0055
+     - 0.0034
      - macro
    * - Active power, reads and writes at 10 MHz, uW
      - 30 at tt
-     - 28.69
+     - 28.02
      - 
      - 
      - 
@@ -318,35 +318,35 @@ block simulations.
      - extracted column
    * - Model read access, ns
      - 
-     - 3.89
-     - 10.97
-     - 2.15
-     - 6.52
-     - 11.96
+     - 3.86
+     - 10.95
+     - 2.11
+     - 6.40
+     - 12.08
      - model
    * - Short read on transistors, ns
      - 
      - 4.07
-     - 11.76
-     - 2.21
-     - 6.90
-     - 12.56
+     - 12.02
+     - 2.19
+     - 6.92
+     - 12.95
      - macro
    * - Model against transistors, %
      - 15
-     - 4.4
+     - 5.1
+     - 8.9
+     - 4.0
+     - 7.5
      - 6.7
-     - 2.9
-     - 5.5
-     - 4.7
      - model
    * - Output hold t_OH, ns
      - 
-     - 1.40
-     - 3.74
+     - 1.39
+     - 3.71
      - 0.79
      - 2.30
-     - 3.62
+     - 3.59
      - macro
 
 Hoiram's power-down current is that of a 10 us sleep. The powerdown bench
@@ -357,8 +357,8 @@ VDDP is still falling through both windows, from 1.00 V at 3.45 us to 0.81 V
 at 10.45 us in the run named above, so a longer sleep settles at a different
 current; at tt and ss_cold VDDP stays within 30 mV of VDD over the sleep.
 The 1-kbit version's banks_sleep bench takes its figure with the gated rails
-settled instead: 0.180 uA at ff_hot for four banks and the bank block, every
-bank asleep for 400 us from rails at 0 V, the rails at 509 mV (see the
+settled instead: 0.178 uA at ff_hot for four banks and the bank block, every
+bank asleep for 400 us from rails at 0 V, the rails at 511 mV (see the
 1-kbit section below).
 
 Curves
@@ -401,14 +401,28 @@ that run:
 
 .. image:: datasheet_wake.png
 
-The drawn column, 72.02 um tall and 564.7 um2 in area (the sign-off's area
-figure), from its GDS:
+Two of the macro's analog blocks are drawn:
+
+=============  ==================  ================  =============================================
+Block          Size, um            Area, um2         Simulated in the macro benches as
+=============  ==================  ================  =============================================
+Column         7.8 by 72.02        564.7             its extraction (column 15), its schematic
+                                                     with extracted wire loads (columns 0 to 14)
+Row decoder    28.0 by 59.3        1,667.5           its schematic (the extraction is pending)
+=============  ==================  ================  =============================================
+
+The areas are the sign-off's area figures. The drawn column, from its GDS:
 
 .. image:: hoiram_column_layout.png
 
+The drawn row decoder, sixteen slices of 24.2 by 2.5 um above its foot of
+address latches and predecoders:
+
+.. image:: hoiram_rowdec_layout.png
+
 The plots are drawn by ``scripts/datasheet_plots.py`` (``make
 datasheet-plots``) from the sweep table and from the sign-off folders of the
-CI run at commit fbcabe8, and the column by ``scripts/layout_png.py``.
+CI run at commit fbcabe8, and the layouts by ``scripts/layout_png.py``.
 
 The 1-kbit version, hoiram1k
 ----------------------------
@@ -481,13 +495,13 @@ Symbol    Parameter                                        Min       Max       S
 ========= ================================================ ========= ========= =====================================
 t_CYC     Clock period, high and low times, input setup    as Hoiram           banks bench at 10 MHz, inputs
           and hold                                                             changing at the falling edge
-t_ACC     CLK rise to DOUT valid, every read but the first           17.18 ns  banks bench, ss_cold
+t_ACC     CLK rise to DOUT valid, every read but the first           17.40 ns  banks bench, ss_cold
           after a wake
-t_ACC1    CLK rise to DOUT valid, first read after a wake            20.86 ns  banks bench, ss_cold
+t_ACC1    CLK rise to DOUT valid, first read after a wake            21.25 ns  banks bench, ss_cold
 t_OH      DOUT held after a read's CLK rise                1.00 ns             banks bench, ff_hot
 t_WS      SLEEP[b] fall to the bank's first access edge,   t_CL                banks bench: SLEEP[3] and SLEEP[1]
           CLK low                                                              fall at a falling edge
-t_WAKE    SLEEP[b] fall to the first read's DOUT valid,              70.9 ns   banks bench, ss_cold
+t_WAKE    SLEEP[b] fall to the first read's DOUT valid,              71.3 ns   banks bench, ss_cold
           the bank's rail from 0 V, the others working
 ========= ================================================ ========= ========= =====================================
 
@@ -515,20 +529,20 @@ Electrical characteristics of the 1-kbit version, same run:
      - banks
    * - Read access, every read but the first after a wake, ns
      - 20 at ss_cold (stretch 12)
-     - 5.32
-     - 17.18
-     - 2.85
+     - 5.34
+     - 17.40
+     - 2.83
      - banks
    * - First read after a wake, CLK rise to DOUT valid, ns
      - inside wake
-     - 7.61
-     - 20.86
-     - 4.45
+     - 7.63
+     - 21.25
+     - 4.46
      - banks
    * - Wake of a bank, rail from 0 V, others working, ns
      - 100
-     - 57.6
-     - 70.9
+     - 57.7
+     - 71.3
      - 54.5
      - banks
    * - Output hold t_OH, ns
@@ -539,27 +553,27 @@ Electrical characteristics of the 1-kbit version, same run:
      - banks
    * - Active power, writes and reads alternating at 10 MHz, every bank awake, uW
      - reported
-     - 36.80
-     - 28.64
-     - 59.23
+     - 36.11
+     - 28.19
+     - 56.43
      - banks
    * - Power-down current, every bank asleep, rails settled, pins high, uA
      - 3 at ff_hot
      - 
      - 
-     - 0.180
+     - 0.178
      - banks_sleep
    * - Power-down current, every bank asleep, rails settled, pins low, uA
      - 3 at ff_hot
      - 
      - 
-     - 0.180
+     - 0.178
      - banks_sleep
    * - Gated rails after 400 us of power-down, mV
      - 
      - 
      - 
-     - 509
+     - 511
      - banks_sleep
 
 The banks bench runs the whole 1-kbit macro on transistors, about 14 cycles

@@ -18,7 +18,10 @@ header. That review gave D1 to D4. The second landing was read and partly
 rerun, which gave S1 to S5, and the plan for the 1-kbit version was reviewed
 by one fresh reviewer with the specification, the plan, the lock, the built
 macro and the kit's Liberty, before the 1-kbit version was built, which gave
-K1 to K4. This file carries S1 to S5 and K1 to K4. Each entry names
+K1 to K4. The third landing was read and partly rerun, which gave T1 and
+T2, and the plan for drawing the bank was reviewed by one fresh reviewer,
+which gave B1 to B5. This file
+carries S1 to S5, K1 to K4, T1, T2 and B1 to B5. Each entry names
 the test or run that covers it, or says that it is pending. Figures name their
 run.
 
@@ -567,3 +570,95 @@ Findings on the plan for the 1-kbit version
        run at commit 82e226c. No run without the isolation was made to show
        what it saves.
 
+
+Findings on the third landing and on the plan for drawing the bank
+------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - T1
+     - The control block and the row decoder were 636 transistors typed
+       out flat as XM1 to XM424 with no reason beside any size, and the row
+       decoder's sixteen rows were expanded, so an LVS mismatch in a drawn
+       block would name numbered devices.
+     - minor
+     - The row decoder is hand-written (cells/hoiram_rowdec.spice): an
+       address-bit cell, a predecoder cell and the row slice, each written
+       once, with functional device names and the reason beside each size
+       that is not routine; scripts/periphery.py no longer writes it. Open:
+       the control block's half, which the step that draws the control
+       block takes.
+     - netgen matched the hand-written netlist to the typed-out one, and the
+       pattern bench at ss_cold gave 11.84 ns and errors 0 with either
+       (``signoff sim`` on the tree of commit b957f97 with the new file,
+       and the CI run at commit 9e6e844); the row decoder's LVS, 424
+       devices and 45 ports, in the CI run named in the README.
+   * - T2
+     - Two 1-kbit runs side by side peak at about 22.9 GB, and .ci/run
+       counted 10,750 MB a run, so a machine with 21.5 to 23.5 GB would
+       start both and lose one to the kernel's memory killer.
+     - blocks a binding row
+     - .ci/run counts each kind of run at its peak resident size plus 5 %:
+       2,660 MB a 256-bit run and 11,780 MB a 1-kbit run (peaks of
+       2,529 MB and 11,219 MB in the CI run at commit 9e6e844).
+     - The parallel counts that .ci/run prints, against the peaks in the
+       README's run-time table. A machine with less than 23,560 MB now runs
+       the 1-kbit runs one after another. No run was made on such a machine.
+   * - B1
+     - The march at tt met 30 uW by 0.07 uW, and two drawn blocks add the
+       wire of every net they hold.
+     - blocks a binding row
+     - With 1.5 fF on every internal net of both blocks
+       (scripts/headroom_loads.py), the schematic macro gave 29.63 uW. The
+       precharge now stops only in read cycles, the column window's NOR and
+       the write wordline enable have half their drive, and the read
+       wordline stack is 8 um wide, which lets the 12 ns stretch target go
+       (12.10 ns, in signoff/pending). The same check then gave 28.99 uW, a
+       margin of 1.01 uW (doc/notes/active_power.rst). Open: the drawn row
+       decoder's extraction holds about 25 fF on each predecoded line and
+       32 to 34 fF on the wordline enables, far more than 1.5 fF a net, and
+       with it in the macro the march gave 30.03 uW, so the macro benches
+       still simulate the row decoder's schematic (signoff/pending,
+       doc/notes/rowdec_drawn.rst).
+     - march.power_uw at tt (row active_power) in the CI run named in the
+       README, on the schematic row decoder; the headroom runs and the run
+       with the drawn row decoder, by ``signoff sim`` and ngspice on copies
+       of the march deck, named in the notes.
+   * - B3
+     - Two more configurations and two extracted blocks in every macro run
+       cannot fit 10,500 CPU seconds by themselves, and the CPU total
+       understates the wall time on two cores.
+     - degrades margin
+     - The row decoder's own row drives four wordlines, its fault is caught
+       by LVS, and the model's short read had already lost its idle edge.
+       The README's run-time table gives each configuration's runs packed
+       longest first on two slots (``scripts/runtime_table.py --slots 2``,
+       which CI prints). Open: the macro runs do not yet simulate the row
+       decoder's extraction. In the pattern bench at ss_cold it took 272.9 s
+       of analysis and 2,773 MB at most, against 235.0 s and 2,524 MB on the
+       schematic row decoder, on the same cells but with more runs sharing
+       the machine in the first (``signoff sim`` on the trees named in
+       doc/notes/rowdec_drawn.rst and signoff/pending).
+     - The CPU total of the CI run named in the README, against 10,500 s,
+       and its two-core estimate.
+   * - B4
+     - Sixteen columns, the row decoder and the foot and control block do
+       not fit the bank as floorplanned.
+     - degrades margin
+     - Open: it belongs to the step that assembles the bank. The drawn row
+       decoder is 28.0 by 59.3 um (1,667.5 um2 in the sign-off's area
+       figure), its slice 24.2 by 2.5 um and its foot 28.0 by 15.15 um.
+     - Pending, with the bank's area figure in that step.
+   * - B5
+     - The bank block laid out as one cell of 222 ports cannot be simulated
+       as one subcircuit, since ngspice connects only its first 100 ports.
+     - blocks a binding row
+     - Open: it belongs to the 1-kbit assembly step.
+     - Pending.

@@ -29,7 +29,8 @@ a pin sees only gates and can't back-power the gated rail.
    A[3:0]    | early/mid/late |   |  keeper, skewed sense, output    |
    --------->+----------------+   |  latch on VDD, data latch, WBL   |
              | hoiram_rowdec  |==>|  driver, FCS1/FCS2 clamp stages  |
-             | 16 WWL, 16 RWL |   +------------------+---------------+
+             | (drawn) 16 WWL,|   +------------------+---------------+
+             | 16 RWL         |
              +----------------+          DIN[15:0] --^   DOUT[15:0] -->
 ```
 
@@ -63,12 +64,15 @@ periphery off while the others work.
 ## Results
 
 Every figure below comes from the clean-clone run of `.ci/run` at commit
-9e6e844 on 2026-12-26 (SIGNOFF PASS for the column, for the macro and for the
-1-kbit version, 9,602 CPU seconds, 3,405 s wall on 8 cores). The far column (bit 15) of every macro bench is the drawn
-column, extracted by the sign-off from its layout; the other fifteen columns
-are its schematic with the extracted wire loads of the drawn column added
-(`cells/hoiram_column_load.spice`). The header, control block and row decoder
-are schematics, and the sequencer is its netlist synthesized from the RTL. The
+271ba6d on 2026-12-26 (SIGNOFF PASS for the column, the row decoder, the macro
+and the 1-kbit version, 9,336 CPU seconds, 3,158 s wall on 8 cores). The far
+column (bit 15) of every macro bench is the drawn column, extracted by the
+sign-off from its layout; the other fifteen columns are its schematic with the
+extracted wire loads of the drawn column added
+(`cells/hoiram_column_load.spice`). The row decoder is drawn and signed off
+alone (`signoff/rowdec.toml`), but the macro benches simulate its schematic,
+as they do the header's and the control block's, and the sequencer is its
+netlist synthesized from the RTL. The
 Source column says which. The worst value over the corners is shown.
 
 The sign-off's own table (`build/signoff/hoiram/spec/table.md`, and
@@ -86,18 +90,18 @@ say "met".
 |---|---|---|---|---|---|
 | Checkerboard march and its inverse, errors (function_tt) | 0 | 0 | tt | macro | met |
 | Pattern, errors, every corner (function) | 0 | 0 | all five | macro | met |
-| Read access, 1.08 V, slow, 0 C (read_access) | at most 20 ns | 11.84 ns | ss_cold | macro | met |
-| Read access, stretch (read_access_12ns) | at most 12 ns | 11.84 ns | ss_cold | macro | stretch met |
+| Read access, 1.08 V, slow, 0 C (read_access) | at most 20 ns | 12.10 ns | ss_cold | macro | met |
+| Read access, stretch (read_access_12ns) | at most 12 ns | 12.10 ns | ss_cold | macro | stretch missed, pending |
 | Write 1 and 0, 40 samples (write) | at most 40 ns | 12.41 ns | ss_cold | bitcell schematic | met |
 | Write 1 and 0 at fs_cold, 40 samples (project row write_fs_cold) | at most 40 ns | 16.42 ns | fs_cold | bitcell schematic | met |
 | Half-select, unselected rows, 40 samples (halfselect_column) | at least 0 mV | 1039.0 mV | ss_cold | bitcell schematic | met |
 | Half-select, masked columns, 40 samples (halfselect_row) | at least 0 mV | 891.3 mV | ss_cold | bitcell schematic | met |
 | Hold SNM, mean minus 3 sigma, 1.08 V, 0 and 70 C (hold_snm) | at least 200 mV (stretch 250 mV) | 255.8 mV | sf_cold, 0 C | bitcell schematic | met, stretch met |
-| Wake after 10 us power-down (wake) | at most 100 ns | 55.5 ns | ss_cold | macro | met |
-| Power-down current, VDD and every input source (sleep_current) | at most 3 uA | 0.0920 uA | ff_hot | macro | met |
-| Active power, reads and writes at 10 MHz (active_power) | at most 30 uW | 28.69 uW | tt | macro | met |
-| Model against transistors, read access (model_access) | at most 15 % | 6.7 % | ss_cold | model and macro | met |
-| Model read access (project row model_read_access) | at most 20 ns | 10.97 ns | ss_cold | model | met |
+| Wake after 10 us power-down (wake) | at most 100 ns | 55.9 ns | ss_cold | macro | met |
+| Power-down current, VDD and every input source (sleep_current) | at most 3 uA | 0.0879 uA | ff_hot | macro | met |
+| Active power, reads and writes at 10 MHz (active_power) | at most 30 uW | 28.02 uW | tt | macro | met |
+| Model against transistors, read access (model_access) | at most 15 % | 8.9 % | ss_cold | model and macro | met |
+| Model read access (project row model_read_access) | at most 20 ns | 10.95 ns | ss_cold | model | met |
 | Sequencer bench, failures (sequencer_bench) | 0 | 0 | | Icarus, RTL and netlist | met |
 | Sequencer reset test, unknowns (sequencer_reset) | 0 | 0 | | Icarus, RTL and netlist | met |
 | Sequencer setup slack, 5 % derate (sequencer_setup) | at least 0 ns | 2.117 ns | slow Liberty | ORFS and OpenSTA | met |
@@ -110,13 +114,15 @@ say "met".
 | Rail-good after SLEEP falls, from VDDP at 0 V (project row header_rail_good) | at most 30 ns | 17.47 ns | ss_cold | header schematic | met |
 | Column alone, rows 0 and 15 written and read (column_function) | 0 | 0 | all five | extracted column | met |
 | Column DRC and LVS | clean | clean, 174 devices and 47 ports match | | drawn column | met |
-| Planted faults | caught | all five caught: M7 drawn without its lvt implant, by LVS; the input isolation fed from the rail-good latch's inverted node, by header_states; the clock delay chain drawn with 0.7 um inverters, by model_read_access; iso released without rail-good and the header gate without its SLEEP pin term, by sequencer_bench | | | met |
+| Row decoder alone, WWL and RWL of rows 0, 5, 10 and 15 from the address pins (project row rowdec_function) | 0 | 0 | all five | extracted row decoder | met |
+| Row decoder DRC and LVS | clean | clean, 424 devices and 45 ports match | | drawn row decoder | met |
+| Planted faults | caught | all six caught: M7 drawn without its lvt implant, by LVS; the row decoder's WWL top device drawn without its hvt mark, by LVS; the input isolation fed from the rail-good latch's inverted node, by header_states; the clock delay chain drawn with 0.7 um inverters, by model_read_access; iso released without rail-good and the header gate without its SLEEP pin term, by sequencer_bench | | | met |
 | 1-kbit: banks written, read, put to sleep and woken while the others work, errors, tt (hoiram1k function_tt) | 0 | 0 | tt | 1-kbit macro | met |
 | 1-kbit: the same at every corner (hoiram1k function) | 0 | 0 | tt, ss_cold, ff_hot | 1-kbit macro | met |
-| 1-kbit read access, 1.08 V, slow, 0 C (hoiram1k read_access) | at most 20 ns | 17.18 ns | ss_cold | 1-kbit macro | met |
-| 1-kbit read access, stretch (hoiram1k read_access_12ns) | at most 12 ns | 17.18 ns | ss_cold | 1-kbit macro | stretch missed, pending |
-| 1-kbit wake of a bank from its rail at 0 V while the others work (hoiram1k wake) | at most 100 ns | 70.9 ns | ss_cold | 1-kbit macro | met |
-| 1-kbit power-down current, every bank asleep, rails settled, VDD and every input source (hoiram1k sleep_current) | at most 3 uA | 0.180 uA | ff_hot | 1-kbit macro | met |
+| 1-kbit read access, 1.08 V, slow, 0 C (hoiram1k read_access) | at most 20 ns | 17.40 ns | ss_cold | 1-kbit macro | met |
+| 1-kbit read access, stretch (hoiram1k read_access_12ns) | at most 12 ns | 17.40 ns | ss_cold | 1-kbit macro | stretch missed, pending |
+| 1-kbit wake of a bank from its rail at 0 V while the others work (hoiram1k wake) | at most 100 ns | 71.3 ns | ss_cold | 1-kbit macro | met |
+| 1-kbit power-down current, every bank asleep, rails settled, VDD and every input source (hoiram1k sleep_current) | at most 3 uA | 0.178 uA | ff_hot | 1-kbit macro | met |
 | Bank block bench, failures (bank_logic_bench) | 0 | 0, in 67,513 checks on the RTL and 67,513 on the netlist | | Icarus, RTL and netlist | met |
 | Bank block reset test, unknowns (bank_logic_reset) | 0 | 0 | | Icarus, RTL and netlist | met |
 | Bank block setup slack, 5 % derate (bank_logic_setup) | at least 0 ns | 0.197 ns, a bank's DOUT bit through the multiplexer against its 4 ns bound | slow Liberty | ORFS and OpenSTA | met |
@@ -131,29 +137,34 @@ reads address in data and a masked write, which its errors count; the inverse
 address-in-data pass and the lone 0 run at ff_hot only, in the coverage bench.
 
 Every row of both configurations is built and every limit of a row is met.
-`signoff/pending`, which CI prints, holds the one figure not met: the 1-kbit
-version's read access stretch target of 12 ns (17.18 ns; its 20 ns limit is
-met). One whole CI run spent 9,602 CPU seconds of the 10,500 that it may
-spend (see Run time). The read wordline's last stage was widened
-to meet the 256-bit macro's 12 ns stretch target; the attempts and their runs are in
-`doc/notes/read_access_stretch.rst`. Active power is 28.69 uW against 30 uW,
-1.31 uW of margin: M2 of the cell was narrowed from 1.0 to 0.45 um to cut the
-energy of FCS2, the largest single term of a cycle, which the attempt sought
-to bring to 1.5 uW of margin and left 0.19 uW short
-(`doc/notes/active_power.rst`, with the energy of a cycle by block).
+`signoff/pending`, which CI prints, holds three items: the 1-kbit version's
+read access stretch target of 12 ns (17.40 ns; its 20 ns limit is met), the
+256-bit macro's stretch target (12.10 ns, missed since the read wordline
+stack went back from 12 to 8 um for active power), and the drawn row
+decoder's extraction in the macro benches, which took active power to
+30.03 uW. One whole CI run spent CI_CPU CPU seconds of the 10,500 that it may
+spend (see Run time). Active power is 28.02 uW against 30 uW, 1.98 uW of
+margin. M2 of the cell was narrowed from 1.0 to 0.45 um to cut the energy of
+FCS2, the largest single term of a cycle (`doc/notes/active_power.rst`, with
+the energy of a cycle by block). Then, so that the schematic keeps 1 uW of
+margin with 1.5 fF on every internal net of the row decoder and the control
+block (1.01 uW in that check), the precharge stops only in read cycles, the
+column window's NOR and the write wordline enable have half their drive, and
+the read wordline stack is 8 um wide (`doc/notes/active_power.rst`, section
+Headroom for the drawn blocks, and `doc/notes/read_access_stretch.rst`).
 
 The macro benches of the same run give these figures at each corner:
 
 | Corner | Pattern access, ns | Wake, ns | First read after wake, ns | Power-down current, pins high / low, uA | Early-edge bench: VDDP when SLEEP falls, mV; SLEEP's fall to first read, ns | Column alone, wordline to DOUT, ns |
 |---|---|---|---|---|---|---|
-| tt | 4.09 | 46.4 | 6.42 | 0.0123 / 0.0076 | | 1.18 |
-| ss_cold | 11.84 | 55.5 | 15.48 | 0.0057 / 0.0033 | | 2.91 |
-| ff_hot | 2.21 | 43.9 | 3.87 | 0.0920 / 0.0621 | 7.95; 212.1 | 0.66 |
-| fs_cold | 6.94 | 50.3 | 10.34 | 0.0097 / 0.0057 | | 2.03 |
-| sf_cold | 12.65 | 54.3 | 14.30 | 0.0068 / 0.0037 | 1.62; 222.7 | 2.63 |
+| tt | 4.10 | 46.4 | 6.44 | 0.0117 / 0.0072 | | 1.18 |
+| ss_cold | 12.10 | 55.9 | 15.91 | 0.0057 / 0.0032 | | 2.91 |
+| ff_hot | 2.21 | 43.9 | 3.88 | 0.0879 / 0.0602 | 7.99; 212.1 | 0.66 |
+| fs_cold | 6.97 | 50.4 | 10.44 | 0.0091 / 0.0055 | | 2.03 |
+| sf_cold | 13.14 | 54.9 | 14.89 | 0.0061 / 0.0034 | 1.63; 223.4 | 2.63 |
 
 So sf_cold, with its slow PMOS, is slower than the ss_cold corner of the
-locked row (12.65 ns against 11.84 ns), and still inside 20 ns. The early-edge bench's wake figure runs
+locked row (13.14 ns against 12.10 ns), and still inside 20 ns. The early-edge bench's wake figure runs
 from SLEEP's fall to the first read, which comes on the third edge after it
 (the first two edges write), so it is not a wake time in the sense of the
 wake row.
@@ -234,7 +245,7 @@ cell in the same orientation to RBL and WBL, with the periphery
 (`layout/hoiram_column_periphery.tcl`, 28.62 um tall) below it. The column is
 72.02 um tall and 564.7 um² in area (the sign-off's area figure), and every
 port is labelled on metal in the top cell.
-`make layout` writes `build/gds/hoiram_column.gds`; the GDS is not committed.
+`make layout` writes `build/gds/hoiram_column.gds` and `build/gds/hoiram_rowdec.gds`; no GDS is committed.
 The schematic that LVS compares against is the hand-written
 `cells/hoiram_column.spice`. In the CI run above the column is clean in DRC and
 LVS, and its own row (`signoff/column.toml`, bench `benches/column.sp`: rows 0
@@ -242,7 +253,51 @@ and 15 written with 1 and 0 and read back into 20 fF through control lines
 driven through 1 kOhm) gives errors 0 at every corner, with a read delay from
 wordline to DOUT of 0.66 ns (ff_hot) to 2.91 ns (ss_cold).
 
-`$PYTHON_EXE scripts/layout_png.py` draws the PNG above from the GDS.
+`$PYTHON_EXE scripts/layout_png.py` draws the PNG above from the GDS
+(`$PYTHON_EXE scripts/layout_png.py build/gds/hoiram_rowdec.gds doc/hoiram_rowdec_layout.png`
+for the row decoder's below).
+
+## The drawn row decoder
+
+![The drawn row decoder](doc/hoiram_rowdec_layout.png)
+
+`layout/hoiram_rowdec.tcl` draws the row decoder in Magic. The slice
+(`layout/hoiram_rowdec_slice.tcl`, 24.2 by 2.5 um, the bitcell's row pitch)
+holds one row's two NAND3 gates and its WWL and RWL last stages. It is drawn
+once and placed sixteen times, mirrored row by row as the array's rows are, so
+that WWL and RWL leave its right edge on metal1 at the heights where the
+array's wordlines enter. The predecoded lines p0 to p3 and q0 to q3 run
+through the slices on metal2, and each row drops one via onto its p line and
+one onto its q line. The foot (`layout/hoiram_rowdec_foot.tcl`, 28.0 by
+15.15 um) holds the address isolation, latches and predecoders, and the
+wordline enables, iso_row and the supplies reach their pins at the lower
+edge on metal3 over it. The block is 28.0 by 59.3 um, 1,667.5 um2 in the
+sign-off's area figure (which counts the shapes' overhang), with every port
+labelled on metal. The schematic that LVS compares against is the
+hand-written `cells/hoiram_rowdec.spice`, whose slice subcircuit is the
+layout's slice.
+
+`signoff/rowdec.toml` signs the block off alone: DRC, LVS, extraction, its
+planted fault (the WWL last stage's top device drawn without its hvt mark,
+caught by LVS) and one row at every corner (bench `benches/rowdec.sp`, typed
+out by `scripts/benches.py`). The row raises and lowers WWL and RWL of rows 0,
+5, 10 and 15 from the address pins, which uses every predecoded line, with
+each of those wordlines loaded at its far end by sixteen cells' access gates
+and the array's extracted wire, and every other wordline by an equal
+capacitor. It changes the address while the latches are closed, so each row
+must be held through its read window, and counts as an error a selected
+wordline not above 0.9 VDD at the end of its window or not below 0.1 VDD
+4 ns after it, and any other wordline above 0.1 VDD. In the CI run named above
+the block is clean in DRC and LVS (424 devices and 45 ports match), its fault
+is caught, and the row gives errors 0 at every corner, with the enable to
+wordline delay at half swing from 0.42 ns (ff_hot) to 1.69 ns (sf_cold) for
+RWL and from 0.58 ns to 4.74 ns (sf_cold) for WWL.
+
+The macro and 1-kbit benches still simulate the row decoder's schematic. With
+its extraction the march at tt gave 30.03 uW, over the 30 uW limit, because
+the extraction puts about 25 fF of wire on each predecoded line and 32 to
+34 fF on the wordline enables (`doc/notes/rowdec_drawn.rst`); the item is in
+`signoff/pending`.
 
 ## Error model
 
@@ -277,20 +332,20 @@ The CI run named under Results gives, at each corner:
 
 | Figure | tt | ss_cold | ff_hot | fs_cold | sf_cold |
 |---|---|---|---|---|---|
-| t_wordline, ns | 2.79 | 8.15 | 1.54 | 4.60 | 9.39 |
+| t_wordline, ns | 2.77 | 8.13 | 1.50 | 4.47 | 9.51 |
 | t_bitline, ns | 0.32 | 0.77 | 0.17 | 0.68 | 0.45 |
 | t_output, ns | 0.77 | 2.05 | 0.44 | 1.24 | 2.12 |
 | C_RBL, fF | 27.6 | 27.3 | 28.3 | 28.0 | 25.9 |
 | dV_trip, mV | 786 | 910 | 636 | 741 | 932 |
 | I_read, uA | 68.0 | 32.7 | 109.3 | 30.9 | 53.8 |
 | I_leak, uA | 0.97 | 0.29 | 1.94 | 0.56 | 0.17 |
-| Model access, ns | 3.89 | 10.97 | 2.15 | 6.52 | 11.96 |
-| Transistor access, short read, ns | 4.07 | 11.76 | 2.21 | 6.90 | 12.56 |
-| Error, % (model_access, at most 15) | 4.4 | 6.7 | 2.9 | 5.5 | 4.7 |
-| Output hold t_OH, ns | 1.40 | 3.74 | 0.79 | 2.30 | 3.62 |
+| Model access, ns | 3.86 | 10.95 | 2.11 | 6.40 | 12.08 |
+| Transistor access, short read, ns | 4.07 | 12.02 | 2.19 | 6.92 | 12.95 |
+| Error, % (model_access, at most 15) | 5.1 | 8.9 | 4.0 | 7.5 | 6.7 |
+| Output hold t_OH, ns | 1.39 | 3.71 | 0.79 | 2.30 | 3.59 |
 
-The error is largest at ss_cold, 6.7 % against the specification's 15 %. The
-model runs short by 0.06 to 0.79 ns at every corner, mostly because its bitline
+The error is largest at ss_cold, 8.9 % against the specification's 15 %. The
+model runs short by 0.09 to 1.07 ns at every corner, mostly because its bitline
 equation takes the full read current from the moment the wordline passes half
 swing, while the macro's wordline still takes a nanosecond or more to rise
 (`doc/notes/model_first_runs.rst`). The extracted capacitors of the read
@@ -395,9 +450,9 @@ The CI run named under Results gives, at each corner:
 
 | Corner | Errors | Read access, ns | First read after a wake, ns | Wake of bank 3 from 0 V, ns | t_OH, ns | Active power, uW | VDDP of bank 3 when SLEEP[3] falls, mV |
 |---|---|---|---|---|---|---|---|
-| tt | 0 | 5.32 | 7.61 | 57.6 | 1.93 | 36.80 | 2.4 |
-| ss_cold | 0 | 17.18 | 20.86 | 70.9 | 7.28 | 28.64 | 1.8 |
-| ff_hot | 0 | 2.85 | 4.45 | 54.5 | 1.00 | 59.23 | 29.4 |
+| tt | 0 | 5.34 | 7.63 | 57.7 | 1.93 | 36.11 | 2.4 |
+| ss_cold | 0 | 17.40 | 21.25 | 71.3 | 7.28 | 28.19 | 1.9 |
+| ff_hot | 0 | 2.83 | 4.46 | 54.5 | 1.00 | 56.43 | 29.6 |
 
 Read access is the worst of every read but the first after a wake, from the
 CLK pin to the last DOUT bit at half swing. At ss_cold the clock gate takes
@@ -415,8 +470,8 @@ bank's held output about 1 ns after the edge. Active power is the mean of VDD
 over the last four cycles, alternating writes and reads with every bank
 awake; it is judged by no row (the specification's active power row is the
 256-bit macro's). The power-down current with every bank asleep, the clock
-stopped and the rails settled at about 0.51 V is 0.180 uA at ff_hot with
-every pin high and 0.180 uA with every pin low (banks_sleep; the rails and the
+stopped and the rails settled at about 0.51 V is 0.178 uA at ff_hot with
+every pin high and 0.178 uA with every pin low (banks_sleep; the rails and the
 run are in `doc/notes/bank_sleep_current.rst`).
 
 The bank block's logic is checked by its own command benches, as the
@@ -476,74 +531,93 @@ test fails if they are stale. Every macro deck reads the shared
 20 fF output loads) and runs CLK as PULSE sources, a counted one in series
 with a free one where the clock stops for power-down, so that each deck shows
 only its stimulus, its stored pattern and what it saves; the 1-kbit decks read
-`benches/hoiram1k_macro.sp` in the same way. `make layout` draws the column's GDS. `make
+`benches/hoiram1k_macro.sp` in the same way. `make layout` draws the column's and the row decoder's GDS. `make
 crossings` runs the corner crossings outside CI on four cores; the recorded
 set ran with `--cores 6` in 27 minutes. `python3 scripts/power_split.py
 OUT/spec/march/tt` runs a copy of the march deck from a run folder of
 `signoff sim signoff/hoiram.toml march --corner tt --out OUT` with every
 block, every section of the control block and every stage of column 0 on a
 supply source of its own, and prints the energy of a write and of a read
-cycle by source (`doc/notes/active_power.rst`).
+cycle by source (`doc/notes/active_power.rst`). `python3
+scripts/headroom_loads.py OUT/spec/march/tt COPY --cells hoiram_rowdec
+hoiram_control` writes a copy of such a run folder with 1.5 fF on every
+internal net of the named blocks, which ngspice then runs in COPY, for the
+headroom check before a block is drawn.
 
 ## Run time
 
 CPU time and peak size as ngspice reports them (`rusage all` in each deck),
-from the same clean-clone run of `.ci/run` at commit 9e6e844, tabulated by
-`python3 scripts/runtime_table.py` for each configuration, as CI prints them.
-The table counts ngspice's analysis time, not the reading and expansion of
-the netlist before it, which is about 10 s a macro run and 112 to 136 s a
-1-kbit run in this run (ngspice's elapsed time less its analysis time). The
-snm bench prints no usage report (its 400 runs take about half a second
-each), and the model, sequencer, seqflow, bank_logic and bankflow benches are
-commands, so they are not in the table. The model bench's decks took 227 s of
-ngspice time over the five corners (40 to 54 s a corner), and each flow about
-50 s.
+from the same clean-clone run of `.ci/run` at commit 271ba6d, tabulated by
+`python3 scripts/runtime_table.py --slots 2` for each configuration, as CI
+prints them. The table counts ngspice's analysis time, not the reading and
+expansion of the netlist before it, which is about 10 s a macro run and 96 to
+125 s a 1-kbit run in this run (ngspice's elapsed time less its analysis
+time). The snm bench prints no usage report (its 400 runs take about half a
+second each), and the model, sequencer, seqflow, bank_logic and bankflow
+benches are commands, so they are not in the table. The model bench's decks
+took 227 s of ngspice time over the five corners (40 to 52 s a corner), and
+each flow about 50 s.
 
 | Configuration | Bench | Runs | CPU time a run, s (largest) | CPU time, all runs, s | Peak size, MB |
 |---|---|---|---|---|---|
-| column | column | 5 | 5 | 26 | 149 |
-| hoiram | coverage | 1 | 463 | 463 | 2525 |
-| hoiram | halfselect | 80 | 3 | 226 | 125 |
-| hoiram | header | 5 | 6 | 27 | 141 |
-| hoiram | march | 1 | 1169 | 1169 | 2529 |
-| hoiram | pattern | 5 | 289 | 1208 | 2524 |
-| hoiram | powerdown | 5 | 244 | 1149 | 2527 |
-| hoiram | powerdown_early | 2 | 164 | 302 | 2524 |
-| hoiram | write | 120 | 1 | 96 | 109 |
-| hoiram1k | banks | 3 | 1202 | 3058 | 11219 |
+| column | column | 5 | 6 | 27 | 149 |
+| rowdec | rowdec | 5 | 23 | 111 | 609 |
+| hoiram | coverage | 1 | 462 | 462 | 2525 |
+| hoiram | halfselect | 80 | 4 | 239 | 125 |
+| hoiram | header | 5 | 6 | 28 | 141 |
+| hoiram | march | 1 | 1145 | 1145 | 2529 |
+| hoiram | pattern | 5 | 283 | 1193 | 2524 |
+| hoiram | powerdown | 5 | 263 | 1181 | 2526 |
+| hoiram | powerdown_early | 2 | 173 | 307 | 2523 |
+| hoiram | write | 120 | 2 | 97 | 109 |
+| hoiram1k | banks | 3 | 1061 | 2730 | 11218 |
 | hoiram1k | banks_sleep | 1 | 95 | 95 | 11218 |
-| all three | total | 228 | | 7819 | 11219 |
+| all four | total | 233 | | 7614 | 11218 |
 
 The whole `make test` of that run, as `/usr/bin/time` measured it around
-`make`, took 9,602 CPU seconds (9,386 s user and 216 s system), faults,
+`make`, took 9,336 CPU seconds (9,145 s user and 191 s system), faults,
 layout, DRC, LVS, extraction, the flows, the model and the 1-kbit version
-included, and 3,405 s (56.8 minutes) of wall time on this eight-core machine
+included, and 3,158 s (52.6 minutes) of wall time on this eight-core machine
 with 24 GB, where `.ci/run` set eight parallel 256-bit runs and two parallel
-1-kbit runs. That is 898 s inside the 10,500 CPU seconds that one CI run may
-spend. On a two-core machine with 24 GB `.ci/run` sets two parallel runs of
-each kind. A two-core run was not made for this tree; the kit's notes give a
-two-core clean-clone run of 10,650 CPU seconds that took 97.8 minutes, and
-about half a second of two-core wall time for each CPU second, so this run
-should take about 89 minutes of the 120.
+1-kbit runs. That is 1,164 s inside the 10,500 CPU seconds that one CI run
+may spend. The row decoder's configuration added about 130 s (111 s of its
+row, and its DRC, LVS, extraction and fault in seconds). Against the run at
+commit 9e6e844, the 256-bit decks spent about the same (4,651 s of analysis
+against 4,640 s) and the 1-kbit decks less (2,825 s against 3,153 s).
 
-The 1-kbit configuration's four ngspice runs took 3,654 s of ngspice's
-elapsed time with their netlist expansion (banks 1,136 s at tt, 1,338 s at
-ss_cold and 973 s at ff_hot; banks_sleep 207 s); its bank_logic and bankflow
-commands, its column checks and its fault were not timed apart. Against the
-run at commit 82e226c (10,562 CPU seconds, 5,729 s of 256-bit analysis) three
-cuts brought the whole run down (`doc/notes/integration.rst`): the
-power-down, early-edge and coverage decks run at reltol = 2e-3; the macro
+On a machine with two cores and 24 GB, `.ci/run` sets two parallel runs of
+each kind (a 1-kbit run counts 11,780 MB). The configurations run one after
+another, so the two-core wall time is estimated from each configuration's own
+runs, packed longest first on two slots with their ngspice elapsed times, as
+CI prints it:
+
+| Configuration | Runs | ngspice elapsed time, s | Packed on two slots, s |
+|---|---|---|---|
+| column | 5 | 30 | 18 |
+| rowdec | 5 | 119 | 71 |
+| hoiram | 219 | 4,954 | 2,477 |
+| hoiram1k | 4 | 3,257 | 1,867 |
+| all four | 233 | 8,360 | 4,433 |
+
+The rest of the run, about 976 CPU seconds (the whole run's CPU time less
+the ngspice elapsed times above: the model bench's decks, the faults'
+copies, the flows, synthesis, layout, DRC, LVS and the tests), adds at most
+its own length if none of it runs beside anything else, so the estimate is
+4,433 to 5,409 s, 74 to 90 minutes, inside the 102 minutes that stay 15 %
+inside CI's 120. No run on a two-core machine was made for this tree; the
+kit's notes give a two-core clean-clone run of 10,650 CPU seconds that took
+97.8 minutes.
+
+Against the run at commit 82e226c (10,562 CPU seconds, 5,729 s of 256-bit
+analysis) three cuts brought the whole run down (`doc/notes/integration.rst`):
+the power-down, early-edge and coverage decks run at reltol = 2e-3; the macro
 decks end 10 ns after their last read's latch closes, 40 ns sooner; and the
 model's short read starts ACTIVE from initial conditions without its idle
-first edge. The run at commit dcd91f9, the first with all three, spent 10,099
-CPU seconds (4,998 s of 256-bit analysis); this run, whose decks differ from
-it only by their shared include and PULSE clock and whose cell has M2 at
-0.45 um, spent 9,602 s (4,640 s). CPU seconds vary from run to run on this
-machine by several percent (the kit's notes saw 15 % on one tree), so part of
-that last difference is spread. Running eight ngspice runs side by side on
-this machine's eight cores, each on one thread, cost about 6 % more CPU a run
-than one run alone (a 450 ns copy of the pattern deck at ff_hot: 48.5 s user
-alone, 51.2 s on average with eight at once).
+first edge. CPU seconds vary from run to run on this machine by several
+percent (the kit's notes saw 15 % on one tree). Running eight ngspice runs
+side by side on this machine's eight cores, each on one thread, cost about
+6 % more CPU a run than one run alone (a 450 ns copy of the pattern deck at
+ff_hot: 48.5 s user alone, 51.2 s on average with eight at once).
 
 ## Documents
 
