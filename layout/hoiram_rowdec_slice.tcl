@@ -121,6 +121,25 @@ proc ::hoiram_rowdec_slice::edge_pad {x} {
     pcon $x [ty t] 0.135 0.165 0.085 0.165
 }
 
+# Draw one row of the two NAND3s' six gates on a diffusion strip from y1 to y2, inputs p q en en q p,
+# and give its edges
+proc ::hoiram_rowdec_slice::nand_row {diffusion x0 y1 y2} {
+    set e [edges $x0 {0.285 0.15 0.33 0.15 0.33 0.15 0.33 0.15 0.33 0.15 0.33 0.15 0.285}]
+    foreach i {1 3 5 7 9 11} {
+        rect poly [lindex $e $i] [expr {$y1 - 0.13}] [lindex $e [expr {$i + 1}]] [expr {$y2 + 0.13}]
+    }
+    foreach {i top} {1 1.90 3 2.2 9 2.2 11 1.90 5 2.5 7 2.5} {
+        rect poly [lindex $e $i] $y2 [lindex $e [expr {$i + 1}]] $top
+    }
+    rect $diffusion [lindex $e 0] $y1 [lindex $e end] $y2
+    foreach {i net} {1 p 3 q 9 q 11 p} {
+        input_pads [gate_x $e $i] $net
+    }
+    edge_pad [gate_x $e 5]
+    edge_pad [gate_x $e 7]
+    return $e
+}
+
 proc ::hoiram_rowdec_slice::draw {} {
     variable height
     variable width
@@ -143,21 +162,7 @@ proc ::hoiram_rowdec_slice::draw {} {
     drc off
 
     # Place the NAND3 pull-downs under the bus, in the order rwl_b p q rwl_en vss wwl_en q p wwl_b
-    set n [edges 0.88 {0.285 0.15 0.33 0.15 0.33 0.15 0.33 0.15 0.33 0.15 0.33 0.15 0.285}]
-    set ny1 0.235
-    set ny2 1.495
-    foreach i {1 3 5 7 9 11} {
-        rect poly [lindex $n $i] [expr {$ny1 - 0.13}] [lindex $n [expr {$i + 1}]] [expr {$ny2 + 0.13}]
-    }
-    foreach {i top} {1 1.90 3 2.2 9 2.2 11 1.90 5 2.5 7 2.5} {
-        rect poly [lindex $n $i] $ny2 [lindex $n [expr {$i + 1}]] $top
-    }
-    rect ndiff [lindex $n 0] $ny1 [lindex $n end] $ny2
-    foreach {i net} {1 p 3 q 9 q 11 p} {
-        input_pads [gate_x $n $i] $net
-    }
-    edge_pad [gate_x $n 5]
-    edge_pad [gate_x $n 7]
+    set n [nand_row ndiff 0.88 0.235 1.495]
     mcon [gate_x $n 5] $rt
     set nwb [strip_x $n 12]
     set nrb [strip_x $n 0]
@@ -176,21 +181,7 @@ proc ::hoiram_rowdec_slice::draw {} {
     mcon 0.405 0
 
     # Place the NAND3 pull-ups on vddp, in the order wwl_b p vddp q wwl_b wwl_en vddp rwl_en rwl_b q vddp p rwl_b
-    set p [edges 4.52 {0.285 0.15 0.33 0.15 0.33 0.15 0.33 0.15 0.33 0.15 0.33 0.15 0.285}]
-    set py1 0.54
-    set py2 1.38
-    foreach i {1 3 5 7 9 11} {
-        rect poly [lindex $p $i] [expr {$py1 - 0.13}] [lindex $p [expr {$i + 1}]] [expr {$py2 + 0.13}]
-    }
-    foreach {i top} {1 1.90 3 2.2 9 2.2 11 1.90 5 2.5 7 2.5} {
-        rect poly [lindex $p $i] $py2 [lindex $p [expr {$i + 1}]] $top
-    }
-    rect pdiff [lindex $p 0] $py1 [lindex $p end] $py2
-    foreach {i net} {1 p 3 q 9 q 11 p} {
-        input_pads [gate_x $p $i] $net
-    }
-    edge_pad [gate_x $p 5]
-    edge_pad [gate_x $p 7]
+    set p [nand_row pdiff 4.52 0.54 1.38]
     mcon [gate_x $p 7] $rt
     foreach {i row} {0 c 2 b 4 c 6 b 8 a 10 b 12 a} {
         set x [strip_x $p $i]
