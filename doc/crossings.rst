@@ -189,14 +189,20 @@ existing runs without simulating with ``--report``.
 Results
 -------
 
-Every figure below comes from one invocation on 2026-12-26, from 11:19 to
-11:47 UTC, of ``python3 scripts/crossings.py --cores 6`` on the tree of commit
-9e6e844 (the commits after it change only documents): M2 of the bitcell 0.45
-um wide, M6 0.35 um long, the read wordline's last stage 12 um wide, and the
-fifteen schematic columns with the drawn column's extracted wire loads (9.9,
-14.5, 15.2 and 16.9 fF on WBL, RBL, FCS1 and FCS2, 2.0 fF of WWL and 2.2 fF of
-RWL a column). Nothing else ran on the eight-core machine. Each run folder
-keeps the netlists that it simulated.
+Every figure below comes from one invocation on 2026-12-26, from 15:41 to
+16:11 UTC, of ``python3 scripts/crossings.py --cores 6`` on the tree of commit
+271ba6d, which the CI run named in the README signed off (the commits made
+while it ran changed only documents and the row decoder's layout script, which
+no crossing simulates): M2 of the bitcell 0.45 um wide, M6 0.35 um long, the read
+wordline's last stage 8 um wide, the precharge stopped only in read cycles,
+and the fifteen schematic columns with the drawn column's extracted wire loads
+(9.9, 14.5, 15.2 and 16.9 fF on WBL, RBL, FCS1 and FCS2, 2.0 fF of WWL and
+2.2 fF of RWL a column). The early-edge sweep ran beside it on four of the
+eight cores. Each run folder keeps the netlists that it simulated. Against
+the set of 11:19 UTC on the tree of commit 9e6e844, every figure of the
+write, halfselect, snm, header and column benches is the same, sample for
+sample, because their netlists did not change, and only the pattern figures
+moved.
 
 The resistor and capacitor corners change none of these figures. The
 write, halfselect, snm and header benches simulate schematics that contain no
@@ -211,10 +217,11 @@ met the limit of its row at all twelve crossings. Nothing failed, so nothing
 was mended and no crossing became a row or a pending item. Three further
 observations:
 
-- The read access meets the 12 ns stretch target at every crossing: 11.84 ns
-  at ss_cold_rc_low, as at the sign-off corner ss_cold, and at most 7.09 ns
-  elsewhere (ss_hot). The earlier set, before the read wordline's last stage
-  was widened, read 14.76 ns at ss_cold_rc_low.
+- The read access meets the 20 ns limit at every crossing: 12.10 ns at
+  ss_cold_rc_low, as at the sign-off corner ss_cold, and at most 7.11 ns
+  elsewhere (ss_hot). The 12 ns stretch target, which the read wordline's
+  8 um stack lets go, is missed at ss_cold_rc_low only. The set on the tree
+  of commit 9e6e844, with the 12 um stack, read 11.84 ns there.
 - The half-select trip margin (``trip_margin_mv``) has no limit. It is
   smallest at sf_hot, where the least of 40 samples is 81.8 mV, as in the
   earlier set, and stays below 125 mV at the other sf crossings (116.9 mV at
@@ -339,7 +346,7 @@ Read access is compared with the 20 ns limit that sign-off sets at ss_cold.
      - at most 0
      - met
    * - pattern.access_ns
-     - 11.84
+     - 12.1
      - ss_cold_rc_low
      - at most 20
      - met
@@ -1912,12 +1919,12 @@ pattern
      - 0
      - 0
    * - access_ns
-     - 7.092
-     - 2.433
-     - 4.202
-     - 3.811
-     - 6.224
-     - 3.371
+     - 7.107
+     - 2.421
+     - 4.201
+     - 3.828
+     - 6.277
+     - 3.399
 
 .. list-table:: pattern, sf_hot_1v32 to ff_hot_rc_high
    :header-rows: 1
@@ -1937,20 +1944,20 @@ pattern
      - 0
      - 0
    * - access_ns
-     - 2.792
-     - 5.341
-     - 2.911
-     - 2.712
-     - 11.84
-     - 2.215
+     - 2.795
+     - 5.301
+     - 2.909
+     - 2.686
+     - 12.1
+     - 2.207
 
 Run time
 ~~~~~~~~
 
-The whole set took 1,637 s of wall time with ``--cores 6``: two pattern runs
-at a time on one core each, and the short benches one after another with
-``-j 4``. The runs' CPU time adds up to 6,997 s. The table gives the CPU time
-of each run, all samples included.
+The whole set took 1,777 s of wall time with ``--cores 6``, beside the
+early-edge sweep: two pattern runs at a time on one core each, and the short
+benches one after another with ``-j 4``. The runs' CPU time adds up to
+6,262 s. The table gives the CPU time of each run, all samples included.
 
 .. list-table:: CPU time (s)
    :header-rows: 1
@@ -1963,93 +1970,93 @@ of each run, all samples included.
      - column
      - pattern
    * - ss_hot
-     - 51
-     - 196
+     - 50
+     - 180
+     - 26
+     - 6
+     - 7
+     - 239
+   * - ff_cold
+     - 48
+     - 208
      - 30
      - 7
      - 8
-     - 247
-   * - ff_cold
-     - 50
-     - 238
-     - 31
-     - 8
-     - 8
-     - 255
+     - 245
    * - ff_hot_1v08
-     - 49
-     - 190
+     - 47
+     - 182
+     - 27
+     - 6
+     - 8
+     - 226
+   * - ss_cold_1v32
+     - 48
+     - 191
      - 28
      - 7
-     - 9
-     - 261
-   * - ss_cold_1v32
-     - 53
-     - 240
-     - 30
-     - 8
-     - 9
-     - 293
+     - 7
+     - 258
    * - sf_hot
-     - 54
-     - 214
-     - 29
+     - 49
+     - 170
+     - 23
      - 7
-     - 8
-     - 263
+     - 7
+     - 248
    * - sf_cold_1v32
-     - 52
-     - 269
-     - 32
+     - 50
+     - 192
+     - 26
      - 7
-     - 8
-     - 268
+     - 7
+     - 272
    * - sf_hot_1v32
-     - 57
-     - 182
-     - 25
+     - 50
+     - 163
+     - 23
+     - 6
      - 7
-     - 8
-     - 244
+     - 239
    * - fs_hot
-     - 61
-     - 234
-     - 32
+     - 55
+     - 199
+     - 28
+     - 6
      - 7
-     - 9
-     - 266
+     - 220
    * - fs_cold_1v32
-     - 62
-     - 285
-     - 32
-     - 8
-     - 8
+     - 51
+     - 208
+     - 29
+     - 6
+     - 7
      - 250
    * - fs_hot_1v32
-     - 65
-     - 209
-     - 28
-     - 8
-     - 8
-     - 230
+     - 49
+     - 166
+     - 26
+     - 6
+     - 7
+     - 220
    * - ss_cold_rc_low
-     - 62
-     - 228
-     - 28
-     - 8
-     - 8
-     - 316
+     - 50
+     - 211
+     - 24
+     - 7
+     - 7
+     - 291
    * - ff_hot_rc_high
-     - 47
-     - 179
-     - 29
-     - 8
-     - 8
-     - 231
+     - 48
+     - 180
+     - 25
+     - 6
+     - 7
+     - 227
    * - total
-     - 661
-     - 2665
-     - 356
-     - 91
-     - 99
-     - 3125
+     - 595
+     - 2249
+     - 316
+     - 78
+     - 89
+     - 2935
