@@ -396,8 +396,8 @@ Findings on the input isolation
      - The early-edge bench, whose early edge carries a write. The sweep of
        that edge across the in_ok rise (doc/early_edge_sweep.rst) gave errors
        0 at every edge at ss_cold and sf_cold, with word 5 kept or written
-       whole. It showed that over a window of early edges about 2.0 ns
-       (sf_cold) to 3.6 ns (ss_cold) wide the control block starts the write
+       whole. It showed that over a window of early edges about 1.9 ns
+       (sf_cold) to 3.4 ns (ss_cold) wide the control block starts the write
        and the sequencer's iso alone, through the row clamps, keeps it idle.
    * - D3
      - With pins low, the 25 NOR gates leak 0.43 uA at ff_hot through their
@@ -478,15 +478,18 @@ Findings on the second landing that the 1-kbit version answers
      - doc/crossings.rst and the early-edge sweep ran on trees before the
        extracted column loads and the 12 um read wordline stack.
      - degrades margin
-     - The crossings ran again on the tree of commit 9e6e844 (M2 at
-       0.45 um, FCS2 at 16.9 fF) and give the half-select trip margin beside
-       the locked half-select figures; every limit is met at every crossing.
-       The early-edge sweep ran again on the same cells: no run had an error,
-       and the early word was always kept or written whole.
-     - ``python3 scripts/crossings.py --cores 6`` on 2026-12-26, 11:19 to
-       11:47 UTC (doc/crossings.rst); ``make early-edge-sweep`` on the tree
-       of commit b957f97, 2026-12-26, 53 runs, one of them run again with
-       ``--resume`` after memory ran out (doc/early_edge_sweep.rst).
+     - The crossings and the early-edge sweep ran again, first on the cells
+       of commit 9e6e844 (M2 at 0.45 um, FCS2 at 16.9 fF) and then, because
+       the power headroom work changed the control block and the read
+       wordline stack, on the tree of commit 271ba6d that CI signed off. The
+       crossings give the half-select trip margin beside the locked
+       half-select figures; every limit is met at every crossing. In the
+       sweep no run had an error, and the early word was always kept or
+       written whole.
+     - ``python3 scripts/crossings.py --cores 6`` on the tree of commit
+       271ba6d, 2026-12-26, 15:41 to 16:11 UTC (doc/crossings.rst);
+       ``python3 scripts/early_edge_sweep.py --jobs 4`` on the same tree,
+       15:41 to 17:15 UTC, 52 runs (doc/early_edge_sweep.rst).
    * - S5
      - At ff_hot VDDP is still falling when the power-down current is taken
        within the 10 us sleep, so a longer sleep settles at a different

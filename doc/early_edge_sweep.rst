@@ -104,22 +104,22 @@ netlists, or when a run has errors or reads word 5 as neither word.
 Results
 -------
 
-The sweep ran on 2026-12-26 from 12:54 to 14:10 UTC, on the tree of commit
-b957f97 (the cells of commit 9e6e844: the extracted column loads, the 12 um
-read wordline stack and M2 at 0.45 um), as ``make early-edge-sweep`` with
-eight runs at a time. Memory ran out at 13:58, while other simulations shared
-the machine, and one run (28.07 ns at sf_cold) was killed, so the sweep was
-started again as ``python3 scripts/early_edge_sweep.py --resume --jobs 2``,
-which simulated its two probes afresh, kept the 50 finished runs of the same
-netlists and simulated the killed run again. The 53 runs took 16,223 s of CPU
-time in all. Every run simulated the same netlists. The tables below are
-``build/early_edge/table.rst`` of that run.
+The sweep ran on 2026-12-26 from 15:41 to 17:15 UTC, on the tree of commit
+271ba6d, which the CI run named in the README signed off (the commits made
+while it ran changed only documents and the row decoder's layout script,
+which no macro bench simulates), as ``python3 scripts/early_edge_sweep.py
+--jobs 4``, beside the corner crossings. Against the sweep on the cells of
+commit 9e6e844 that it replaces, the read wordline stack is 8 um wide instead
+of 12 um, the precharge stops only in read cycles, and the write wordline
+enable and the column window's NOR have half their drive. The 52 runs
+took 15,495 s of CPU time. Every run simulated the same netlists. The
+tables below are ``build/early_edge/table.rst`` of that run.
 
-In the probes, ``in_ok`` crossed VDD/2 25.98 ns after SLEEP fell at ss_cold and
-25.07 ns after it at sf_cold. In the other runs the crossing came at 26.12 to
-26.13 ns and 25.20 to 25.23 ns, so each edge is given against its own run's
-crossing. ``in_ok`` is now a pin of the macro, which the testbench loads with
-20 fF like every output, and it rises over about 3.3 ns (ss_cold) and 4.5 ns
+In the probes, ``in_ok`` crossed VDD/2 26.14 ns after SLEEP fell at ss_cold and
+25.11 ns after it at sf_cold. In the other runs the crossing came at 26.28 to
+26.30 ns and 25.18 to 25.25 ns, so each edge is given against its own run's
+crossing. ``in_ok`` is a pin of the macro, which the testbench loads with
+20 fF like every output, and it rises over about 3.3 ns (ss_cold) and 4.4 ns
 (sf_cold) from 10 % to 90 % of VDD at the pin, against 1.7 and 2.2 ns in the
 sweep of 2026-12-25, when it had no pin and no load.
 
@@ -128,29 +128,30 @@ ss_cold
 =========  ====================  ======  =======  ===============  ==============  ================  =======
 Lead (ns)  Edge from in_ok (ns)  Errors  Word 5   wwl_en peak (V)  WWL5 high (ns)  READY after edge  wake_ns
 =========  ====================  ======  =======  ===============  ==============  ================  =======
-10.00      -16.08                0       kept     0.12             0.0             2                 221.5
-25.58      -0.64                 0       kept     0.00             0.0             2                 237.1
-25.68      -0.54                 0       kept     0.00             0.0             2                 237.2
-25.78      -0.44                 0       kept     0.00             0.0             2                 237.3
-25.88      -0.34                 0       kept     0.00             0.0             2                 237.4
-25.98      -0.24                 0       kept     1.11             0.0             2                 237.5
-26.08      -0.14                 0       kept     1.11             0.0             2                 237.6
-26.18      -0.04                 0       kept     1.11             0.0             2                 237.7
-26.28      +0.06                 0       kept     1.11             0.0             2                 237.8
-26.38      +0.16                 0       kept     1.11             0.0             2                 237.9
-26.48      +0.26                 0       kept     1.11             0.0             2                 238.0
-26.58      +0.35                 0       kept     1.11             0.0             2                 238.1
-26.68      +0.45                 0       kept     1.11             0.0             2                 238.2
-27.18      +0.95                 0       kept     1.11             0.0             2                 238.7
-27.68      +1.45                 0       kept     1.11             0.0             2                 239.2
-28.18      +1.95                 0       kept     1.11             0.0             2                 239.7
-28.68      +2.45                 0       kept     1.11             0.0             2                 240.2
-29.18      +2.95                 0       kept     1.11             0.0             2                 240.7
-29.28      +3.05                 0       kept     1.11             0.0             2                 240.8
-29.38      +3.15                 0       kept     1.11             0.0             2                 240.9
-29.48      +3.25                 0       kept     1.11             0.0             2                 241.0
-29.58      +3.35                 0       written  1.11             36.0            1                 241.1
-29.68      +3.45                 0       written  1.11             38.5            1                 241.2
+10.00      -16.24                0       kept     0.11             0.0             2                 221.7
+25.74      -0.64                 0       kept     0.00             0.0             2                 237.5
+25.84      -0.54                 0       kept     0.00             0.0             2                 237.6
+25.94      -0.45                 0       kept     0.00             0.0             2                 237.7
+26.04      -0.35                 0       kept     0.00             0.0             2                 237.8
+26.14      -0.25                 0       kept     0.00             0.0             2                 237.9
+26.24      -0.15                 0       kept     0.00             0.0             2                 238.0
+26.34      -0.05                 0       kept     1.09             0.0             2                 238.1
+26.44      +0.05                 0       kept     1.09             0.0             2                 238.2
+26.54      +0.15                 0       kept     1.09             0.0             2                 238.2
+26.64      +0.24                 0       kept     1.09             0.0             2                 238.3
+26.74      +0.34                 0       kept     1.09             0.0             2                 238.4
+26.84      +0.44                 0       kept     1.09             0.0             2                 238.5
+26.94      +0.54                 0       kept     1.09             0.0             2                 238.6
+27.44      +1.04                 0       kept     1.09             0.0             2                 239.1
+27.94      +1.54                 0       kept     1.09             0.0             2                 239.6
+28.44      +2.04                 0       kept     1.09             0.0             2                 240.1
+28.94      +2.54                 0       kept     1.09             0.0             2                 240.6
+29.44      +3.04                 0       kept     1.09             0.0             2                 241.1
+29.54      +3.14                 0       kept     1.09             0.0             2                 241.2
+29.64      +3.24                 0       kept     1.09             0.0             2                 241.3
+29.74      +3.34                 0       written  1.09             29.3            1                 241.5
+29.84      +3.44                 0       written  1.09             37.5            1                 241.6
+29.94      +3.54                 0       written  1.09             39.3            1                 241.7
 =========  ====================  ======  =======  ===============  ==============  ================  =======
 
 sf_cold
@@ -158,36 +159,34 @@ sf_cold
 =========  ====================  ======  =======  ===============  ==============  ================  =======
 Lead (ns)  Edge from in_ok (ns)  Errors  Word 5   wwl_en peak (V)  WWL5 high (ns)  READY after edge  wake_ns
 =========  ====================  ======  =======  ===============  ==============  ================  =======
-10.00      -15.17                0       kept     0.12             0.0             2                 222.4
-23.17      -2.03                 0       kept     0.00             0.0             2                 235.6
-23.67      -1.59                 0       kept     0.00             0.0             2                 236.1
-24.17      -1.12                 0       kept     0.00             0.0             2                 236.6
-24.67      -0.63                 0       kept     0.00             0.0             2                 237.1
-24.77      -0.53                 0       kept     0.00             0.0             2                 237.2
-24.87      -0.43                 0       kept     0.00             0.0             2                 237.3
-24.97      -0.33                 0       kept     0.00             0.0             2                 237.4
-25.07      -0.23                 0       kept     0.00             0.0             2                 237.5
-25.17      -0.13                 0       kept     0.00             0.0             2                 237.6
-25.27      -0.03                 0       kept     0.00             0.0             2                 237.7
-25.37      +0.07                 0       kept     0.00             0.0             2                 237.8
-25.47      +0.16                 0       kept     0.00             0.0             2                 237.9
-25.57      +0.26                 0       kept     0.00             0.0             2                 238.0
-25.67      +0.35                 0       kept     0.00             0.0             2                 238.1
-25.77      +0.45                 0       kept     0.00             0.0             2                 238.3
-25.87      +0.54                 0       kept     0.00             0.0             2                 238.3
-25.97      +0.64                 0       kept     0.00             0.0             2                 238.4
-26.07      +0.74                 0       kept     1.10             0.0             2                 238.4
-26.17      +0.84                 0       kept     1.10             0.0             2                 238.7
-26.27      +0.94                 0       kept     1.10             0.0             2                 238.8
-26.37      +1.04                 0       kept     1.10             0.0             2                 238.7
-26.87      +1.54                 0       kept     1.10             0.0             2                 239.3
-27.37      +2.04                 0       kept     1.10             0.0             2                 239.8
-27.87      +2.54                 0       kept     1.10             0.0             2                 240.4
-27.97      +2.64                 0       kept     1.10             0.0             2                 240.3
-28.07      +2.74                 0       written  1.10             35.2            1                 240.4
-28.17      +2.84                 0       written  1.10             38.7            1                 240.5
-28.27      +2.94                 0       written  1.10             39.5            1                 240.7
-28.37      +3.04                 0       written  1.10             40.0            1                 240.8
+10.00      -15.21                0       kept     0.11             0.0             2                 222.8
+23.71      -1.57                 0       kept     0.00             0.0             2                 236.6
+24.21      -1.10                 0       kept     0.00             0.0             2                 237.1
+24.71      -0.61                 0       kept     0.00             0.0             2                 237.6
+24.81      -0.51                 0       kept     0.00             0.0             2                 237.7
+24.91      -0.41                 0       kept     0.00             0.0             2                 237.8
+25.01      -0.31                 0       kept     0.00             0.0             2                 237.9
+25.11      -0.21                 0       kept     0.00             0.0             2                 238.0
+25.21      -0.11                 0       kept     0.00             0.0             2                 238.1
+25.31      -0.01                 0       kept     0.00             0.0             2                 238.2
+25.41      +0.09                 0       kept     0.00             0.0             2                 238.2
+25.51      +0.18                 0       kept     0.00             0.0             2                 238.2
+25.61      +0.28                 0       kept     0.00             0.0             2                 238.5
+25.71      +0.37                 0       kept     0.00             0.0             2                 238.6
+25.81      +0.47                 0       kept     0.00             0.0             2                 238.7
+25.91      +0.56                 0       kept     0.00             0.0             2                 238.7
+26.01      +0.66                 0       kept     0.00             0.0             2                 238.9
+26.11      +0.76                 0       kept     0.00             0.0             2                 239.0
+26.21      +0.86                 0       kept     1.09             0.0             2                 239.1
+26.31      +0.96                 0       kept     1.09             0.0             2                 239.1
+26.81      +1.46                 0       kept     1.09             0.0             2                 239.6
+27.31      +1.96                 0       kept     1.09             0.0             2                 240.2
+27.81      +2.46                 0       kept     1.09             0.0             2                 240.7
+27.91      +2.56                 0       kept     1.09             0.0             2                 240.8
+28.01      +2.66                 0       kept     1.09             0.0             2                 240.9
+28.11      +2.76                 0       written  1.09             37.7            1                 241.0
+28.21      +2.86                 0       written  1.09             39.0            1                 241.1
+28.31      +2.96                 0       written  1.09             39.8            1                 241.2
 =========  ====================  ======  =======  ===============  ==============  ================  =======
 
 What the sweep shows
@@ -201,32 +200,32 @@ Each corner falls into three ranges of the early edge:
 ========================================  ====================  ====================  ===========================
 Early edge from in_ok                     ss_cold               sf_cold               Outcome
 ========================================  ====================  ====================  ===========================
-before the control block takes in_ok      -0.34 ns or earlier   +0.64 ns or earlier   idle, word 5 kept
-control block only                        -0.24 to +3.25 ns     +0.74 to +2.64 ns     write started, rows clamped,
+before the control block takes in_ok      -0.15 ns or earlier   +0.76 ns or earlier   idle, word 5 kept
+control block only                        -0.05 to +3.24 ns     +0.86 to +2.66 ns     write started, rows clamped,
                                                                                       word 5 kept
-control block and sequencer               +3.35 ns or later     +2.74 ns or later     word 5 written whole
+control block and sequencer               +3.34 ns or later     +2.76 ns or later     word 5 written whole
 ========================================  ====================  ====================  ===========================
 
 The edges are given against ``in_ok`` at the pin, whose 20 fF load slows
 it, while the control block and the sequencer take it nearer its driver. At
 ss_cold the control block takes ``in_ok`` even when the pin crosses VDD/2
-0.24 ns after the clock edge, because its input latch stays transparent until
+0.05 ns after the clock edge, because its input latch stays transparent until
 the buffered clock closes it, and at sf_cold it needs the pin's crossing
-0.74 ns ahead of the edge. The sequencer needs it 2.7 ns (sf_cold) to 3.4 ns
+0.86 ns ahead of the edge. The sequencer needs it 2.8 ns (sf_cold) to 3.3 ns
 (ss_cold) ahead. Its flip-flop samples the output of an o21bai gate, and in a
 run of the sequencer's netlist alone at ss, 1.08 V and 0 C, with a ramp of
 2.1 ns on ``in_ok``, that output fell only once ``in_ok`` passed about 0.9 V.
-Over a window of about 3.6 ns at ss_cold and 2.0 ns at sf_cold, the control
+Over a window of about 3.4 ns at ss_cold and 1.9 ns at sf_cold, the control
 block therefore starts the write (``wwl_en`` reaches 1.1 V) while the
 sequencer stays in OFF. In that window the write is stopped by the row clamps
 alone: WWL5 never rises above VDD/2, and iso falls only after the next edge.
 The control block's own ``in_ok`` latch is not what keeps such an edge idle.
 
 At the first edge that the sequencer takes, iso falls later after the edge
-than for an earlier ``in_ok``, so WWL5 was high for 36.0 ns (ss_cold) and
-35.2 ns (sf_cold) in place of about 40 ns. The word was still written whole,
+than for an earlier ``in_ok``, so WWL5 was high for 29.3 ns (ss_cold) and
+37.7 ns (sf_cold) in place of about 40 ns. The word was still written whole,
 and a write takes at most 12.41 ns at ss_cold and 16.42 ns at fs_cold over 40
-samples (clean-clone CI run at commit 9e6e844). Between the last kept and
+samples (clean-clone CI run at commit 271ba6d). Between the last kept and
 the first written edge, which are 100 ps apart, a later resolution of the
 sequencer's flip-flop would shorten that pulse further. This sweep does not
 resolve that interval more finely.

@@ -198,18 +198,17 @@ Twelve further corners inside the specification's ranges (slow and hot, fast
 and cold, fast and hot at 1.08 V, slow and cold at 1.32 V, sf and fs at both
 ends of supply and temperature, and the passives against the transistors) were
 run outside CI with each block's shortest bench: write, halfselect and snm with
-40 samples, header, column and pattern. Every limit was met at every crossing,
-and the read access met the 12 ns stretch target at every crossing (11.84 ns
-at ss_cold_rc_low, at most 7.09 ns elsewhere). The lowest margins were a
-half-select trip margin of 81.8 mV (sf_hot), which has no limit, and a hold
-SNM of 267.1 mV (mean minus three sigma, sf_hot). `doc/crossings.rst` gives
-each corner, the commands and every figure, with the trip margin beside the
-locked half-select figures, from the run of `python3 scripts/crossings.py
---cores 6` on 2026-12-26, 11:19 to 11:47 UTC, on the tree of commit 9e6e844.
-The early-edge sweep (`doc/early_edge_sweep.rst`) ran again on the same
-cells (commit b957f97, 2026-12-26): in 53 runs at ss_cold and sf_cold every
-word read back correctly, and the early word was either kept or written
-whole.
+40 samples, header, column and pattern. Every limit was met at every crossing.
+The read access was 12.10 ns at ss_cold_rc_low, as at ss_cold, which misses
+the 12 ns stretch target there only, and at most 7.11 ns elsewhere. The lowest
+margins were a half-select trip margin of 81.8 mV (sf_hot), which has no
+limit, and a hold SNM of 267.1 mV (mean minus three sigma, sf_hot).
+`doc/crossings.rst` gives each corner, the commands and every figure, with the
+trip margin beside the locked half-select figures, from the run of
+`python3 scripts/crossings.py --cores 6` on 2026-12-26, 15:41 to 16:11 UTC, on
+the tree of commit 271ba6d. The early-edge sweep (`doc/early_edge_sweep.rst`)
+ran on the same tree: in 52 runs at ss_cold and sf_cold every word read back
+correctly, and the early word was either kept or written whole.
 
 ## Bitcell
 
