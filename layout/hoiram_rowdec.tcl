@@ -69,37 +69,32 @@ proc ::hoiram_rowdec::build {} {
     load hoiram_rowdec
     drc off
 
-    # Place the foot at the origin and the slices above it, odd rows mirrored as the array is
+    # Place the foot at the origin
     box values 0 0 0 0
     getcell hoiram_rowdec_foot child 0 0 parent 0 0
     identify foot
+
+    # Place the slices above it, odd rows mirrored as the array is, and tap each row's p and q stubs
+    # onto its two predecoded lines: row k takes p(k mod 4) and q(k div 4)
     for {set k 0} {$k < $rows} {incr k} {
         if {$k % 2 == 0} {
-            getcell hoiram_rowdec_slice child 0 0 parent 0um [format %.3fum [expr {$base + $k * $pitch}]]
+            set origin [expr {$base + $k * $pitch}]
+            set sign 1
+            getcell hoiram_rowdec_slice child 0 0 parent 0um [format %.3fum $origin]
         } else {
-            getcell hoiram_rowdec_slice child 0 0 parent 0um [format %.3fum [expr {$base + ($k + 1) * $pitch}]] v
+            set origin [expr {$base + ($k + 1) * $pitch}]
+            set sign -1
+            getcell hoiram_rowdec_slice child 0 0 parent 0um [format %.3fum $origin] v
         }
         identify row$k
+        via1_pad [lindex $bus_x [expr {$k % 4}]] [expr {$origin + $sign * $::hoiram_rowdec_slice::p_y}]
+        via1_pad [lindex $bus_x [expr {4 + $k / 4}]] [expr {$origin + $sign * $::hoiram_rowdec_slice::q_y}]
+        set rows_y($k) [list $origin $sign]
     }
 
     # Carry the predecoded lines across the channel
     foreach x $bus_x {
         rect m2 [expr {$x - 0.13}] [expr {$foot_height - 0.05}] [expr {$x + 0.13}] [expr {$base + 0.05}]
-    }
-
-    # Tap each row's p and q stubs onto its two predecoded lines
-    # Row k takes p(k mod 4) and q(k div 4).
-    for {set k 0} {$k < $rows} {incr k} {
-        if {$k % 2 == 0} {
-            set origin [expr {$base + $k * $pitch}]
-            set sign 1
-        } else {
-            set origin [expr {$base + ($k + 1) * $pitch}]
-            set sign -1
-        }
-        via1_pad [lindex $bus_x [expr {$k % 4}]] [expr {$origin + $sign * $::hoiram_rowdec_slice::p_y}]
-        via1_pad [lindex $bus_x [expr {4 + $k / 4}]] [expr {$origin + $sign * $::hoiram_rowdec_slice::q_y}]
-        set rows_y($k) [list $origin $sign]
     }
 
     # Take every slice line down to its track and across to its vertical over the foot

@@ -460,7 +460,8 @@ def summarize(done):
 
 def run_sweep(options, supplies, progress, done):
     """Probe each corner, step the edge across in_ok, then extend; raises SweepError when a run fails."""
-    jobs = max(1, min(options.jobs or machine_jobs(), machine_jobs()))
+    limit = machine_jobs()
+    jobs = max(1, min(options.jobs or limit, limit))
 
     def launch(runs, netlists=None):
         if options.report:

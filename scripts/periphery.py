@@ -168,7 +168,6 @@ def control():
     block.inv("open_d2", "lat_open", wn=1.68, wp=3.36)
     block.inv("lat_open", "lat_open_b", wn=1.68, wp=3.36)
 
-
     # The isolated pins arrive inverted, so the latch outputs swap
     block.comment("input latches")
     for pin in ("en", "we", "be0", "be1", "sleep"):
@@ -193,6 +192,7 @@ def control():
     # Precharge stops only in read cycles: RBL is not read in a write, so there it stays held high
     block.comment("precharge")
     block.inv("rd_cut_b", "pre_b", wn=1.68, wp=3.36)
+
     # Wordline window: clk_late and clk_mid high
     block.nand(["read", "clk_mid", "clk_late"], "rwl_en_b", wn=2.5, wp=1.68)
     block.inv("rwl_en_b", "rwl_en", wn=3.36, wp=6.72)
