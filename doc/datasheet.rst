@@ -349,6 +349,10 @@ block simulations.
      - 3.59
      - macro
 
+Active power is that of the row decoder's schematic. With the drawn row
+decoder's extraction, the march at tt gives 30.03 uW, over the 30 uW limit,
+and the row is open.
+
 Hoiram's power-down current is that of a 10 us sleep. The powerdown bench
 turns the header off at 0.45 us and takes the current over the 2 us before
 the middle of the sleep with every pin high (3.45 to 5.45 us) and over the
@@ -408,7 +412,8 @@ Block          Size, um            Area, um2         Simulated in the macro benc
 =============  ==================  ================  =============================================
 Column         7.8 by 72.02        564.7             its extraction (column 15), its schematic
                                                      with extracted wire loads (columns 0 to 14)
-Row decoder    28.0 by 59.3        1,667.5           its schematic (the extraction is pending)
+Row decoder    28.0 by 59.3        1,667.5           its schematic (with its extraction, active
+                                                     power misses its limit)
 =============  ==================  ================  =============================================
 
 The areas are the sign-off's area figures. The drawn column, from its GDS:

@@ -99,7 +99,7 @@ say "met".
 | Hold SNM, mean minus 3 sigma, 1.08 V, 0 and 70 C (hold_snm) | at least 200 mV (stretch 250 mV) | 255.8 mV | sf_cold, 0 C | bitcell schematic | met, stretch met |
 | Wake after 10 us power-down (wake) | at most 100 ns | 55.9 ns | ss_cold | macro | met |
 | Power-down current, VDD and every input source (sleep_current) | at most 3 uA | 0.0879 uA | ff_hot | macro | met |
-| Active power, reads and writes at 10 MHz (active_power) | at most 30 uW | 28.02 uW | tt | macro | met |
+| Active power, reads and writes at 10 MHz (active_power) | at most 30 uW | 28.02 uW | tt | macro | met with the row decoder's schematic; 30.03 uW, missed, with its extraction (pending) |
 | Model against transistors, read access (model_access) | at most 15 % | 8.9 % | ss_cold | model and macro | met |
 | Model read access (project row model_read_access) | at most 20 ns | 10.95 ns | ss_cold | model | met |
 | Sequencer bench, failures (sequencer_bench) | 0 | 0 | | Icarus, RTL and netlist | met |
@@ -136,22 +136,24 @@ row decoder and sequencer from their netlists. The march at tt also writes and
 reads address in data and a masked write, which its errors count; the inverse
 address-in-data pass and the lone 0 run at ff_hot only, in the coverage bench.
 
-Every row of both configurations is built and every limit of a row is met.
+Every row of both configurations is built and, with the row decoder's
+schematic in the macro benches, every limit of a row is met.
 `signoff/pending`, which CI prints, holds three items: the 1-kbit version's
 read access stretch target of 12 ns (17.40 ns; its 20 ns limit is met), the
-256-bit macro's stretch target (12.10 ns, missed since the read wordline
-stack went back from 12 to 8 um for active power), and the drawn row
-decoder's extraction in the macro benches, which took active power to
-30.03 uW. One whole CI run spent CI_CPU CPU seconds of the 10,500 that it may
-spend (see Run time). Active power is 28.02 uW against 30 uW, 1.98 uW of
-margin. M2 of the cell was narrowed from 1.0 to 0.45 um to cut the energy of
-FCS2, the largest single term of a cycle (`doc/notes/active_power.rst`, with
-the energy of a cycle by block). Then, so that the schematic keeps 1 uW of
-margin with 1.5 fF on every internal net of the row decoder and the control
-block (1.01 uW in that check), the precharge stops only in read cycles, the
-column window's NOR and the write wordline enable have half their drive, and
-the read wordline stack is 8 um wide (`doc/notes/active_power.rst`, section
-Headroom for the drawn blocks, and `doc/notes/read_access_stretch.rst`).
+256-bit macro's stretch target (12.10 ns, missed since the read wordline stack
+went back from 12 to 8 um for active power), and the drawn row decoder's
+extraction in the macro benches, which took active power to 30.03 uW. One
+whole CI run spent 9,336 CPU seconds of the 10,500 that it may spend (see Run
+time). With the row decoder's schematic, active power is 28.02 uW against 30
+uW, 1.98 uW of margin. M2 of the cell was narrowed from 1.0 to 0.45 um to cut
+the energy of FCS2, the largest single term of a cycle
+(`doc/notes/active_power.rst`, with the energy of a cycle by block). Then, so
+that the schematic keeps 1 uW of margin with 1.5 fF on every internal net of
+the row decoder and the control block (1.01 uW in that check), the precharge
+stops only in read cycles, the column window's NOR and the write wordline
+enable have half their drive, and the read wordline stack is 8 um wide
+(`doc/notes/active_power.rst`, section Headroom for the drawn blocks, and
+`doc/notes/read_access_stretch.rst`).
 
 The macro benches of the same run give these figures at each corner:
 
