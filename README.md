@@ -138,22 +138,23 @@ address-in-data pass and the lone 0 run at ff_hot only, in the coverage bench.
 
 Every row of both configurations is built and, with the row decoder's
 schematic in the macro benches, every limit of a row is met.
-`signoff/pending`, which CI prints, holds three items: the 1-kbit version's
+`signoff/pending`, which CI prints, holds four items: the 1-kbit version's
 read access stretch target of 12 ns (17.40 ns; its 20 ns limit is met), the
 256-bit macro's stretch target (12.10 ns, missed since the read wordline stack
 went back from 12 to 8 um for active power), and the drawn row decoder's
-extraction in the macro benches, which took active power to 30.03 uW. One
-whole CI run spent 9,336 CPU seconds of the 10,500 that it may spend (see Run
-time). With the row decoder's schematic, active power is 28.02 uW against 30
-uW, 1.98 uW of margin. M2 of the cell was narrowed from 1.0 to 0.45 um to cut
-the energy of FCS2, the largest single term of a cycle
-(`doc/notes/active_power.rst`, with the energy of a cycle by block). Then, so
-that the schematic keeps 1 uW of margin with 1.5 fF on every internal net of
-the row decoder and the control block (1.01 uW in that check), the precharge
-stops only in read cycles, the column window's NOR and the write wordline
-enable have half their drive, and the read wordline stack is 8 um wide
-(`doc/notes/active_power.rst`, section Headroom for the drawn blocks, and
-`doc/notes/read_access_stretch.rst`).
+extraction in the macro benches, which took active power to 30.03 uW, and the
+CPU time of one CI run: the clean-clone run at commit 271ba6d spent 9,336 CPU
+seconds of the 10,500 that one run may spend, but the run at commit 1ddfe88,
+with the same decks and netlists, spent 11,960 (see Run time). With the row
+decoder's schematic, active power is 28.02 uW against 30 uW, 1.98 uW of
+margin. M2 of the cell was narrowed from 1.0 to 0.45 um to cut the energy of
+FCS2, the largest single term of a cycle (`doc/notes/active_power.rst`, with
+the energy of a cycle by block). Then, so that the schematic keeps 1 uW of
+margin with 1.5 fF on every internal net of the row decoder and the control
+block (1.01 uW in that check), the precharge stops only in read cycles, the
+column window's NOR and the write wordline enable have half their drive, and
+the read wordline stack is 8 um wide (`doc/notes/active_power.rst`, section
+Headroom for the drawn blocks, and `doc/notes/read_access_stretch.rst`).
 
 The macro benches of the same run give these figures at each corner:
 
@@ -585,6 +586,18 @@ may spend. The row decoder's configuration added about 130 s (111 s of its
 row, and its DRC, LVS, extraction and fault in seconds). Against the run at
 commit 9e6e844, the 256-bit decks spent about the same (4,651 s of analysis
 against 4,640 s) and the 1-kbit decks less (2,825 s against 3,153 s).
+
+The clean-clone run of `.ci/run` at commit 1ddfe88 on 2026-12-27, whose decks
+and netlists are those of 271ba6d, printed SIGNOFF PASS for the same four
+configurations but spent 11,960 CPU seconds (11,682 s user and 278 s
+system) in 3,909 s of wall time on an eight-core machine with 24 GB, with
+the same parallel runs: 1,460 s over the 10,500. Every bench took more CPU a
+run (the march 1,459 s against 1,145 s, the 1-kbit banks run 1,136 s
+against 1,061 s). The cause is not found (`doc/notes/ci_cpu_time.rst`), and
+the item is in `signoff/pending`. The table above is that of the run at
+271ba6d. No two-core run was made; scaled by the kit notes' two-core run
+(97.8 minutes for 10,650 CPU seconds), 11,960 CPU seconds would take about
+110 minutes, beyond the 102 that stay 15 % inside CI's 120.
 
 On a machine with two cores and 24 GB, `.ci/run` sets two parallel runs of
 each kind (a 1-kbit run counts 11,780 MB). The configurations run one after
