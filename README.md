@@ -144,17 +144,18 @@ read access stretch target of 12 ns (17.40 ns; its 20 ns limit is met), the
 went back from 12 to 8 um for active power), and the drawn row decoder's
 extraction in the macro benches, which took active power to 30.03 uW, and the
 CPU time of one CI run: the clean-clone run at commit 271ba6d spent 9,336 CPU
-seconds of the 10,500 that one run may spend, but the run at commit 1ddfe88,
-with the same decks and netlists, spent 11,960 (see Run time). With the row
-decoder's schematic, active power is 28.02 uW against 30 uW, 1.98 uW of
-margin. M2 of the cell was narrowed from 1.0 to 0.45 um to cut the energy of
-FCS2, the largest single term of a cycle (`doc/notes/active_power.rst`, with
-the energy of a cycle by block). Then, so that the schematic keeps 1 uW of
-margin with 1.5 fF on every internal net of the row decoder and the control
-block (1.01 uW in that check), the precharge stops only in read cycles, the
-column window's NOR and the write wordline enable have half their drive, and
-the read wordline stack is 8 um wide (`doc/notes/active_power.rst`, section
-Headroom for the drawn blocks, and `doc/notes/read_access_stretch.rst`).
+seconds of the 10,500 that one run may spend, but the runs at commits 1ddfe88
+and 4bd7316, with the same decks and netlists, spent 11,960 and 13,123 (see
+Run time). With the row decoder's schematic, active power is 28.02 uW against
+30 uW, 1.98 uW of margin. M2 of the cell was narrowed from 1.0 to 0.45 um to
+cut the energy of FCS2, the largest single term of a cycle
+(`doc/notes/active_power.rst`, with the energy of a cycle by block). Then, so
+that the schematic keeps 1 uW of margin with 1.5 fF on every internal net of
+the row decoder and the control block (1.01 uW in that check), the precharge
+stops only in read cycles, the column window's NOR and the write wordline
+enable have half their drive, and the read wordline stack is 8 um wide
+(`doc/notes/active_power.rst`, section Headroom for the drawn blocks, and
+`doc/notes/read_access_stretch.rst`).
 
 The macro benches of the same run give these figures at each corner:
 
@@ -594,10 +595,14 @@ system) in 3,909 s of wall time on an eight-core machine with 24 GB, with
 the same parallel runs: 1,460 s over the 10,500. Every bench took more CPU a
 run (the march 1,459 s against 1,145 s, the 1-kbit banks run 1,136 s
 against 1,061 s). The cause is not found (`doc/notes/ci_cpu_time.rst`), and
-the item is in `signoff/pending`. The table above is that of the run at
-271ba6d. No two-core run was made; scaled by the kit notes' two-core run
-(97.8 minutes for 10,650 CPU seconds), 11,960 CPU seconds would take about
-110 minutes, beyond the 102 that stay 15 % inside CI's 120.
+the item is in `signoff/pending`. A second run on the same machine at
+commit 4bd7316, which changes documents and `signoff/pending` only, also
+printed SIGNOFF PASS for all four and spent 13,123 CPU seconds (12,850 s
+user and 273 s system) in 4,556 s of wall time, with the 1-kbit banks run at
+1,520 s. The table above is that of the run at 271ba6d. No two-core run was
+made; scaled by the kit's notes' two-core run (97.8 minutes for 10,650 CPU
+seconds), 11,960 CPU seconds would take about 110 minutes and 13,123 about
+121, beyond the 102 that stay 15 % inside CI's 120.
 
 On a machine with two cores and 24 GB, `.ci/run` sets two parallel runs of
 each kind (a 1-kbit run counts 11,780 MB). The configurations run one after
